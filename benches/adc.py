@@ -1,0 +1,167 @@
+"""Whole converter at one corner: calibration at reset release, then six DC conversions at 40 kS/s."""
+
+import math
+import sys
+from pathlib import Path
+
+if __package__ in (None, ""):
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import spice_run
+
+PERIOD = 1e-6
+FIRST_EDGE = 0.5e-6
+RESET_RELEASE = 2.2e-6
+IDLE_EDGE = 10         # one whole idle cycle after calibration, from this edge to the next
+FIRST_START_EDGE = 12
+CONVERSION_CYCLES = 12
+SAMPLE_CYCLES = 25     # 40 kS/s
+LSB = 1.8 / 512
+SUPPLIES = ("Vdd", "Vrefp", "Vrefn", "Vcm")
+
+# differential inputs in LSB, each in the middle of its ideal code, one of them zero
+INPUTS_LSB = (-455, -230, -57, 0, 141, 398)
+
+
+def ideal_code(vd):
+    """data = 511 + round(vd / LSB), clipped to the 10-bit range."""
+    return min(1023, max(0, 511 + math.floor(vd / LSB + 0.5)))
+
+
+def edge(index):
+    return FIRST_EDGE + index * PERIOD
+
+
+def schedule(inputs_lsb=INPUTS_LSB):
+    """Back-to-back conversions after calibration; the idle cycles of 40 kS/s are added from the idle energy."""
+    starts = [FIRST_START_EDGE + k * CONVERSION_CYCLES for k in range(len(inputs_lsb))]
+    end = starts[-1] + CONVERSION_CYCLES
+    return {
+        "starts": starts,
+        "inputs": [n * LSB for n in inputs_lsb],
+        "reads": [edge(s + CONVERSION_CYCLES) + 0.5 * PERIOD for s in starts],
+        "idle": (edge(IDLE_EDGE) + 0.3 * PERIOD, edge(IDLE_EDGE + 1) + 0.3 * PERIOD),
+        "run": (RESET_RELEASE, edge(end) + 0.3 * PERIOD),
+        "missing_idle_cycles": len(starts) * (SAMPLE_CYCLES - CONVERSION_CYCLES),
+        "stop": edge(end) + 0.6 * PERIOD,
+    }
+
+
+def source(points):
+    return "pwl(" + " ".join(f"{t:.9g} {v}" for t, v in points) + ")"
+
+
+def stimulus(plan, vcm):
+    """Each input is applied during the conversion before its own; start is held over the six start edges."""
+    vinp, vinm = [(0, f"{vcm + plan['inputs'][0] / 2:.9g}")], [(0, f"{vcm - plan['inputs'][0] / 2:.9g}")]
+    for first, vd in zip(plan["starts"][1:], plan["inputs"][1:]):
+        t = edge(first) - 2 * PERIOD
+        vinp += [(t, vinp[-1][1]), (t + 2e-9, f"{vcm + vd / 2:.9g}")]
+        vinm += [(t, vinm[-1][1]), (t + 2e-9, f"{vcm - vd / 2:.9g}")]
+    rise = edge(plan["starts"][0]) - 0.3 * PERIOD
+    fall = edge(plan["starts"][-1]) + 0.3 * PERIOD
+    start = [(0, 0), (rise, 0), (rise + 2e-9, "{vdd}"), (fall, "{vdd}"), (fall + 2e-9, 0)]
+    return f"Vinp vinp_src 0 {source(vinp)}\nVinm vinm_src 0 {source(vinm)}\nVstart start_src 0 {source(start)}\n"
+
+
+def control(plan, vdd):
+    half = vdd / 2
+    lines = [".control",
+             "save v(rst_n) v(cal_done) v(cal_fail) v(done) " + " ".join(f"i({s})" for s in SUPPLIES) + " "
+             + " ".join(f"v(data{b})" for b in range(10)) + " " + " ".join(f"v(trim{b})" for b in range(5)),
+             f"tran 20n {plan['stop']:.9g}",
+             f"meas tran t_reset when v(rst_n)={half} rise=1",
+             f"meas tran t_cal when v(cal_done)={half} rise=1",
+             f"meas tran fail find v(cal_fail) at={plan['reads'][0]:.9g}"]
+    lines += [f"meas tran code{b} find v(trim{b}) at={plan['reads'][0]:.9g}" for b in range(5)]
+    lines.append('echo "record calibration t_reset $&t_reset t_cal $&t_cal fail $&fail '
+                 + " ".join(f"code{b} $&code{b}" for b in range(5)) + '"')
+    for window, (begin, end) in (("run", plan["run"]), ("idle", plan["idle"])):
+        for supply in SUPPLIES:
+            lines.append(f"meas tran q_{supply.lower()}_{window} integ i({supply}) from={begin:.9g} to={end:.9g}")
+        lines.append(f'echo "record charge window {0 if window == "run" else 1} seconds {end - begin:.9g} '
+                     + " ".join(f"q_{s.lower()} $&q_{s.lower()}_{window}" for s in SUPPLIES) + '"')
+    for k, (read, vd) in enumerate(zip(plan["reads"], plan["inputs"])):
+        lines.append(f"meas tran done{k} find v(done) at={read:.9g}")
+        lines += [f"meas tran bit{k}_{b} find v(data{b}) at={read:.9g}" for b in range(10)]
+        lines.append(f'echo "record conversion index {k} vd {vd:.9g} done $&done{k} '
+                     + " ".join(f"b{b} $&bit{k}_{b}" for b in range(10)) + '"')
+    lines.append(".endc")
+    return "\n".join(lines) + "\n"
+
+
+def code_of(entry, vdd, prefix, width):
+    return sum(1 << bit for bit in range(width) if entry[f"{prefix}{bit}"] > vdd / 2)
+
+
+def cal_cycles(t_reset, t_cal):
+    """Rising clock edges after reset release up to and including the one that ends calibration."""
+    if not t_cal > t_reset:
+        raise spice_run.SimulationError(f"calibration end {t_cal} is not after reset release {t_reset}")
+    edges_before = lambda t: math.floor((t - FIRST_EDGE) / PERIOD + 1e-6)
+    return edges_before(t_cal) - edges_before(t_reset)
+
+
+def energy_j(charges, volts):
+    """Energy delivered by the supply and reference sources (ngspice's source current flows in at +)."""
+    return -sum(volts[name] * charges[name] for name in volts)
+
+
+def power_uw(run, idle, missing_idle_cycles, volts):
+    """Mean power of the run paced at 40 kS/s: the back-to-back run plus the idle cycles it skipped."""
+    energy = energy_j(run, volts) + missing_idle_cycles * energy_j(idle, volts)
+    seconds = run["seconds"] + missing_idle_cycles * idle["seconds"]
+    return energy / seconds * 1e6
+
+
+def figures(output, vdd, vrefp, vcm):
+    calibration = spice_run.records(output, "calibration")
+    charge = spice_run.records(output, "charge")
+    conversions = spice_run.records(output, "conversion")
+    if len(calibration) != 1 or len(charge) != 2 or len(conversions) != len(INPUTS_LSB):
+        raise spice_run.SimulationError(
+            f"expected 1 calibration, 2 charge and {len(INPUTS_LSB)} conversion records, "
+            f"got {len(calibration)}, {len(charge)}, {len(conversions)}")
+    calibration = calibration[0]
+    run, idle = sorted(charge, key=lambda entry: entry["window"])
+    result = {"cal_cycles": cal_cycles(calibration["t_reset"], calibration["t_cal"]),
+              "cal_trim_code": code_of(calibration, vdd, "code", 5),
+              "cal_fail": int(calibration["fail"] > vdd / 2)}
+    volts = {"q_vdd": vdd, "q_vrefp": vrefp, "q_vrefn": 0.0, "q_vcm": vcm}
+    result["power_uw"] = power_uw(run, idle, schedule()["missing_idle_cycles"], volts)
+    result["power_back_to_back_uw"] = power_uw(run, idle, 0, volts)
+    errors, codes = [], []
+    for entry in conversions:
+        if entry["done"] < vdd / 2:
+            raise spice_run.SimulationError(f"conversion {int(entry['index'])} has no done at its read time")
+        code = code_of(entry, vdd, "b", 10)
+        codes.append(code)
+        errors.append(code - ideal_code(entry["vd"]))
+    result["codes"] = codes
+    result["dc_error_lsb"] = errors
+    return result
+
+
+def main():
+    header, netlist, folder = spice_run.signoff_files()
+    vdd = float(spice_run.environ("SIGNOFF_VDD"))
+    vrefp = float(spice_run.environ("SIGNOFF_VREFP"))
+    vcm = float(spice_run.environ("SIGNOFF_VCM"))
+    plan = schedule()
+    body = (Path(__file__).with_name("adc_fixture.sp").read_text() + stimulus(plan, vcm) + control(plan, vdd))
+    text = spice_run.deck("adc whole converter", header, netlist,
+                          ["cells/sar_engine_io.spice", "cells/descant_adc.spice"], body, {})
+    result = figures(spice_run.run(text, folder, "adc"), vdd, vrefp, vcm)
+    for error in result["dc_error_lsb"]:
+        spice_run.figure("dc_error_lsb", error)
+    for name in ("cal_cycles", "cal_trim_code", "cal_fail", "power_uw", "power_back_to_back_uw"):
+        spice_run.figure(name, result[name])
+    print("codes: " + " ".join(str(code) for code in result["codes"]))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except spice_run.SimulationError as error:
+        print(f"adc: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,64 @@
+* epc_energy: comparison energy at 0.5 mV over that at 20 mV, both signs
+
+* supplies
+vepc vdd_epc 0 {vdd}
+vgen vdd_gen 0 {vdd}
+vref vdd_ref 0 {vdd}
+
+* inputs, top plates
+vinp inp_src 0 pwl(0 {vcm+0.25m} 4101n {vcm+0.25m} 4102n {vcm-0.25m} 8101n {vcm-0.25m} 8102n {vcm+10m} 12101n {vcm+10m} 12102n {vcm-10m})
+vinm inm_src 0 pwl(0 {vcm-0.25m} 4101n {vcm-0.25m} 4102n {vcm+0.25m} 8101n {vcm+0.25m} 8102n {vcm-10m} 12101n {vcm-10m} 12102n {vcm+10m})
+rinp inp_src inp 1k
+rinm inm_src inm 1k
+xcp inp 0 sky130_fd_pr__cap_mim_m3_1 w=60.6 l=60.6
+xcm inm 0 sky130_fd_pr__cap_mim_m3_1 w=60.6 l=60.6
+
+* clock and cmp
+vclk clk_src 0 pulse(0 {vdd} 100n 2n 2n 1998n 4000n)
+rclk clk_src clk 50
+vcmp cmp_src 0 pwl(0 0 101n 0 103n {vdd})
+rcmp cmp_src cmp 50
+
+xgen clk cmp start vdd_gen 0 start_gen
+xepc inp inm start ready comp vdd_epc 0 epc
+cready ready 0 5f
+ccomp comp 0 5f
+
+.control
+set num_threads=1
+option klu
+* Keep trtol at 1. With the default of 7 and a 1 ns step limit the ring's
+* timing is lost, and a -1 mV decision came out with the wrong sign.
+option trtol=1
+save start ready vdd_ref vepc#branch
+tran 1n 12600n 0 10n
+let half = v(vdd_ref)[0]/2
+let supply = v(vdd_ref)[0]
+
+* energy from START rising to 10 ns after ready
+let k = 0
+let energy = vector(4)
+while k < 4
+  let from = 100n + 4u*k
+  meas tran t_start when v(start)=$&half rise=1 td=$&from
+  meas tran t_ready when v(ready)=$&half rise=1 td=$&from
+  let t_end = t_ready + 10n
+  meas tran charge integ vepc#branch from=$&t_start to=$&t_end
+  let energy[k] = -charge*supply*1e12
+  let k = k + 1
+end
+
+let e_p05 = energy[0]
+let e_m05 = energy[1]
+let e_p20 = energy[2]
+let e_m20 = energy[3]
+echo "energy_p05_pj = $&e_p05"
+echo "energy_m05_pj = $&e_m05"
+echo "energy_p20_pj = $&e_p20"
+echo "energy_m20_pj = $&e_m20"
+let ratio_p = e_p05/e_p20
+let ratio_m = e_m05/e_m20
+echo "energy_ratio = $&ratio_p"
+echo "energy_ratio = $&ratio_m"
+.endc
+.end

@@ -1,0 +1,38 @@
+* supplies and references
+Vdd vdd 0 {vdd}
+Vrefp vrefp_src 0 {vrefp}
+Rrefp vrefp_src vrefp 10
+Vrefn vrefn_src 0 0
+Rrefn vrefn_src vrefn 10
+Vcm vcm_src 0 {vcm}
+Rcm vcm_src vcm 10
+
+* clock, reset and conversion request, held high for back-to-back conversions
+Vclk clk_src 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
+Rclk clk_src clk 50
+Vrst rst_src 0 pwl(0 0 2.2u 0 2.202u {vdd})
+Rrst rst_src rst_n 50
+Vstart start_src 0 pwl(0 0 {t_start} 0 {t_start+2e-9} {vdd})
+Rstart start_src start 50
+
+* test input on the load bottom plates, stepped by the script between pauses
+Vbp bp_src 0 dc {vcm}
+Rbp bp_src bp 1k
+Vbn bn_src 0 dc {vcm}
+Rbn bn_src bn 1k
+
+* engine and drivers
+Xengine clk rst_n start ready comp smp_i smp_top_i cmp_i d9_i d8_i d7_i d6_i d5_i d4_i d3_i d2_i d1_i d0_i tp4_i tp3_i tp2_i tp1_i tp0_i tn4_i tn3_i tn2_i tn1_i tn0_i data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 done cal_done cal_fail trim4 trim3 trim2 trim1 trim0 sar_engine_io
+Xdrivers smp_i smp_top_i cmp_i d9_i d8_i d7_i d6_i d5_i d4_i d3_i d2_i d1_i d0_i tp4_i tp3_i tp2_i tp1_i tp0_i tn4_i tn3_i tn2_i tn1_i tn0_i smp smp_top cmp dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 tp4 tp3 tp2 tp1 tp0 tn4 tn3 tn2 tn1 tn0 vdd 0 drivers
+
+* top plates: CDAC halves as loads, top switches, trim arrays
+Xcdac_p top_p bp bp bp bp bp bp bp bp bp bp bp 0 cdac_half
+Xcdac_n top_n bn bn bn bn bn bn bn bn bn bn bn 0 cdac_half
+Xtop_p top_p vcm smp_top vdd 0 top_switch
+Xtop_n top_n vcm smp_top vdd 0 top_switch
+Xtrim_p top_p tp4 tp3 tp2 tp1 tp0 vrefp vrefn vdd 0 trim_array
+Xtrim_n top_n tn4 tn3 tn2 tn1 tn0 vrefp vrefn vdd 0 trim_array
+
+* comparator
+Xstart clk cmp ring_start vdd 0 start_gen
+Xepc top_n top_p ring_start ready comp vdd 0 epc

@@ -1,0 +1,160 @@
+"""Run ngspice on a fixture deck inside a signoff command bench and read back what it printed."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def signoff_files():
+    """The header and cell netlist that signoff wrote for this corner and sample."""
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as missing:
+        raise SimulationError(f"not run by signoff: {missing.args[0]} is not set") from None
+    for path in (header, netlist):
+        if not path.is_file():
+            raise SimulationError(f"{path} is missing")
+    return header, netlist, folder
+
+
+def environ(name):
+    value = os.environ.get(name, "")
+    if not value:
+        raise SimulationError(f"not run by signoff: {name} is not set")
+    return value
+
+
+def project_file(name):
+    """A project file with $ROOT replaced, as signoff does for a deck's own includes."""
+    return (ROOT / name).read_text().replace("$ROOT", str(ROOT))
+
+
+def deck(title, header, netlist, includes, body, params):
+    lines = [f"* {title}", f".include {header}", f".include {netlist}"]
+    lines += [project_file(name) for name in includes]
+    lines += [f".param {name}={value!r}" for name, value in params.items()]
+    lines.append(body)
+    return "\n".join(lines) + "\n.end\n"
+
+
+def run(text, folder, name, minutes=120):
+    """Run one deck in batch mode and return its log; any ngspice error raises."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / f"{name}.sp").write_text(text)
+    log = folder / f"{name}.log"
+    try:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdin=subprocess.DEVNULL,
+                              stdout=log.open("w"), stderr=subprocess.STDOUT, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
+    output = log.read_text(errors="replace")
+    if done.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited {done.returncode}, see {log}")
+    bad = [line for line in output.splitlines() if ERROR.search(line)]
+    if bad:
+        raise SimulationError(f"{name}: {bad[0].strip()} (see {log})")
+    return output
+
+
+ERROR = re.compile(r"\berror\b|failed|singular|timestep too small|no such vector", re.IGNORECASE)
+
+
+class Session:
+    """One interactive ngspice (pipe mode) that a script steps with stop, alter and resume."""
+
+    MARKER = "@@ ready"
+
+    def __init__(self, text, folder, name):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / ".spiceinit").write_text(SPICEINIT)
+        (self.folder / f"{name}.sp").write_text(text)
+        self.log = (self.folder / f"{name}.log").open("w")
+        self.process = subprocess.Popen(["stdbuf", "-oL", "-eL", "ngspice", "-p", f"{name}.sp"], cwd=self.folder, text=True, bufsize=1,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.command("echo loaded")
+
+    def command(self, text):
+        """Send one command and return what it printed; an ngspice error or a dead process raises."""
+        self.process.stdin.write(f"{text}\necho @@ ready\n")
+        self.process.stdin.flush()
+        lines = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == self.MARKER:
+                break
+            lines.append(line.rstrip())
+        else:
+            raise SimulationError(f"ngspice ended during '{text}' (see {self.log.name})")
+        bad = [line for line in lines if ERROR.search(line)]
+        if bad:
+            raise SimulationError(f"'{text}': {bad[0].strip()} (see {self.log.name})")
+        return lines
+
+    def run_to(self, time, first=None):
+        """Pause the transient at time; first is the tran command that starts it."""
+        self.command(f"stop when time = {time:.12g}")
+        self.command(first or "resume")
+
+    def value(self, name, expression):
+        """A meas result; a failed or missing meas raises."""
+        lines = self.command(f"meas tran {name} {expression}")
+        for line in lines:
+            words = line.replace("=", " = ").split()
+            if len(words) >= 3 and words[0].lower() == name.lower() and words[1] == "=":
+                try:
+                    return float(words[2])
+                except ValueError:
+                    break
+        raise SimulationError(f"meas {name} printed no value (see {self.log.name})")
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+            self.process.wait(timeout=60)
+        except (BrokenPipeError, subprocess.TimeoutExpired):
+            self.process.kill()
+        self.log.close()
+
+
+def records(output, tag):
+    """Lines 'record TAG key value key value ...' as dicts of floats, in order."""
+    found = []
+    for line in output.splitlines():
+        words = line.split()
+        if len(words) < 2 or words[0] != "record" or words[1] != tag:
+            continue
+        pairs = words[2:]
+        if len(pairs) % 2:
+            raise SimulationError(f"garbled record: {line.strip()}")
+        entry = {}
+        for key, value in zip(pairs[::2], pairs[1::2]):
+            try:
+                entry[key] = float(value)
+            except ValueError:
+                raise SimulationError(f"garbled record: {line.strip()}") from None
+        found.append(entry)
+    return found
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}")

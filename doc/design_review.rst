@@ -1,0 +1,82 @@
+Design review
+=============
+
+The plan of descant-edge was reviewed before any circuit was drawn. Each finding below is a failing case
+worked through the plan, the fix that went into the design, and the run or test in this project that covers it.
+A second review of the plan added case C1. Parts that are not built yet are named as such, and their cases
+stand in ``signoff/pending`` until they are.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The pull-up limiters have their gates near 0.91 V, so at 1.71 V they see 0.80 V of source-gate voltage.
+       A regular pfet_01v8 carries about 1 nA there at ss and -40 C, rising edges crawl, every trim decision
+       times out and the search ends on an end code.
+     - breaks decision time, trim range and conversion at ss_cold
+     - Pull-up limiters are pfet_01v8_lvt with L of at least 0.35 um, and the ring is sized at ss_cold.
+     - ``decision_time`` at ss_cold; the epc_delay bench prints ``limiter_up_ua`` and ``limiter_down_ua``
+       from replica limiters at every corner; the planted fault ``regular_vt_limiter``.
+   * - R2
+     - A search over the conversion's trim levels truncates. With a 0.7 mV unit and +4.1 mV of offset the trip
+       after calibration is 2.3 mV.
+     - breaks offset after calibration with mismatch
+     - Search trials drive trim_n = 32 - t, half a step below the conversion level trim_n = 31 - code, so the
+       search rounds. A timed-out trial keeps its bit.
+     - ``offset_after_cal`` (20 seeds) and ``offset_after_cal_corners``; ``make mismatch-corners``. The
+       engine's self-checking bench is not built yet.
+   * - R3
+     - start_gen resets the ring at every rising edge while cmp is high, so a second decision cycle restarts
+       the comparison.
+     - costs offset margin
+     - One cycle per decision in calibration and conversion. The offset budget counts the whole one-cycle
+       timeout band.
+     - ``cal_cycles``; ``offset_after_cal_corners`` at ss_cold.
+   * - R4
+     - Near the trip point every comparison times out at ss_cold, so a bisection on decided results never
+       narrows to 0.1 mV.
+     - breaks the offset rows
+     - The offset bench brackets both edges of the band of timed-out inputs to 0.1 mV. See C1 for which edge
+       is reported.
+     - the offset bench prints ``offset_mv`` and ``band_mv`` at every corner and seed;
+       ``tests/test_benches.py`` runs the search against known bands.
+   * - R5
+     - A 0.5 mV comparison at ss_cold takes longer than the 960 ns left in a 1 MHz cycle, so the energy
+       measurement has no end point.
+     - breaks the energy ratio at ss_cold
+     - The epc_delay and epc_energy benches clock start_gen with a 4 us period.
+     - ``energy_ratio`` at ss_cold.
+   * - R6
+     - With a 1 um CDAC unit the smallest kit capacitor is a 1.68 mV trim step, most of the +-2 mV.
+     - breaks offset after calibration
+     - CDAC unit 1.75 um square (7.2 fF, 7.4 pF a half), trim unit one 1 um MIM.
+     - the offset bench prints ``trim_unit_mv``, input-referred, at every corner and seed.
+   * - R7
+     - Zero input converts to 511, not 512, because the N side takes the complement and the dummy stays on
+       vrefn. A bench expecting 512 reads every input 1 LSB low.
+     - costs margin
+     - The transfer is data = 511 + round(vd / 3.516 mV), clipped to 0 and 1023.
+     - ``dc_conversion`` and ``function_tt`` with one input at zero; ``tests/test_benches.py``
+       (``test_ideal_code_transfer``). The model is not built yet.
+   * - R8
+     - The whole converter takes 13 to 20 minutes a corner, so the CI time was underestimated.
+     - costs margin against the 30-minute aim
+     - The adc bench is one ngspice run a corner, and signoff runs the benches side by side.
+     - the CI log prints the wall time of each ``signoff run``, recorded in the README.
+   * - C1
+     - A timed-out comparison gets a fixed decision, so the engine's bit changes at one edge of the timeout band,
+       not at its middle. If calibration kept a timed-out bit and conversions cleared it, conversions would
+       switch at the other edge, and a band 1.8 mV wide at ss_cold would leave 2.5 mV of true offset while the
+       midpoint read about 1.6 mV.
+     - breaks offset after calibration at ss_cold, hidden by the bench
+     - A timeout keeps the bit in conversions as in calibration, so both switch at the same edge. The offset
+       bench reports as ``offset_mv`` the input at which the engine's first bit changes, timeouts included,
+       and prints ``band_mv`` beside it.
+     - the offset bench, which also checks that the engine's bit agrees with ready and comp on every trial;
+       ``tests/test_benches.py``.

@@ -1,0 +1,142 @@
+import pytest
+
+from benches import adc, offset, spice_run
+
+
+# trip search against a known band
+
+def banded(lower, upper):
+    def decide(value):
+        if value < lower:
+            return 0
+        if value < upper:
+            return None
+        return 1
+    return decide
+
+
+@pytest.mark.parametrize("lower, upper", [(0.73, 1.55), (-1.9, -0.3), (0.42, 0.42), (-0.05, 0.6)])
+def test_edges_found_to_resolution(lower, upper):
+    found_lower, found_upper, trials = offset.find_edges(banded(lower, upper))
+    assert abs(found_lower - lower) <= 0.05 + 1e-9
+    assert abs(found_upper - upper) <= 0.05 + 1e-9
+    assert trials <= offset.MAX_TRIALS
+
+
+def test_swapped_sign_is_not_monotonic():
+    def decide(value):
+        return 1 if value < 0.3 else 0
+    with pytest.raises(spice_run.SimulationError):
+        offset.find_edges(decide)
+
+
+def test_trip_outside_every_bracket_fails():
+    with pytest.raises(spice_run.SimulationError):
+        offset.find_edges(banded(100.0, 101.0))
+
+
+def test_trip_beyond_first_bracket_is_found():
+    found_lower, _, _ = offset.find_edges(banded(6.2, 6.2))
+    assert abs(found_lower - 6.2) <= 0.05 + 1e-9
+
+
+def test_decision_reads_ready_and_comp():
+    base = {"cal_done": 1.8, "ready": 1.8, "comp": 1.8, "bit": 1.8}
+    assert offset.decision(base, 1.8) == 1
+    assert offset.decision(dict(base, comp=0.0, bit=0.0), 1.8) == 0
+    assert offset.decision(dict(base, ready=0.0, comp=0.0, bit=1.8), 1.8) is None
+
+
+def test_decision_catches_engine_disagreement():
+    with pytest.raises(spice_run.SimulationError):
+        offset.decision({"cal_done": 1.8, "ready": 0.0, "comp": 0.0, "bit": 0.0}, 1.8)
+    with pytest.raises(spice_run.SimulationError):
+        offset.decision({"cal_done": 0.0, "ready": 1.8, "comp": 1.8, "bit": 1.8}, 1.8)
+
+
+def test_trim_code_bit_order():
+    entry = {f"code{b}": 0.0 for b in range(5)}
+    entry["code4"] = 1.8
+    entry["code0"] = 1.8
+    assert offset.trim_code(entry, 1.8) == 17
+
+
+def test_pretrim_adds_applied_trim():
+    # code 10 applies (31 - 20) = 11 units against the input
+    assert offset.pretrim(0.2, 10, 0.64) == pytest.approx(0.2 + 11 * 0.64)
+    assert offset.pretrim(0.2, 21, 0.64) == pytest.approx(0.2 - 11 * 0.64)
+
+
+# converter figures
+
+def test_ideal_code_transfer():
+    assert adc.ideal_code(0.0) == 511
+    assert adc.ideal_code(adc.LSB) == 512
+    assert adc.ideal_code(-adc.LSB) == 510
+    assert adc.ideal_code(0.49 * adc.LSB) == 511
+    assert adc.ideal_code(0.51 * adc.LSB) == 512
+    assert adc.ideal_code(2.0) == 1023
+    assert adc.ideal_code(-2.0) == 0
+
+
+def test_cal_cycles_counts_edges():
+    # reset released at 1.2 us, edges at 1.5, 2.5 ... ; cal_done just after the edge at 10.5 us
+    assert adc.cal_cycles(1.2e-6, 10.503e-6) == 10
+    assert adc.cal_cycles(1.2e-6, 1.503e-6) == 1
+    with pytest.raises(spice_run.SimulationError):
+        adc.cal_cycles(2e-6, 1e-6)
+
+
+def test_power_sign_and_scale():
+    volts = {"q_vdd": 1.8, "q_vrefp": 1.8, "q_vcm": 0.9}
+    run = {"seconds": 10e-6, "q_vdd": -50e-12, "q_vrefp": -10e-12, "q_vcm": 0.0}
+    idle = {"seconds": 1e-6, "q_vdd": -1e-12, "q_vrefp": 0.0, "q_vcm": 0.0}
+    assert adc.power_uw(run, idle, 0, volts) == pytest.approx(10.8)
+    # ten skipped idle cycles add 18 pJ over 10 us
+    assert adc.power_uw(run, idle, 10, volts) == pytest.approx((108 + 18) / 20)
+    swapped = dict(run, q_vdd=-10e-12, q_vrefp=-50e-12)
+    assert adc.power_uw(swapped, idle, 0, volts) == pytest.approx(10.8)
+
+
+def record_text(codes, inputs):
+    lines = ["record calibration t_reset 2.2e-6 t_cal 10.503e-6 fail 0 code4 1.8 code3 0 code2 0 code1 0 code0 1.8",
+             "record charge window 1 seconds 1e-6 q_vdd -1e-12 q_vrefp 0 q_vrefn 0 q_vcm 0",
+             "record charge window 0 seconds 10e-6 q_vdd -50e-12 q_vrefp -10e-12 q_vrefn 0 q_vcm 0"]
+    for k, (code, vd) in enumerate(zip(codes, inputs)):
+        bits = " ".join(f"b{b} {1.8 if code >> b & 1 else 0}" for b in range(10))
+        lines.append(f"record conversion index {k} vd {vd} done 1.8 {bits}")
+    return "\n".join(lines)
+
+
+def test_figures_from_records():
+    inputs = [n * adc.LSB for n in adc.INPUTS_LSB]
+    codes = [adc.ideal_code(vd) for vd in inputs]
+    codes[2] += 2
+    codes[4] -= 1
+    result = adc.figures(record_text(codes, inputs), 1.8, 1.8, 0.9)
+    assert result["dc_error_lsb"] == [0, 0, 2, 0, -1, 0]
+    assert result["cal_cycles"] == 9
+    assert result["cal_trim_code"] == 17
+    assert result["power_back_to_back_uw"] == pytest.approx(10.8)
+    missing = adc.schedule()["missing_idle_cycles"]
+    assert result["power_uw"] == pytest.approx((108 + 1.8 * missing) / (10 + missing))
+
+
+def test_missing_conversion_fails():
+    inputs = [n * adc.LSB for n in adc.INPUTS_LSB]
+    text = record_text([511] * 5, inputs[:5])
+    with pytest.raises(spice_run.SimulationError):
+        adc.figures(text, 1.8, 1.8, 0.9)
+
+
+def test_garbled_record_fails():
+    with pytest.raises(spice_run.SimulationError):
+        spice_run.records("record trial ready 1.8 comp", "trial")
+    with pytest.raises(spice_run.SimulationError):
+        spice_run.records("record trial ready high", "trial")
+
+
+def test_missing_signoff_environment_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(spice_run.SimulationError):
+        spice_run.signoff_files()

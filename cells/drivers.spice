@@ -4,7 +4,7 @@
 * sample phase, 22 bottom-plate switches
 xsmp1n smp_b smp_i vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 xsmp1p smp_b smp_i vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xsmp2n smp smp_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W 1/2: 170 fF in about 1 ns at ss_cold
+xsmp2n smp smp_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W 1/2: the 22 input gates, edges about 2 ns at ss_cold
 xsmp2p smp smp_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * top-plate switches

@@ -1,4 +1,4 @@
-"""Trip point of the calibrated comparator: one calibration, then a bisection over the first decision's input."""
+"""Trip point of the calibrated comparator: one calibration, then a bisection over decisions of its conversions."""
 
 import sys
 from pathlib import Path
@@ -12,74 +12,104 @@ PERIOD = 1e-6
 FIRST_EDGE = 0.5e-6
 FIRST_CONVERSION = 13  # rising edge that takes the first request; calibration has ended by then
 CONVERSION_CYCLES = 12
+TRIALS_PER_CONVERSION = 9
 RESOLUTION_MV = 0.1
 FIRST_BRACKET_MV = 1.0
 WIDENINGS = 4
-MAX_TRIALS = 30
-AFTER_MV = 1000.0      # input of the nine later decisions, so that they collapse within a lap
+MAX_TRIALS = 40
+GAIN_STEP_MV = 100.0
+LAST_MV = 1000.0       # input of the tenth decision, which no trial reads
 
 
 def edge(index):
     return FIRST_EDGE + index * PERIOD
 
 
-def trial_times(index):
-    """Pauses and read times of one back-to-back conversion: S1 at its first edge, D1 two edges later."""
-    first = FIRST_CONVERSION + index * CONVERSION_CYCLES
-    d1, d2, d3 = edge(first + 2), edge(first + 3), edge(first + 4)
-    return {
-        "zero": edge(first) + 0.2 * PERIOD,     # S1, top plates on vcm
-        "test": d1 - 0.3 * PERIOD,              # S2, after the top plates opened
-        "after": d2 + 10e-9,                    # the engine has read D1, D2's START is not up yet
-        "read": d2 - 5e-9,
-        "diff1": d1 + 35e-9,
-        "diff2": d3 + 35e-9,
-    }
-
-
 class Fixture:
-    """Calibration once, then one conversion a trial whose first decision sees the test input."""
+    """Calibration once, then back-to-back conversions whose first nine decisions are trials.
+
+    Each trial sets the load bottom plates while the engine has just read the previous decision and START is
+    still low. The trial's input is taken from the top plates themselves just before START rises, less their
+    differential at the first decision edge with no input, and referred to the input by the plates' gain. The
+    kickback that earlier decisions left on the floating plates is so part of the measured input, and the trip
+    point is that of a first decision.
+    """
 
     def __init__(self, session, vdd, vcm):
-        self.session, self.vdd, self.vcm, self.trials = session, vdd, vcm, []
-        half = vdd / 2
-        session.command("save v(top_p) v(top_n) v(ready) v(comp) v(cmp) v(d9_i) v(cal_done) "
-                        + " ".join(f"v(trim{b})" for b in range(5)))
-        last = edge(FIRST_CONVERSION + (MAX_TRIALS + 1) * CONVERSION_CYCLES)
-        session.run_to(trial_times(0)["zero"], first=f"tran 20n {last:.9g}")
-        t1 = session.value("t_trial1", f"when v(cmp)={half} rise=1")
-        step = lambda node: (session.value(f"{node}_after", f"find v({node}) at={t1 + 30e-9:.9g}")
-                             - session.value(f"{node}_before", f"find v({node}) at={t1 - 20e-9:.9g}"))
+        self.session, self.vdd, self.vcm, self.half = session, vdd, vcm, vdd / 2
+        self.trials, self.slot, self.conversion, self.bottom_mv = [], 0, -1, 0.0
+        session.command("save v(top_p) v(top_n) v(ready) v(comp) v(cmp) v(ring_start) v(cal_done) "
+                        + " ".join(f"v(d{b}_i)" for b in range(10)) + " " + " ".join(f"v(trim{b})" for b in range(5)))
+        last = edge(FIRST_CONVERSION + (MAX_TRIALS // TRIALS_PER_CONVERSION + 2) * CONVERSION_CYCLES)
+        first = edge(FIRST_CONVERSION) + 0.2 * PERIOD
+        session.run_to(first, first=f"tran 20n {last:.9g}")
+        t1 = session.value("t_trial1", f"when v(cmp)={self.half} rise=1")
+        step = lambda node: (self.at(node, t1 + 30e-9) - self.at(node, t1 - 20e-9))
         # the first trim trial moves both top plates by 16 units
         self.unit_top = (step("top_p") + step("top_n")) / 2 / 16
-        self.code = trim_code({f"code{b}": session.value(f"code{b}", f"find v(trim{b}) at={trial_times(0)['zero']:.9g}")
-                               for b in range(5)}, vdd)
-        self.cal_done = session.value("cal_done_end", f"find v(cal_done) at={trial_times(0)['zero']:.9g}")
+        self.code = trim_code({f"code{b}": self.at(f"trim{b}", first) for b in range(5)}, vdd)
+        self.cal_done = self.at("cal_done", first)
+        self.gain = None
+
+    def at(self, node, time):
+        return self.session.value("probe", f"find v({node}) at={time:.12g}")
+
+    def diff(self, time):
+        return self.at("top_n", time) - self.at("top_p", time)
 
     def bottoms(self, value_mv):
+        self.bottom_mv = value_mv
         self.session.command(f"alter vbp dc = {self.vcm - value_mv * 5e-4:.9g}")
         self.session.command(f"alter vbn dc = {self.vcm + value_mv * 5e-4:.9g}")
 
-    def decide(self, value_mv):
-        index = len(self.trials)
-        if index >= MAX_TRIALS:
-            raise spice_run.SimulationError(f"more than {MAX_TRIALS} trials")
-        times, session = trial_times(index), self.session
+    def decision_edge(self, slot):
+        """Rising edge that starts decision D(slot) of the present conversion (slot 1 to 10)."""
+        return FIRST_CONVERSION + self.conversion * CONVERSION_CYCLES + 1 + slot
+
+    def begin_conversion(self):
+        """Paused in S1 with the top plates on vcm: zero the input, measure the gain once, stop at D1."""
+        self.conversion += 1
+        session, s2 = self.session, edge(FIRST_CONVERSION + self.conversion * CONVERSION_CYCLES + 1)
         self.bottoms(0.0)
-        session.run_to(times["test"])
-        self.bottoms(value_mv)
-        session.run_to(times["after"])
-        self.bottoms(AFTER_MV)
+        if self.gain is None:
+            session.run_to(s2 + 0.6 * PERIOD)
+            before = self.diff(s2 + 0.6 * PERIOD)
+            self.bottoms(GAIN_STEP_MV)
+            session.run_to(s2 + 0.8 * PERIOD)
+            self.gain = (self.diff(s2 + 0.8 * PERIOD) - before) / (GAIN_STEP_MV * 1e-3)
+            self.bottoms(0.0)
+        d1 = edge(self.decision_edge(1))
+        session.run_to(d1 + 10e-9)
+        self.zero = self.diff(d1 + 9.5e-9)
+        self.slot = 1
+
+    def decide(self, value_mv):
+        if len(self.trials) >= MAX_TRIALS:
+            raise spice_run.SimulationError(f"more than {MAX_TRIALS} trials")
+        if self.slot == 0:
+            self.begin_conversion()
+        session, slot = self.session, self.slot
+        start = edge(self.decision_edge(slot))
+        now = (self.diff(start + 9.5e-9) - self.zero) / self.gain * 1e3
+        self.bottoms(self.bottom_mv + value_mv - now)
+
+        following = edge(self.decision_edge(slot + 1))
+        session.run_to(following + 10e-9)
+        rise = session.value("start_rise", f"when v(ring_start)={self.half} rise=1 td={start:.12g}")
         entry = {"cal_done": self.cal_done,
-                 "ready": session.value("ready_end", f"find v(ready) at={times['read']:.9g}"),
-                 "comp": session.value("comp_end", f"find v(comp) at={times['read']:.9g}"),
-                 "bit": session.value("bit9", f"find v(d9_i) at={times['after']:.9g}")}
-        session.run_to(trial_times(index + 1)["zero"])
-        diff = lambda at: (session.value("n_at", f"find v(top_n) at={at:.9g}")
-                           - session.value("p_at", f"find v(top_p) at={at:.9g}"))
-        entry["gain"] = (diff(times["diff2"]) - diff(times["diff1"])) / ((AFTER_MV - value_mv) * 1e-3)
-        self.trials.append((value_mv, entry))
-        return decision(entry, self.vdd)
+                 "ready": self.at("ready", following - 5e-9),
+                 "comp": self.at("comp", following - 5e-9),
+                 "bit": self.at(f"d{10 - slot}_i", following + 10e-9)}
+        applied = (self.diff(rise - 3e-9) - self.zero) / self.gain * 1e3
+        self.trials.append((applied, entry))
+
+        if slot == TRIALS_PER_CONVERSION:
+            self.bottoms(LAST_MV)
+            session.run_to(edge(self.decision_edge(11)) + 0.2 * PERIOD)
+            self.slot = 0
+        else:
+            self.slot = slot + 1
+        return applied, decision(entry, self.vdd)
 
 
 def decision(entry, vdd):
@@ -109,12 +139,13 @@ def find_edges(decide, resolution=RESOLUTION_MV, bracket=FIRST_BRACKET_MV, widen
     results = {}
 
     def at(value):
-        value = round(value, 6)
-        if value not in results:
-            if len(results) >= max_trials:
-                raise spice_run.SimulationError(f"no bracket after {max_trials} trials")
-            results[value] = decide(value)
-        return results[value]
+        """decide(value) may return (the input it really applied, result)."""
+        if len(results) >= max_trials:
+            raise spice_run.SimulationError(f"no bracket after {max_trials} trials")
+        outcome = decide(value)
+        applied, result = outcome if isinstance(outcome, tuple) else (value, outcome)
+        results[round(applied, 6)] = result
+        return result
 
     low, high = -bracket, bracket
     for _ in range(widenings + 1):
@@ -161,7 +192,7 @@ def main():
         session.close()
 
     # input-referred trim unit: top-plate step per unit over the plates' share of a bottom-plate step
-    gain = sum(entry["gain"] for _, entry in fixture.trials) / len(fixture.trials)
+    gain = fixture.gain
     unit_mv = fixture.unit_top / gain * 1e3
 
     spice_run.figure("offset_mv", lower)

@@ -15,6 +15,9 @@ set ngbehavior=hsa
 """
 
 
+ERROR = re.compile(r"\berror\b|failed|singular|timestep too small|no such vector", re.IGNORECASE)
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -74,9 +77,6 @@ def run(text, folder, name, minutes=120):
     return output
 
 
-ERROR = re.compile(r"\berror\b|failed|singular|timestep too small|no such vector", re.IGNORECASE)
-
-
 class Session:
     """One interactive ngspice (pipe mode) that a script steps with stop, alter and resume."""
 
@@ -104,6 +104,7 @@ class Session:
             lines.append(line.rstrip())
         else:
             raise SimulationError(f"ngspice ended during '{text}' (see {self.log.name})")
+        self.log.flush()
         bad = [line for line in lines if ERROR.search(line)]
         if bad:
             raise SimulationError(f"'{text}': {bad[0].strip()} (see {self.log.name})")

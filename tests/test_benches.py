@@ -140,3 +140,49 @@ def test_missing_signoff_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(spice_run.SimulationError):
         spice_run.signoff_files()
+
+
+# ngspice sessions on a circuit with a known answer
+
+RC = """* rc step
+Vin in 0 dc 0
+R1 in out 1k
+C1 out 0 1n
+"""
+
+
+def test_session_pauses_alters_and_measures(tmp_path):
+    session = spice_run.Session(RC + ".end\n", tmp_path, "rc")
+    try:
+        session.command("save v(out)")
+        session.run_to(2e-6, first="tran 10n 10e-6")
+        assert session.value("early", "find v(out) at=1.9e-6") == pytest.approx(0.0, abs=1e-6)
+        session.command("alter vin dc = 1")
+        session.run_to(3e-6)
+        # one time constant after the step
+        assert session.value("late", "find v(out) at=3e-6") == pytest.approx(1 - 2.718281828 ** -1, abs=5e-3)
+        with pytest.raises(spice_run.SimulationError):
+            session.value("missing", "find v(nothere) at=1e-6")
+    finally:
+        session.close()
+
+
+def test_batch_run_reports_ngspice_errors(tmp_path):
+    good = RC + ".control\ntran 10n 2u\nmeas tran v_end find v(out) at=2u\necho \"record rc v $&v_end\"\n.endc\n.end\n"
+    output = spice_run.run(good, tmp_path, "good")
+    assert spice_run.records(output, "rc")[0]["v"] == pytest.approx(0.0, abs=1e-6)
+    bad = RC + ".control\ntran 10n 2u\nmeas tran v_end find v(nothere) at=2u\n.endc\n.end\n"
+    with pytest.raises(spice_run.SimulationError):
+        spice_run.run(bad, tmp_path, "bad")
+
+
+def test_edges_with_inexact_inputs():
+    # the fixture applies its input through measured plates, so it lands near the request
+    decide = banded(0.37, 0.37)
+
+    def inexact(value):
+        applied = value + 0.013
+        return applied, decide(applied)
+
+    found_lower, _, _ = offset.find_edges(inexact)
+    assert abs(found_lower - 0.37) <= 0.05 + 1e-9

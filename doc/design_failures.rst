@@ -13,7 +13,11 @@ held the 18 us transient to 0.5 ns steps even while the circuit idled, and the c
 ring activity, was simulated again for every trial. With a 20 ns print step the same trial took 3 min 33 s
 (``Total analysis time`` 213 s). The bench now runs one interactive ngspice session a sample: it calibrates
 once and then runs back-to-back conversions, pausing the transient (``stop when time``), stepping the test input
-with ``alter`` and resuming, so each further trial costs one conversion.
+with ``alter`` and resuming. A trial first cost one whole conversion of 12 cycles (about 2.3 min at tt). Every
+decision of a conversion is now a trial: the input is stepped just after the engine has read the previous
+decision, while START is still low, and the input that the decision really saw is read back from the floating
+top plates just before START rises. Kickback left by earlier decisions is so part of the measured input. A
+trial now costs one cycle, most of it the near-balanced comparison itself.
 
 Session stalled on a buffered pipe
 ----------------------------------

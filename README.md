@@ -21,7 +21,23 @@ that runs the conversions.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the transistor schematics (no block is drawn yet) and from the whole `signoff run`
+of the CI check, RUN_NAME. The model, the logic bench and the flow are not built yet, so their rows stand open in
+`signoff/pending`.
+
+| figure (specification row) | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| error of six DC inputs after calibration (`function_tt`, `dc_conversion`) | +-2 LSB | 0, 0, 0, 0, 0, 0 | 0, 0, 0, 0, 0, 0 | 0, 0, 0, 0, 0, 0 |
+| clock cycles from reset release to cal_done (`cal_cycles`) | at most 16 | 9 | 9 | 9 |
+| power from supply and references at 40 kS/s (`power`) | at most 30 uW, tt | 5.44 uW | 4.14 uW (not bound) | 5.62 uW (not bound) |
+| calibration trim code, nominal devices | 1 to 30 | 16 | 16 | 16 |
+OFFSET_ROWS
+EPC_ROWS
+
+The six inputs are -455, -230, -57, 0, 141 and 398 LSB (codes 56, 281, 454, 511, 652 and 909), each in the middle
+of its code. Power at 40 kS/s is the mean of the calibration and conversion run with the idle cycles of 40 kS/s
+added at the energy of an idle cycle measured in the same run; the run itself converts back to back, and its own
+mean is 9.78 uW at tt.
 
 ## Using it
 
@@ -38,7 +54,13 @@ Verilator, Icarus Verilog and the SKY130 PDK under `$PDK_ROOT`. Only a run whose
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`,
 a row each with its reason.
 
-SIGNOFF_TIME
+### Test time
+
+The whole `signoff run` of the CI check runs about 80 benches and takes SIGNOFF_MINUTES minutes on 8 cores, more
+than the 30 minutes that CI aims at. The long runs are the whole converter (about 37 minutes a corner of CPU for
+one calibration and six conversions) and the 23 offset runs (20 seeds and three corners, about 25 minutes each).
+ngspice spends about 3.5 ms on each Newton iteration of the 350-transistor offset fixture and six to seven
+iterations on each time point of a ring transition, so the cost follows the number of comparisons near balance.
 
 ## Layout of the repository
 

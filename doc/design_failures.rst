@@ -68,3 +68,14 @@ meets the binding row of at least 4 but misses the stretch row of 8 and the desi
 5 mV the collapse time grows much more slowly than 1/vd (9 ns at 20 mV, 80 ns at 0.5 mV and 284 ns at 50 uV at
 tt), so the ring has positive feedback of its own, strongest at ff_hot where the pull-up limiters carry 298 uA.
 No change has been tried yet, so no attempt is counted.
+
+CI time over its aim
+--------------------
+
+The whole ``signoff run`` is estimated at about 100 minutes on 8 cores, against an aim of 30. The clean-clone run
+of commit 0f30c04 finished the three converter runs in 37 to 42 minutes each and its offset runs in 25 to 35
+minutes each. Near-balanced and timed-out comparisons dominate an offset run: a timed-out trial runs the ring for
+the whole 930 ns left in its cycle, about 15,000 time points. With mismatch the comparator has a band of
+0.06 to 0.31 mV at tt in which it does not collapse within the cycle, and each edge of that band is bracketed to
+0.1 mV. The first search started from a 2 mV bracket; starting from 1.6 mV saves one or two of those trials a
+seed (same search on the bands seen in that run). Nothing else has been changed yet.

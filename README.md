@@ -21,8 +21,10 @@ that runs the conversions.
 
 ## Results
 
-Every figure below comes from the transistor schematics (no block is drawn yet) and from the whole `signoff run`
-of the CI check, RUN_NAME. The model, the logic bench and the flow are not built yet, so their rows stand open in
+Every figure below comes from the transistor schematics, since no block is drawn yet. The converter rows come
+from the whole `signoff run` of `.ci/run` on a clean clone of commit 0f30c04. The comparator rows come from
+`signoff sim signoff/descant.toml epc_delay` (and `epc_energy`) at each corner on commit 6400a9b, whose EPC is
+the same. The model, the logic bench and the flow are not built yet, so their rows stand open in
 `signoff/pending`.
 
 | figure (specification row) | limit | tt | ss_cold | ff_hot |
@@ -31,13 +33,30 @@ of the CI check, RUN_NAME. The model, the logic bench and the flow are not built
 | clock cycles from reset release to cal_done (`cal_cycles`) | at most 16 | 9 | 9 | 9 |
 | power from supply and references at 40 kS/s (`power`) | at most 30 uW, tt | 5.44 uW | 4.14 uW (not bound) | 5.62 uW (not bound) |
 | calibration trim code, nominal devices | 1 to 30 | 16 | 16 | 16 |
-OFFSET_ROWS
-EPC_ROWS
+| decision time from START to ready at +1 / -1 mV (`decision_time`) | at most 800 ns | 57.2 / 59.5 ns | 77.3 / 78.7 ns | 42.7 / 42.9 ns |
+| comparison energy at 0.5 mV over 20 mV, + / - sign (`energy_ratio`, stretch 8) | at least 4 | 9.39 / 10.70 | 11.98 / 13.40 | 7.57 / 7.69, stretch missed |
 
 The six inputs are -455, -230, -57, 0, 141 and 398 LSB (codes 56, 281, 454, 511, 652 and 909), each in the middle
 of its code. Power at 40 kS/s is the mean of the calibration and conversion run with the idle cycles of 40 kS/s
 added at the energy of an idle cycle measured in the same run; the run itself converts back to back, and its own
 mean is 9.78 uW at tt.
+
+The offset after calibration comes from the offset bench: one calibration at reset release, then a bisection over
+the decisions of back-to-back conversions, to 0.1 mV on both edges of the band of timed-out inputs.
+`offset_mv` is the input at which the engine's bit changes (a timed-out decision keeps the bit), and `band_mv`
+is the width of the band above it. The first six of the 20 seeds at tt in the clean-clone run of commit 0f30c04
+gave:
+
+| seed | 1 | 2 | 3 | 4 | 5 | 6 |
+|---|---|---|---|---|---|---|
+| offset after calibration (mV, limit +-2) | 0.47 | 0.52 | -0.67 | 0.57 | -0.10 | 0.16 |
+| band of timed-out inputs (mV) | 0.31 | 0.11 | 0.22 | 0.14 | 0.06 | 0.17 |
+| trim code (limit 1 to 30) | 19 | 22 | 19 | 21 | 16 | 15 |
+| pre-trim offset (mV) | -4.04 | -7.84 | -5.18 | -6.51 | -0.75 | 0.80 |
+
+The input-referred trim unit measured by the bench is 0.644 mV, and the top plates take 0.963 of a bottom-plate
+step. The remaining seeds and the three nominal corners had not finished when this page was written, so their
+figures are not given here.
 
 ## Using it
 
@@ -56,8 +75,10 @@ a row each with its reason.
 
 ### Test time
 
-The whole `signoff run` of the CI check runs about 80 benches and takes SIGNOFF_MINUTES minutes on 8 cores, more
-than the 30 minutes that CI aims at. The long runs are the whole converter (about 37 minutes a corner of CPU for
+The whole `signoff run` of the CI check is slow. The clean-clone run of commit 0f30c04 had run for 62 minutes on
+8 cores, with the three converter runs and 6 of the 23 offset runs done, when this page was written. From those
+runs the whole check is estimated at about 100 minutes, well over the 30 minutes that CI aims at and close to
+its 120-minute limit. `make signoff` prints the wall time of each configuration's run. The long runs are the whole converter (about 37 minutes a corner of CPU for
 one calibration and six conversions) and the 23 offset runs (20 seeds and three corners, about 25 minutes each).
 ngspice spends about 3.5 ms on each Newton iteration of the 350-transistor offset fixture and six to seven
 iterations on each time point of a ring transition, so the cost follows the number of comparisons near balance.

@@ -36,3 +36,6 @@ Xtrim_n top_n tn4 tn3 tn2 tn1 tn0 vrefp vrefn vdd 0 trim_array
 * comparator
 Xstart clk cmp ring_start vdd 0 start_gen
 Xepc top_n top_p ring_start ready comp vdd 0 epc
+
+* device bypass: about 15% less CPU on this long search (same trim code and plate steps to 0.04% in a trial run)
+.option bypass=1

@@ -72,10 +72,12 @@ No change has been tried yet, so no attempt is counted.
 CI time over its aim
 --------------------
 
-The whole ``signoff run`` is estimated at about 100 minutes on 8 cores, against an aim of 30. The clean-clone run
-of commit 0f30c04 finished the three converter runs in 37 to 42 minutes each and its offset runs in 25 to 35
-minutes each. Near-balanced and timed-out comparisons dominate an offset run: a timed-out trial runs the ring for
+The whole ``signoff run`` of commit 0f30c04 would take about 130 minutes on 8 cores, against an aim of 30. Its
+clean-clone run finished the three converter runs in 37 to 42 minutes each and its offset runs in 25 to 35
+minutes each, and had finished 11 of the 23 offset runs after 100 minutes. Near-balanced and timed-out comparisons dominate an offset run: a timed-out trial runs the ring for
 the whole 930 ns left in its cycle, about 15,000 time points. With mismatch the comparator has a band of
 0.06 to 0.31 mV at tt in which it does not collapse within the cycle, and each edge of that band is bracketed to
 0.1 mV. The first search started from a 2 mV bracket; starting from 1.6 mV saves one or two of those trials a
-seed (same search on the bands seen in that run). Nothing else has been changed yet.
+seed (same search on the bands seen in that run), and device bypass in the offset fixture saved about 15% of CPU
+in a trial run. Together they should bring the check to about 90 minutes. Neither change has been timed in a
+whole run yet.

@@ -44,18 +44,21 @@ mean is 9.78 uW at tt.
 The offset after calibration comes from the offset bench: one calibration at reset release, then a bisection over
 the decisions of back-to-back conversions, to 0.1 mV on both edges of the band of timed-out inputs.
 `offset_mv` is the input at which the engine's bit changes (a timed-out decision keeps the bit), and `band_mv`
-is the width of the band above it. The first six of the 20 seeds at tt in the clean-clone run of commit 0f30c04
-gave:
+is the width of the band above it. The seeds at tt that had finished in the clean-clone run of commit 0f30c04
+when this page was written (11 of 20) gave:
 
-| seed | 1 | 2 | 3 | 4 | 5 | 6 |
-|---|---|---|---|---|---|---|
-| offset after calibration (mV, limit +-2) | 0.47 | 0.52 | -0.67 | 0.57 | -0.10 | 0.16 |
-| band of timed-out inputs (mV) | 0.31 | 0.11 | 0.22 | 0.14 | 0.06 | 0.17 |
-| trim code (limit 1 to 30) | 19 | 22 | 19 | 21 | 16 | 15 |
-| pre-trim offset (mV) | -4.04 | -7.84 | -5.18 | -6.51 | -0.75 | 0.80 |
+| seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 9 | 11 | 12 | 14 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| offset after calibration (mV, limit +-2) | 0.47 | 0.52 | -0.67 | 0.57 | -0.10 | 0.16 | -0.55 | -0.58 | -0.23 | 0.34 | -0.21 |
+| band of timed-out inputs (mV) | 0.31 | 0.11 | 0.22 | 0.14 | 0.06 | 0.17 | 0.24 | 0.28 | 0.10 | 0.26 | 0.12 |
+| trim code (limit 1 to 30) | 19 | 22 | 19 | 21 | 16 | 15 | 17 | 16 | 18 | 15 | 15 |
+| pre-trim offset (mV) | -4.04 | -7.84 | -5.18 | -6.51 | -0.75 | 0.80 | -2.48 | -1.22 | -3.45 | 0.99 | 0.44 |
 
-The input-referred trim unit measured by the bench is 0.644 mV, and the top plates take 0.963 of a bottom-plate
-step. The remaining seeds and the three nominal corners had not finished when this page was written, so their
+At ff_hot on nominal devices, `signoff sim signoff/descant.toml offset --corner ff_hot --samples 0` on commit
+6400a9b gave 0.57 mV after calibration with trim code 16, no timed-out band and a trim unit of 0.600 mV.
+
+At tt the input-referred trim unit measured by the bench is 0.644 mV, and the top plates take 0.963 of a bottom-plate
+step. The other seeds and the nominal tt and ss_cold corners had not finished when this page was written, so their
 figures are not given here.
 
 ## Using it
@@ -75,10 +78,11 @@ a row each with its reason.
 
 ### Test time
 
-The whole `signoff run` of the CI check is slow. The clean-clone run of commit 0f30c04 had run for 62 minutes on
-8 cores, with the three converter runs and 6 of the 23 offset runs done, when this page was written. From those
-runs the whole check is estimated at about 100 minutes, well over the 30 minutes that CI aims at and close to
-its 120-minute limit. `make signoff` prints the wall time of each configuration's run. The long runs are the whole converter (about 37 minutes a corner of CPU for
+The whole `signoff run` of the CI check is slow. The clean-clone run of commit 0f30c04 had run for 100 minutes on
+8 cores, with the three converter runs and 11 of the 23 offset runs done, when this page was written, so that
+commit's whole check would take about 130 minutes. The offset search was then started from a narrower bracket
+and given device bypass, which together should bring the check to about 90 minutes. That is still far over the
+30 minutes that CI aims at. `make signoff` prints the wall time of each configuration's run. The long runs are the whole converter (about 37 minutes a corner of CPU for
 one calibration and six conversions) and the 23 offset runs (20 seeds and three corners, about 25 minutes each).
 ngspice spends about 3.5 ms on each Newton iteration of the 350-transistor offset fixture and six to seven
 iterations on each time point of a ring transition, so the cost follows the number of comparisons near balance.

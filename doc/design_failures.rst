@@ -1,7 +1,10 @@
 Design failures
 ===============
 
-Each note gives what failed, why, and what was changed. Attempts are counted where a limit was missed.
+Each note gives what failed, why, and what was changed. Attempts are counted where a limit was missed. Every
+figure here comes from the transistor schematics. Figures given as ``signoff sim`` or clean-clone runs are
+named so; the others (run times of single trials, the sampler offset, the 32-bit output test) come from scratch
+decks of the same cells that were run while designing and are not kept in the project.
 
 Offset bench too slow to run
 ----------------------------

@@ -19,3 +19,6 @@ Rinp vinp_src vinp 1k
 Rinm vinm_src vinm 1k
 
 Xadc vinp vinm vrefp vrefn vcm clk rst_n start data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 done cal_done cal_fail trim4 trim3 trim2 trim1 trim0 vdd 0 descant_adc
+
+* device bypass, as in the offset fixture
+.option bypass=1

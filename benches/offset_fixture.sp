@@ -23,11 +23,18 @@ Rbn bn_src bn 1k
 
 * engine and drivers
 Xengine clk rst_n start ready comp smp_i smp_top_i cmp_i d9_i d8_i d7_i d6_i d5_i d4_i d3_i d2_i d1_i d0_i tp4_i tp3_i tp2_i tp1_i tp0_i tn4_i tn3_i tn2_i tn1_i tn0_i data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 done cal_done cal_fail trim4 trim3 trim2 trim1 trim0 sar_engine_io
-Xdrivers smp_i smp_top_i cmp_i d9_i d8_i d7_i d6_i d5_i d4_i d3_i d2_i d1_i d0_i tp4_i tp3_i tp2_i tp1_i tp0_i tn4_i tn3_i tn2_i tn1_i tn0_i smp smp_top cmp dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 tp4 tp3 tp2 tp1 tp0 tn4 tn3 tn2 tn1 tn0 vdd 0 drivers
+Xdrivers smp_i smp_top_i cmp_i tp4_i tp3_i tp2_i tp1_i tp0_i tn4_i tn3_i tn2_i tn1_i tn0_i smp smp_top cmp tp4 tp3 tp2 tp1 tp0 tn4 tn3 tn2 tn1 tn0 vdd 0 drivers
 
-* top plates: CDAC halves as loads, top switches, trim arrays
-Xcdac_p top_p bp bp bp bp bp bp bp bp bp bp bp 0 cdac_half
-Xcdac_n top_n bn bn bn bn bn bn bn bn bn bn bn 0 cdac_half
+* top plates: load caps, top switches, trim arrays
+* The 1024 units of a CDAC half as one MIM of the same area, 1024 (1.75 + 0.15)^2 um^2,
+* with the half's top routing and bottom-plate parasitics (cdac_half estimates).
+* Its mismatch draw on the total, 0.008%, equals that of the 1024 units.
+xload_p top_p bp sky130_fd_pr__cap_mim_m3_1 w=60.65 l=60.65
+xload_n top_n bn sky130_fd_pr__cap_mim_m3_1 w=60.65 l=60.65
+Ctop_p top_p 0 80f
+Ctop_n top_n 0 80f
+Cbot_p bp 0 520f
+Cbot_n bn 0 520f
 Xtop_p top_p vcm smp_top vdd 0 top_switch
 Xtop_n top_n vcm smp_top vdd 0 top_switch
 Xtrim_p top_p tp4 tp3 tp2 tp1 tp0 vrefp vrefn vdd 0 trim_array

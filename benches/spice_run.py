@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -94,6 +95,7 @@ class Session:
 
     def command(self, text):
         """Send one command and return what it printed; an ngspice error or a dead process raises."""
+        began = time.monotonic()
         self.process.stdin.write(f"{text}\necho @@ ready\n")
         self.process.stdin.flush()
         lines = []
@@ -104,6 +106,7 @@ class Session:
             lines.append(line.rstrip())
         else:
             raise SimulationError(f"ngspice ended during '{text}' (see {self.log.name})")
+        self.log.write(f"@@ {time.monotonic() - began:.1f} s\n")
         self.log.flush()
         bad = [line for line in lines if ERROR.search(line)]
         if bad:

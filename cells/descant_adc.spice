@@ -3,7 +3,8 @@
 
 * engine and its bridges
 Xengine clk rst_n start ready comp smp_i smp_top_i cmp_i d9_i d8_i d7_i d6_i d5_i d4_i d3_i d2_i d1_i d0_i tp4_i tp3_i tp2_i tp1_i tp0_i tn4_i tn3_i tn2_i tn1_i tn0_i data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 done cal_done cal_fail trim4 trim3 trim2 trim1 trim0 sar_engine_io
-Xdrivers smp_i smp_top_i cmp_i d9_i d8_i d7_i d6_i d5_i d4_i d3_i d2_i d1_i d0_i tp4_i tp3_i tp2_i tp1_i tp0_i tn4_i tn3_i tn2_i tn1_i tn0_i smp smp_top cmp dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 tp4 tp3 tp2 tp1 tp0 tn4 tn3 tn2 tn1 tn0 vdd vss drivers
+Xdrivers smp_i smp_top_i cmp_i tp4_i tp3_i tp2_i tp1_i tp0_i tn4_i tn3_i tn2_i tn1_i tn0_i smp smp_top cmp tp4 tp3 tp2 tp1 tp0 tn4 tn3 tn2 tn1 tn0 vdd vss drivers
+Xdac_drivers d9_i d8_i d7_i d6_i d5_i d4_i d3_i d2_i d1_i d0_i dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 vdd vss dac_drivers
 
 * P half
 Xcdac_p top_p bot_p9 bot_p8 bot_p7 bot_p6 bot_p5 bot_p4 bot_p3 bot_p2 bot_p1 bot_p0 bot_pd vss cdac_half

@@ -1,5 +1,6 @@
 """Trip point of the calibrated comparator: one calibration, then a bisection over decisions of its conversions."""
 
+import math
 import sys
 from pathlib import Path
 
@@ -47,6 +48,11 @@ class Fixture:
         step = lambda node: (self.at(node, t1 + 30e-9) - self.at(node, t1 - 20e-9))
         # the first trim trial moves both top plates by 16 units
         self.unit_top = (step("top_p") + step("top_n")) / 2 / 16
+        # ring reset after a decision edge, from the second trim trial
+        second = FIRST_EDGE + (math.floor((t1 - FIRST_EDGE) / PERIOD) + 1) * PERIOD
+        fall = session.value("reset_fall", f"when v(ring_start)={self.half} fall=1 td={second:.12g}")
+        rise = session.value("reset_rise", f"when v(ring_start)={self.half} rise=1 td={fall:.12g}")
+        self.set_delay = fall - second + 0.25 * (rise - fall)
         self.code = trim_code({f"code{b}": self.at(f"trim{b}", first) for b in range(5)}, vdd)
         self.cal_done = self.at("cal_done", first)
         self.gain = None
@@ -90,7 +96,14 @@ class Fixture:
             self.begin_conversion()
         session, slot = self.session, self.slot
         start = edge(self.decision_edge(slot))
-        now = (self.diff(start + 9.5e-9) - self.zero) / self.gain * 1e3
+
+        # The reset that follows a timeout kicks the plates unlike one that follows a collapse, so the
+        # input is read and set a quarter of the way into the reset pulse, when the ring is in reset.
+        settle = start + self.set_delay
+        if settle < start + 10.5e-9:
+            raise spice_run.SimulationError(f"ring reset {self.set_delay * 1e9:.1f} ns after the edge is too early")
+        session.run_to(settle)
+        now = (self.diff(settle) - self.zero) / self.gain * 1e3
         self.bottoms(self.bottom_mv + value_mv - now)
 
         following = edge(self.decision_edge(slot + 1))

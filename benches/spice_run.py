@@ -114,9 +114,17 @@ class Session:
         return lines
 
     def run_to(self, time, first=None):
-        """Pause the transient at time; first is the tran command that starts it."""
-        self.command(f"stop when time = {time:.12g}")
-        self.command(first or "resume")
+        """Pause the transient at time; first is the tran command that starts it.
+
+        An equality stop can be missed when its breakpoint merges with a nearby one, and the transient then
+        runs on to its end, so the stop is an inequality, deleted once it has been met.
+        """
+        self.command(f"stop when time >= {time:.12g}")
+        lines = self.command(first or "resume")
+        met = [found.group(1) for line in lines if (found := re.match(r"\s*(\d+)\s*: condition met: stop", line))]
+        if not met:
+            raise SimulationError(f"the transient did not stop at {time:.12g} s (see {self.log.name})")
+        self.command("delete " + " ".join(met))
 
     def value(self, name, expression):
         """A meas result; a failed or missing meas raises."""

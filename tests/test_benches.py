@@ -163,6 +163,9 @@ def test_session_pauses_alters_and_measures(tmp_path):
         assert session.value("late", "find v(out) at=3e-6") == pytest.approx(1 - 2.718281828 ** -1, abs=5e-3)
         with pytest.raises(spice_run.SimulationError):
             session.value("missing", "find v(nothere) at=1e-6")
+        # a pause past the end of the transient is never met
+        with pytest.raises(spice_run.SimulationError):
+            session.run_to(20e-6)
     finally:
         session.close()
 

@@ -75,12 +75,56 @@ No change has been tried yet, so no attempt is counted.
 CI time over its aim
 --------------------
 
-The whole ``signoff run`` of commit 0f30c04 would take about 130 minutes on 8 cores, against an aim of 30. Its
-clean-clone run finished the three converter runs in 37 to 42 minutes each and its offset runs in 25 to 35
-minutes each, and had finished 11 of the 23 offset runs after 100 minutes. Near-balanced and timed-out comparisons dominate an offset run: a timed-out trial runs the ring for
-the whole 930 ns left in its cycle, about 15,000 time points. With mismatch the comparator has a band of
-0.06 to 0.31 mV at tt in which it does not collapse within the cycle, and each edge of that band is bracketed to
-0.1 mV. The first search started from a 2 mV bracket; starting from 1.6 mV saves one or two of those trials a
-seed (same search on the bands seen in that run), and device bypass in the offset fixture saved about 15% of CPU
-in a trial run. Together they should bring the check to about 90 minutes. Neither change has been timed in a
-whole run yet.
+The whole ``signoff run`` is the CI check, and CI aims at 30 minutes on 8 cores. Three changes have been made
+for it so far.
+
+1. Commits 6400a9b and f7cb77e started the offset search from a 1.6 mV bracket and gave the offset fixture
+   device bypass. The clean-clone run of the commit before them (0f30c04) had taken 37 to 42 minutes for each
+   converter run and 25 to 35 minutes for each offset run, about 130 minutes in all. The project's CI run of
+   commit 0990e19 ended after 6841 s with a failed spec check. The part of its log that was read does not name
+   the row.
+2. Commit 06284ba put the offset fixture on the circuit that the plan gives it. Load capacitors replace the two
+   CDAC halves (one MIM of the same area each, with the half's parasitic estimates), and only the control and
+   trim drivers remain, after the DAC bit drivers were split into their own cell, ``dac_drivers``. The converter
+   fixture got device bypass too. Scratch decks of the first 6 us of the offset fixture at tt, saving three
+   nodes, ran in 101 s before and 67 s after (the lumped loads saved 19%, the DAC bit drivers a further 15%).
+   The mismatch draws of each seed changed with the netlist (tt sample 2 went from trim code 22 to 14), so each
+   seed is a different sample than in the earlier runs. The nominal tt offset run took 11.2 minutes on an otherwise idle machine. The clean-clone run of this
+   commit took 77 minutes, 60 of them spent waiting for one offset run that never ended (next note).
+3. Commit 53dd05b fixed that run and sets each trial's input after the ring reset, so that fewer trials are
+   wasted (note after next). Its clean-clone run passed (``SIGNOFF OPEN``) in 74 minutes, 4396 s of them in ``signoff run``.
+
+The clean-clone runs show where the time goes. On the loaded machine an offset run takes 11 to 27 minutes. A
+timed-out trial takes 190 to 280 s of it, because the ring runs for the whole 930 ns left in the cycle at
+about 13,000 time points a microsecond. A decided trial near an edge takes 40 to 80 s, and the calibration 80
+to 250 s. A seed needs at least one timed-out trial, and two where its band of timed-out inputs is wider than
+0.2 mV, which it is at most seeds. A converter run takes 35 to 42 minutes. With nominal devices the first trim
+trial is exactly balanced and times out, and at tt that one trial holds about half of the time points up to
+the end of the second conversion (profile of the first 37 us of the adc deck: 31,300 accepted points, 15,200 of them in
+that trial). A profile that saves every node at every time point gives the earlier figure of about 3.5 ms a
+Newton iteration. With only the measured nodes saved, an iteration of the offset fixture costs 1.3 ms and one of the
+whole converter 4 ms, and a ring transition takes about five iterations a time point. ngspice reduces trtol to
+1 for XSPICE devices by itself, so the converter benches cannot loosen it. The miss stays in
+``signoff/pending`` under ``ci_time``.
+
+Offset run that never ended
+---------------------------
+
+In the clean-clone run of commit 06284ba, tt sample 8 hit its 60-minute limit in one trial, which normally
+takes under five minutes. The bench paused ngspice with ``stop when time = t``, which ngspice meets only on a
+time point equal to t within three units in the last place. It sets a breakpoint at t for that, but its
+breakpoint code drops a new breakpoint that lies just after an existing one (``cktsetbk.c`` of the public
+ngspice source that was read). A replay of the same commands with pauses every 20 ns went through that trial
+in 165 s, so the circuit was not the cause. A missed pause, after which the transient runs on with every later
+decision near balance, is the likely one. The session now pauses with ``stop when time >= t`` and deletes the
+stop once it is met, and a pause that is never met raises an error (``tests/test_benches.py``).
+
+Trial inputs off after a timeout
+--------------------------------
+
+The same run missed some requested trial inputs by up to 0.12 mV (tt sample 3), which wasted trials. Every miss of
+more than 0.03 mV came right after a timed-out trial. The bench read the plates and set the load bottom plates before START
+fell, and the ring reset that follows a timeout kicks the plates differently from one that follows a collapse.
+The bench now reads the plates and sets the input a quarter of the way into the reset pulse, whose timing it
+takes from a calibration cycle. In a nominal tt run with this change (``signoff sim``, before the stop change
+above), every trial landed within 0.0003 mV of its request and the search took 7 trials instead of 8.

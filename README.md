@@ -21,45 +21,44 @@ that runs the conversions.
 
 ## Results
 
-Every figure below comes from the transistor schematics, since no block is drawn yet. The converter rows come
-from the whole `signoff run` of `.ci/run` on a clean clone of commit 0f30c04. The comparator rows come from
-`signoff sim signoff/descant.toml epc_delay` (and `epc_energy`) at each corner on commit 6400a9b, whose EPC is
-the same. The model, the logic bench and the flow are not built yet, so their rows stand open in
-`signoff/pending`.
+Every figure below comes from the transistor schematics, since no block is drawn yet. All of them come from the
+whole `signoff run` of `.ci/run` on a clean clone of commit 53dd05b. The model, the logic bench and the flow are
+not built yet, so their rows stand open in `signoff/pending`.
 
 | figure (specification row) | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | error of six DC inputs after calibration (`function_tt`, `dc_conversion`) | +-2 LSB | 0, 0, 0, 0, 0, 0 | 0, 0, 0, 0, 0, 0 | 0, 0, 0, 0, 0, 0 |
 | clock cycles from reset release to cal_done (`cal_cycles`) | at most 16 | 9 | 9 | 9 |
-| power from supply and references at 40 kS/s (`power`) | at most 30 uW, tt | 5.44 uW | 4.14 uW (not bound) | 5.62 uW (not bound) |
-| calibration trim code, nominal devices | 1 to 30 | 16 | 16 | 16 |
-| decision time from START to ready at +1 / -1 mV (`decision_time`) | at most 800 ns | 57.2 / 59.5 ns | 77.3 / 78.7 ns | 42.7 / 42.9 ns |
-| comparison energy at 0.5 mV over 20 mV, + / - sign (`energy_ratio`, stretch 8) | at least 4 | 9.39 / 10.70 | 11.98 / 13.40 | 7.57 / 7.69, stretch missed |
+| power from supply and references at 40 kS/s (`power`) | at most 30 uW, tt | 5.37 uW | 4.20 uW (not bound) | 5.60 uW (not bound) |
+| offset after calibration, nominal devices (`offset_after_cal_corners`) | +-2 mV | 0.55 mV | 0.75 mV | 0.48 mV |
+| trim code, nominal devices (`trim_in_range_corners`) | 1 to 30 | 16 | 16 | 16 |
+| decision time from START to ready at +1 / -1 mV (`decision_time`) | at most 800 ns | 57.2 / 59.5 ns | 78.7 / 77.3 ns | 42.9 / 42.7 ns |
+| comparison energy at 0.5 mV over 20 mV, + / - sign (`energy_ratio`, stretch 8) | at least 4 | 9.39 / 10.70 | 11.98 / 13.39 | 7.57 / 7.69, stretch missed |
 
 The six inputs are -455, -230, -57, 0, 141 and 398 LSB (codes 56, 281, 454, 511, 652 and 909), each in the middle
 of its code. Power at 40 kS/s is the mean of the calibration and conversion run with the idle cycles of 40 kS/s
-added at the energy of an idle cycle measured in the same run; the run itself converts back to back, and its own
-mean is 9.78 uW at tt.
+added at the energy of an idle cycle measured in the same run. The run itself converts back to back, and its
+own mean is 9.85 uW at tt.
 
-The offset after calibration comes from the offset bench: one calibration at reset release, then a bisection over
-the decisions of back-to-back conversions, to 0.1 mV on both edges of the band of timed-out inputs.
-`offset_mv` is the input at which the engine's bit changes (a timed-out decision keeps the bit), and `band_mv`
-is the width of the band above it. The seeds at tt that had finished in the clean-clone run of commit 0f30c04
-when this page was written (11 of 20) gave:
+The offset bench calibrates once at reset release and then bisects over the decisions of back-to-back
+conversions, to 0.1 mV on both edges of the band of timed-out inputs. Its fixture is the comparator with
+start_gen, the trim arrays, the top-plate switches, the control drivers and the engine, with one MIM load of a
+CDAC half's area on each top plate. `offset_mv` is the input at which the engine's bit changes (a timed-out
+decision keeps the bit), and `band_mv` is the width of the band above it. The 20 mismatch seeds at tt
+(`offset_after_cal` and `trim_in_range`) gave:
 
-| seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 9 | 11 | 12 | 14 |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| offset after calibration (mV, limit +-2) | 0.47 | 0.52 | -0.67 | 0.57 | -0.10 | 0.16 | -0.55 | -0.58 | -0.23 | 0.34 | -0.21 |
-| band of timed-out inputs (mV) | 0.31 | 0.11 | 0.22 | 0.14 | 0.06 | 0.17 | 0.24 | 0.28 | 0.10 | 0.26 | 0.12 |
-| trim code (limit 1 to 30) | 19 | 22 | 19 | 21 | 16 | 15 | 17 | 16 | 18 | 15 | 15 |
-| pre-trim offset (mV) | -4.04 | -7.84 | -5.18 | -6.51 | -0.75 | 0.80 | -2.48 | -1.22 | -3.45 | 0.99 | 0.44 |
+| seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 | 20 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| offset after calibration (mV) | -0.05 | -0.38 | -0.52 | 0.15 | 0.25 | -0.45 | 0.28 | 0.35 | -0.53 | 0.25 | -0.35 | 0.48 | -0.05 | -0.35 | 0.47 | 0.03 | -0.55 | 0.15 | 0.55 | -0.32 |
+| band of timed-out inputs (mV) | 0.22 | 0.43 | 0.27 | 0.42 | 0.32 | 0.17 | 0.15 | 0.32 | 0.35 | 0.40 | 0.13 | 0.27 | 0.13 | 0.10 | 0.30 | 0.30 | 0.42 | 0.20 | 0.37 | 0.08 |
+| trim code | 19 | 14 | 17 | 18 | 14 | 12 | 17 | 16 | 19 | 16 | 13 | 17 | 18 | 15 | 16 | 14 | 14 | 15 | 20 | 17 |
+| pre-trim offset (mV) | -4.56 | 1.55 | -2.46 | -3.07 | 2.18 | 4.05 | -1.66 | -0.30 | -5.04 | -0.40 | 2.87 | -1.45 | -3.28 | 0.29 | -0.17 | 1.96 | 1.38 | 0.80 | -5.23 | -2.25 |
 
-At ff_hot on nominal devices, `signoff sim signoff/descant.toml offset --corner ff_hot --samples 0` on commit
-6400a9b gave 0.57 mV after calibration with trim code 16, no timed-out band and a trim unit of 0.600 mV.
-
-At tt the input-referred trim unit measured by the bench is 0.644 mV, and the top plates take 0.963 of a bottom-plate
-step. The other seeds and the nominal tt and ss_cold corners had not finished when this page was written, so their
-figures are not given here.
+So the offset after calibration lies within -0.55 to +0.55 mV against the +-2 mV limit, from a pre-trim spread
+of -5.2 to +4.1 mV, and the trim codes stay within 12 to 20. The bands of timed-out inputs are 0.20 mV wide at
+nominal tt, 0.40 mV at ss_cold and 0.08 mV at ff_hot. The input-referred trim unit that the bench measures is
+0.644 mV at tt, 0.752 mV at ss_cold and 0.544 mV at ff_hot, and the top plates take 0.962 of a bottom-plate step
+at tt. The 20 seeds at ss_cold and ff_hot (`make mismatch-corners`) have not been run yet.
 
 ## Using it
 
@@ -78,14 +77,12 @@ a row each with its reason.
 
 ### Test time
 
-The whole `signoff run` of the CI check is slow. The clean-clone run of commit 0f30c04 had run for 100 minutes on
-8 cores, with the three converter runs and 11 of the 23 offset runs done, when this page was written, so that
-commit's whole check would take about 130 minutes. The offset search was then started from a narrower bracket
-and given device bypass, which together should bring the check to about 90 minutes. That is still far over the
-30 minutes that CI aims at. `make signoff` prints the wall time of each configuration's run. The long runs are the whole converter (about 37 minutes a corner of CPU for
-one calibration and six conversions) and the 23 offset runs (20 seeds and three corners, about 25 minutes each).
-ngspice spends about 3.5 ms on each Newton iteration of the 350-transistor offset fixture and six to seven
-iterations on each time point of a ring transition, so the cost follows the number of comparisons near balance.
+The whole `signoff run` of the clean-clone run of commit 53dd05b took 4396 s (73 minutes) on 8 cores, and the
+whole of `.ci/run` 74 minutes. That is more than twice the 30 minutes that CI aims at, so the aim stands open in
+`signoff/pending`. `make signoff` prints the wall time of each configuration's run. The 20 offset seeds and three
+nominal offset runs take most of it, 11 to 27 minutes each with eight runs side by side. Each of them took at
+least one timed-out comparison, and a timed-out comparison keeps the ring running for the rest of its cycle, 3 to 5
+minutes of CPU with the machine loaded. The three converter runs take 35 to 40 minutes each.
 
 ## Layout of the repository
 

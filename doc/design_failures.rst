@@ -34,8 +34,8 @@ Whole converter past its run time
 
 The first adc bench paced the six conversions at 40 kS/s (25 cycles each) with a 1 ns print step, and was stopped
 by its own 30-minute limit at tt before it finished. A profile of the offset bench (``rusage all``, 350
-transistors) showed why: every Newton iteration costs about 3.5 ms, a ring transition takes six to seven
-iterations a time point, and even idle clock edges cost some 60 time points through start_gen and the drivers.
+transistors) showed why: every Newton iteration cost about 3.5 ms in that profile (a later scratch profile of
+the same fixture gave 1.9 ms with device bypass and only the measured nodes saved), a ring transition takes six to seven iterations a time point, and even idle clock edges cost some 60 time points through start_gen and the drivers.
 The converter has about 1000 transistors, so the idle cycles of 40 kS/s alone cost minutes. The bench now runs
 the six conversions back to back with a 20 ns print step, and computes the 40 kS/s power from the same run by
 adding the skipped idle cycles at the energy of one idle cycle measured after calibration. It prints the
@@ -75,8 +75,8 @@ No change has been tried yet, so no attempt is counted.
 CI time over its aim
 --------------------
 
-The whole ``signoff run`` is the CI check, and CI aims at 30 minutes on 8 cores. Three changes have been made
-for it so far.
+The whole ``signoff run`` is the CI check, and CI aims at 30 minutes on 8 cores. Three attempts have been made
+on it so far, and the aim is still missed.
 
 1. Commits 6400a9b and f7cb77e started the offset search from a 1.6 mV bracket and gave the offset fixture
    device bypass. The clean-clone run of the commit before them (0f30c04) had taken 37 to 42 minutes for each
@@ -89,8 +89,9 @@ for it so far.
    fixture got device bypass too. Scratch decks of the first 6 us of the offset fixture at tt, saving three
    nodes, ran in 101 s before and 67 s after (the lumped loads saved 19%, the DAC bit drivers a further 15%).
    The mismatch draws of each seed changed with the netlist (tt sample 2 went from trim code 22 to 14), so each
-   seed is a different sample than in the earlier runs. The nominal tt offset run took 11.2 minutes on an otherwise idle machine. The clean-clone run of this
-   commit took 77 minutes, 60 of them spent waiting for one offset run that never ended (next note).
+   seed is a different sample than in the earlier runs. The nominal tt offset run (``signoff sim`` of this commit, with one other
+   simulation beside it) took 11.2 minutes. The clean-clone run of this commit, with scratch simulations
+   beside it, took 77 minutes, 60 of them spent waiting for one offset run that never ended (next note).
 3. Commit 53dd05b fixed that run and sets each trial's input after the ring reset, so that fewer trials are
    wasted (note after next). Its clean-clone run passed (``SIGNOFF OPEN``) in 74 minutes, 4396 s of them in ``signoff run``.
 

@@ -69,7 +69,7 @@ stand in ``signoff/pending`` until they are.
      - costs margin against the 30-minute aim
      - The adc bench is one ngspice run a corner, the offset fixture holds only the blocks around the
        comparator with lumped top-plate loads, and signoff runs the benches side by side. The whole run still
-       takes 73 minutes, so the 30-minute aim stands open in ``signoff/pending``.
+       took 73 minutes in the clean-clone run of commit 53dd05b, so the 30-minute aim stands open in ``signoff/pending``.
      - the CI log prints the wall time of each ``signoff run``, recorded in the README.
    * - C1
      - A timed-out comparison gets a fixed decision, so the engine's bit changes at one edge of the timeout band,

@@ -1,12 +1,17 @@
 # descant-edge build
 
+SHELL     := /bin/bash
 RTL       := rtl/sar_engine.sv rtl/sar_engine_cosim.sv
 COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/sar_engine_cosim.so
 VLNGGEN   := $(COSIM_DIR)/vlnggen
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build test unit signoff mismatch-corners clean
+# sweeps outside CI
+CROSSINGS    := ss_hot_low,ff_hot_low,ff_cold_high,ss_rc_low_cold,ff_rc_high_hot
+CURVE_INPUTS := 20u,50u,100u,200u,500u,1m,2m,5m,10m,20m,-20u,-50u,-100u,-200u,-500u,-1m,-2m,-5m,-10m,-20m
+
+.PHONY: all build test unit signoff mismatch-corners crossings clean
 
 # whole converter at typical, default inputs
 all: build
@@ -31,22 +36,27 @@ test: unit signoff
 unit:
 	python3 -m pytest -q tests
 
-# every configuration, whole
+# every configuration, whole, with its wall and CPU time and each bench's CPU minutes
 signoff: build
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
-	  start=$$(date +%s); \
-	  signoff run $$config || exit 1; \
-	  echo "signoff run $$config took $$(( $$(date +%s) - start )) s"; \
+	  TIMEFORMAT="signoff run $$config took %0R s of wall time and %0U s user, %0S s system CPU time"; \
+	  time signoff run $$config || exit 1; \
+	  python3 scripts/bench_cpu.py build/signoff/$$(basename $$config .toml) || exit 1; \
 	done
 
 # 20 seeds at the slow and fast corners, recorded under runs/ whether they pass or not
 mismatch-corners: build
-	mkdir -p runs
-	for corner in ss_cold ff_hot; do \
-	  signoff sim signoff/descant.toml offset --corner $$corner --samples 20 > runs/offset_$$corner.txt 2>&1 \
-	    || echo "offset at $$corner failed, see runs/offset_$$corner.txt"; \
-	done
+	sweeps/record.sh mismatch_corners signoff/descant.toml offset --corner ss_cold,ff_hot --samples 20
+
+# each block's shortest bench at the crossings of the supply, temperature and process ranges, and the
+# comparator's decision time and energy against input at the three corners, recorded under runs/
+crossings: build
+	sweeps/record.sh crossings sweeps/crossings.toml epc_delay epc_energy offset adc --corner $(CROSSINGS) --samples 0 -j 4 & \
+	sweeps/record.sh epc_curve sweeps/crossings.toml epc_curve --corner tt,ss_cold,ff_hot --at vdiff=$(CURVE_INPUTS) -j 4; \
+	wait
+	python3 sweeps/curve_table.py build/sweeps/epc_curve --corners tt,ss_cold,ff_hot --inputs $(CURVE_INPUTS) \
+	  > runs/epc_curve/curve.csv
 
 clean:
 	rm -rf build

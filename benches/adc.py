@@ -7,7 +7,7 @@ from pathlib import Path
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import spice_run
+from benches import cpu_seconds, spice_run
 
 PERIOD = 1e-6
 FIRST_EDGE = 0.5e-6
@@ -19,8 +19,10 @@ SAMPLE_CYCLES = 25     # 40 kS/s
 LSB = 1.8 / 512
 SUPPLIES = ("Vdd", "Vrefp", "Vrefn", "Vcm")
 
-# differential inputs in LSB, each in the middle of its ideal code, one of them zero
-INPUTS_LSB = (-455, -230, -57, 0, 141, 398)
+# Differential inputs in LSB. Each sits a quarter LSB from the middle of its code, so that an offset or gain
+# error of a quarter LSB moves a code, while every decision still sees at least 0.88 mV of residue.
+# The first and last lie within 3 LSB of the ends of full scale, and the third within half an LSB of zero.
+INPUTS_LSB = (-509.25, -311.75, -0.25, 173.25, 352.75, 509.25)
 
 
 def ideal_code(vd):
@@ -157,6 +159,7 @@ def main():
     for name in ("cal_cycles", "cal_trim_code", "cal_fail", "power_uw", "power_back_to_back_uw"):
         spice_run.figure(name, result[name])
     print("codes: " + " ".join(str(code) for code in result["codes"]))
+    spice_run.figure("cpu_seconds", cpu_seconds.process_seconds())
 
 
 if __name__ == "__main__":

@@ -69,5 +69,9 @@ let up_ua = i_up*1e6
 let down_ua = -i_down*1e6
 echo "limiter_up_ua = $&up_ua"
 echo "limiter_down_ua = $&down_ua"
+
+* CPU time of this run, for the CI budget
+echo
+shell python3 $ROOT/benches/cpu_seconds.py
 .endc
 .end

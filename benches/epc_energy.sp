@@ -60,5 +60,9 @@ let ratio_p = e_p05/e_p20
 let ratio_m = e_m05/e_m20
 echo "energy_ratio = $&ratio_p"
 echo "energy_ratio = $&ratio_m"
+
+* CPU time of this run, for the CI budget
+echo
+shell python3 $ROOT/benches/cpu_seconds.py
 .endc
 .end

@@ -7,7 +7,7 @@ from pathlib import Path
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import spice_run
+from benches import cpu_seconds, spice_run
 
 PERIOD = 1e-6
 FIRST_EDGE = 0.5e-6
@@ -15,7 +15,8 @@ FIRST_CONVERSION = 13  # rising edge that takes the first request; calibration h
 CONVERSION_CYCLES = 12
 TRIALS_PER_CONVERSION = 9
 RESOLUTION_MV = 0.1
-FIRST_BRACKET_MV = 0.8   # 1.6 mV halves to the 0.1 mV resolution in four trials
+# 1.56 mV halves to 0.0975 mV in four trials, with room for inputs that land a little off their request
+FIRST_BRACKET_MV = 0.78
 WIDENINGS = 4
 MAX_TRIALS = 40
 GAIN_STEP_MV = 100.0
@@ -144,10 +145,12 @@ def trim_code(entry, vdd):
 
 def find_edges(decide, resolution=RESOLUTION_MV, bracket=FIRST_BRACKET_MV, widenings=WIDENINGS,
                max_trials=MAX_TRIALS):
-    """Bracket both edges of the timed-out band of a monotonic decision to the resolution.
+    """Bracket the lower edge of the timed-out band of a monotonic decision to the resolution.
 
-    decide(v) gives 0 below the band, None inside it and 1 above it. Returns the lower edge (where the
-    engine's bit changes, since a timeout keeps the bit), the upper edge and the number of trials.
+    decide(v) gives 0 below the band, None inside it and 1 above it. The engine's bit changes at the lower edge,
+    since a timeout keeps the bit, so only that edge is bisected. A timed-out trial costs a whole cycle of ring
+    activity, so the upper edge is only bracketed by the trials already made. Returns the lower edge, the bracket
+    (highest input that did not decide 1, lowest that did) of the upper edge, and the number of trials.
     """
     results = {}
 
@@ -160,13 +163,14 @@ def find_edges(decide, resolution=RESOLUTION_MV, bracket=FIRST_BRACKET_MV, widen
         results[round(applied, 6)] = result
         return result
 
-    low, high = -bracket, bracket
-    for _ in range(widenings + 1):
-        if at(low) == 0 and at(high) == 1:
-            break
-        low, high = 2 * low, 2 * high
-    else:
-        raise spice_run.SimulationError(f"decisions do not change sign within +-{high / 2:g} mV")
+    for wanted, start in ((0, -bracket), (1, bracket)):
+        value = start
+        for _ in range(widenings + 1):
+            if at(value) == wanted:
+                break
+            value *= 2
+        else:
+            raise spice_run.SimulationError(f"no decision of {wanted} within +-{abs(value) / 2:g} mV")
 
     def brackets():
         zeros = [v for v, r in results.items() if r == 0]
@@ -179,15 +183,11 @@ def find_edges(decide, resolution=RESOLUTION_MV, bracket=FIRST_BRACKET_MV, widen
             raise spice_run.SimulationError(f"decisions are not monotonic in the input: {sorted(results.items())}")
         return lower, upper
 
-    while True:
+    lower, upper = brackets()
+    while lower[1] - lower[0] > resolution:
+        at((lower[0] + lower[1]) / 2)
         lower, upper = brackets()
-        if lower[1] - lower[0] > resolution:
-            at((lower[0] + lower[1]) / 2)
-        elif upper[1] - upper[0] > resolution:
-            at((upper[0] + upper[1]) / 2)
-        else:
-            break
-    return sum(lower) / 2, sum(upper) / 2, len(results)
+    return sum(lower) / 2, upper, len(results)
 
 
 def main():
@@ -208,8 +208,10 @@ def main():
     gain = fixture.gain
     unit_mv = fixture.unit_top / gain * 1e3
 
+    # band of timed-out inputs, its upper edge from the trials already made
     spice_run.figure("offset_mv", lower)
-    spice_run.figure("band_mv", upper - lower)
+    spice_run.figure("band_mv", max(0.0, sum(upper) / 2 - lower))
+    spice_run.figure("band_resolution_mv", upper[1] - upper[0])
     spice_run.figure("trim_code", fixture.code)
     spice_run.figure("pretrim_offset_mv", pretrim(lower, fixture.code, unit_mv))
     spice_run.figure("trim_unit_mv", unit_mv)
@@ -218,6 +220,7 @@ def main():
     for value, entry in fixture.trials:
         outcome = {0: "clear", 1: "keep", None: "timeout"}[decision(entry, vdd)]
         print(f"trial {value:+.4f} mV: {outcome}")
+    spice_run.figure("cpu_seconds", cpu_seconds.process_seconds())
 
 
 def pretrim(trip_mv, code, unit_mv):

@@ -1,6 +1,12 @@
+import os
+import subprocess
+import sys
+
 import pytest
 
-from benches import adc, offset, spice_run
+from benches import adc, cpu_seconds, offset, spice_run
+from scripts import bench_cpu
+from sweeps import curve_table
 
 
 # trip search against a known band
@@ -16,11 +22,38 @@ def banded(lower, upper):
 
 
 @pytest.mark.parametrize("lower, upper", [(0.73, 1.55), (-1.9, -0.3), (0.42, 0.42), (-0.05, 0.6)])
-def test_edges_found_to_resolution(lower, upper):
-    found_lower, found_upper, trials = offset.find_edges(banded(lower, upper))
+def test_lower_edge_found_to_resolution(lower, upper):
+    found_lower, (below_upper, above_upper), trials = offset.find_edges(banded(lower, upper))
     assert abs(found_lower - lower) <= 0.05 + 1e-9
-    assert abs(found_upper - upper) <= 0.05 + 1e-9
+    assert below_upper <= upper <= above_upper
     assert trials <= offset.MAX_TRIALS
+
+
+def test_upper_edge_is_not_bisected():
+    # a trip inside the first bracket costs two end trials and four halvings, whatever the band
+    seen = []
+
+    def decide(value):
+        seen.append(value)
+        return banded(-0.33, 0.12)(value)
+
+    found_lower, (below_upper, above_upper), trials = offset.find_edges(decide)
+    assert abs(found_lower + 0.33) <= 0.05 + 1e-9
+    assert trials == 6
+    assert above_upper - below_upper > offset.RESOLUTION_MV
+    assert seen[:2] == [-offset.FIRST_BRACKET_MV, offset.FIRST_BRACKET_MV]
+
+
+def test_only_the_failed_end_widens():
+    seen = []
+
+    def decide(value):
+        seen.append(value)
+        return banded(1.1, 1.3)(value)
+
+    offset.find_edges(decide)
+    first = offset.FIRST_BRACKET_MV
+    assert seen[:4] == [-first, first, 2 * first, pytest.approx(1.5 * first)]
 
 
 def test_swapped_sign_is_not_monotonic():
@@ -189,3 +222,75 @@ def test_edges_with_inexact_inputs():
 
     found_lower, _, _ = offset.find_edges(inexact)
     assert abs(found_lower - 0.37) <= 0.05 + 1e-9
+
+
+# CPU time of the bench runs
+
+def test_cpu_of_an_ancestor(tmp_path):
+    ticks = os.sysconf("SC_CLK_TCK")
+    # a made-up process tree: 40 (sh) under 30 (ngspice) under 20 (python)
+    for pid, name, parent, user, system in ((40, "sh", 30, 1, 0), (30, "ngspice", 20, 3 * ticks, ticks),
+                                            (20, "python3 x", 1, 9 * ticks, 0)):
+        (tmp_path / str(pid)).mkdir()
+        fields = ["S", str(parent)] + ["0"] * 9 + [str(user), str(system)] + ["0"] * 5
+        (tmp_path / str(pid) / "stat").write_text(f"{pid} ({name}) " + " ".join(fields) + "\n")
+    assert cpu_seconds.ancestor_seconds("ngspice", pid=40, root=tmp_path) == pytest.approx(4.0)
+    assert cpu_seconds.ancestor_seconds("python3 x", pid=40, root=tmp_path) == pytest.approx(9.0)
+    with pytest.raises(RuntimeError):
+        cpu_seconds.ancestor_seconds("verilator", pid=40, root=tmp_path)
+
+
+def test_cpu_of_this_process_counts_children():
+    before = cpu_seconds.process_seconds()
+    subprocess.run([sys.executable, "-c", "sum(range(3000000))"], check=True)
+    assert cpu_seconds.process_seconds() > before
+
+
+def write_run(folder, log, text):
+    folder.mkdir(parents=True)
+    (folder / log).write_text(text)
+
+
+def test_bench_cpu_sums_runs(tmp_path):
+    write_run(tmp_path / "spec/offset/tt", "command.log", "offset_mv = 0.1\ncpu_seconds = 120\n")
+    write_run(tmp_path / "spec/offset/tt_sample_1", "command.log", "cpu_seconds = 60.5\n")
+    write_run(tmp_path / "spec/epc_delay/ss_cold", "run.log", "cpu_seconds = 3\nt_decide_ns = 80\ncpu_seconds = 30\n")
+    totals = bench_cpu.bench_seconds(tmp_path)
+    assert totals == {"epc_delay": (1, 30.0), "offset": (2, 180.5)}
+    assert "| all | 3 | 3.5 |" in bench_cpu.table(totals)
+
+
+def test_bench_cpu_fails_on_a_run_without_figure(tmp_path):
+    write_run(tmp_path / "spec/adc/tt", "command.log", "cpu_seconds = 900\n")
+    write_run(tmp_path / "spec/adc/ff_hot", "command.log", "adc: ngspice exited 1\n")
+    with pytest.raises(bench_cpu.MissingFigure):
+        bench_cpu.bench_seconds(tmp_path)
+    with pytest.raises(bench_cpu.MissingFigure):
+        bench_cpu.bench_seconds(tmp_path / "nothere")
+
+
+# comparator curve table
+
+def curve_log(root, corner, vdiff, text):
+    folder = root / "spec" / "epc_curve" / f"{corner}_vdiff_{vdiff}"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text(text)
+
+
+def test_curve_rows_decided_and_timed_out(tmp_path):
+    curve_log(tmp_path, "tt", "1m", "vdiff_mv = 1\ntimed_out = 0\nenergy_pj = 12.9\nt_decide_ns = 57.2\ndecision = 1\n")
+    curve_log(tmp_path, "tt", "-20u", "vdiff_mv = -0.02\ntimed_out = 1\nenergy_pj = 846.7\n")
+    decided, error = curve_table.row(tmp_path, "tt", "1m")
+    assert error is None
+    assert decided["status"] == "decided" and decided["t_decide_ns"] == "57.2" and decided["decision"] == "1"
+    timed_out, error = curve_table.row(tmp_path, "tt", "-20u")
+    assert error is None
+    assert timed_out["status"] == "timed out" and "t_decide_ns" not in timed_out
+
+
+def test_curve_rows_missing_or_garbled_fail(tmp_path):
+    curve_log(tmp_path, "ss_cold", "1m", "vdiff_mv = 1\ntimed_out = 0\nenergy_pj = 12.9\n")
+    curve_log(tmp_path, "ss_cold", "2m", "vdiff_mv = 2\ntimed_out = 0\nenergy_pj = nan?\nt_decide_ns = 40\ndecision = 1\n")
+    for vdiff in ("1m", "2m", "5m"):
+        entry, error = curve_table.row(tmp_path, "ss_cold", vdiff)
+        assert error is not None and entry["status"] == "failed"

@@ -3,7 +3,8 @@ Design review
 
 The plan of descant-edge was reviewed before any circuit was drawn. Each finding below is a failing case
 worked through the plan, the fix that went into the design, and the run or test in this project that covers it.
-A second review of the plan added case C1. Parts that are not built yet are named as such, and their cases
+A second review of the plan added case C1, and a review of the plan for corners, the drawn core, the model and
+the logic added the measured cases V1 to V3. Parts that are not built yet are named as such, and their cases
 stand in ``signoff/pending`` until they are.
 
 .. list-table::
@@ -42,8 +43,8 @@ stand in ``signoff/pending`` until they are.
      - Near the trip point every comparison times out at ss_cold, so a bisection on decided results never
        narrows to 0.1 mV.
      - breaks the offset rows
-     - The offset bench brackets both edges of the band of timed-out inputs to 0.1 mV. See C1 for which edge
-       is reported.
+     - The offset bench brackets the edge of the band of timed-out inputs where the engine's bit changes to
+       0.1 mV (see C1), and the other edge from the trials it has made (see V1).
      - the offset bench prints ``offset_mv`` and ``band_mv`` at every corner and seed;
        ``tests/test_benches.py`` runs the search against known bands.
    * - R5
@@ -82,3 +83,30 @@ stand in ``signoff/pending`` until they are.
        and prints ``band_mv`` beside it.
      - the offset bench, which also checks that the engine's bit agrees with ready and comp on every trial;
        ``tests/test_benches.py``.
+   * - V1
+     - The whole CI took 208 CPU-minutes with the circuit benches alone. Each offset run spent 40 to 50% of its
+       time bracketing the upper edge of the band of timed-out inputs, which no row reads, and every timed-out
+       trial costs a whole cycle of ring activity. The drawn core, the model and the flow would take a 2-core
+       machine past CI's two hours.
+     - breaks CI's time limit on a smaller machine
+     - Both transient fixtures use the KLU solver (same codes, trim code and trip point as Sparse). The offset
+       search bisects only the lower edge of the band, where the engine's bit changes, and takes the upper edge
+       from the trials it has made anyway. Every bench run prints its own CPU seconds.
+     - ``make signoff`` prints each bench's CPU minutes, and the README's test section records them from the
+       clean-clone run; ``tests/test_benches.py`` checks that the search no longer bisects the upper edge.
+   * - V2
+     - The adc bench's six inputs all sat in the middle of their codes, so up to half an LSB of offset or gain
+       error left every error at 0.
+     - a row that can hardly fail
+     - The six inputs (-509.25, -311.75, -0.25, 173.25, 352.75 and 509.25 LSB) span the range, the first and last
+       within 3 LSB of the ends of full scale and one within half an LSB of zero. Each sits a quarter LSB from the
+       middle of its code, so a quarter LSB of error moves a code.
+     - ``dc_conversion`` and ``function_tt`` on those inputs.
+   * - V3
+     - The bare comparator decides 0.1 mV in 276 ns and 50 uV in 0.4 to 0.9 us at tt, but not 20 uV within 3.9 us,
+       while the top plates ripple by +-40 uV with each edge. No row reads this at 10 bits, but the fine CDAC
+       mode will need it.
+     - none now; blocks a later mode
+     - The comparator's decision time and energy are recorded against input from 20 uV to 20 mV, both signs, at
+       tt, ss_cold and ff_hot.
+     - ``make crossings`` (the epc_curve bench), with its record under ``runs/epc_curve/``.

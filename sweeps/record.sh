@@ -24,4 +24,13 @@ echo "signoff sim exit status $status (non-zero while a row of the bench is unme
 for table in table.md values.csv; do
   [[ -f $out/spec/$table ]] && cp "$out/spec/$table" "$runs/"
 done
+# every run's own figures, one line a run, from its command or deck log
+for folder in "$out"/spec/*/*/; do
+  run=${folder%/}
+  log=$run/command.log
+  [[ -f $log ]] || log=$run/run.log
+  figures=$(grep -E '^[A-Za-z_][A-Za-z0-9_]* = [-+0-9.eE]+ *$' "$log" 2>/dev/null | sed 's/ = /=/' | paste -sd ' ')
+  echo "$(basename "$(dirname "$run")") $(basename "$run"): ${figures:-no figures}"
+done > "$runs/runs.txt"
+
 echo "$name: signoff sim exited $status, record in $runs"

@@ -75,8 +75,8 @@ No change has been tried yet, so no attempt is counted.
 CI time over its aim
 --------------------
 
-The whole ``signoff run`` is the CI check, and CI aims at 30 minutes on 8 cores. Three attempts have been made
-on it so far, and the aim is still missed.
+The whole ``signoff run`` is the CI check, and CI aims at 30 minutes on 8 cores, within 120 CPU-minutes with
+the schematic core. Four attempts have been made on it so far.
 
 1. Commits 6400a9b and f7cb77e started the offset search from a 1.6 mV bracket and gave the offset fixture
    device bypass. The clean-clone run of the commit before them (0f30c04) had taken 37 to 42 minutes for each
@@ -95,6 +95,26 @@ on it so far, and the aim is still missed.
 3. Commit 53dd05b fixed that run and sets each trial's input after the ring reset, so that fewer trials are
    wasted (note after next). Its clean-clone run passed (``SIGNOFF OPEN``) in 74 minutes, 4396 s of them in ``signoff run``.
 
+4. Commit e3927e2 moved both transient fixtures to the KLU solver and made the offset search bisect only the
+   lower edge of the band of timed-out inputs, where the engine's bit changes. The upper edge is bracketed by
+   the trials that the search makes anyway, so ``band_mv`` now comes with ``band_resolution_mv``, the width of
+   that bracket. The agreement and speed of KLU were measured with ``signoff sim`` at tt on the schematic, with
+   five to eight other simulations beside them. The adc bench gave the same six codes and trim code under both
+   solvers and a power within 0.4% (5.579 and 5.602 uW), in 1986 s of CPU with Sparse and 1543 s with KLU. The
+   nominal offset run gave trim code 16, the same plate gain and trim unit to five digits, and lower-edge
+   brackets of 0.500 to 0.600 mV (Sparse) and 0.550 to 0.600 mV (KLU), which agree. Their upper edges differ by
+   one trial (+0.80 mV decided with Sparse and timed out with KLU), since an input at that edge races for
+   nearly the whole cycle. The calibration of that run took 167 s with Sparse and 131 s with KLU, and a
+   timed-out trial 183 to 198 s against 145 s. With the new search the same run took 7 trials, two of them
+   timed out, and 501 s of CPU, against 702 s for the old search with Sparse. The clean-clone run of commit bc293df, which
+   carries these changes and nothing else that runs, took 2115 s of wall time and 258 CPU-minutes for the whole
+   ``signoff run``: 177.4 CPU-minutes in the 23 offset runs, 77.4 in the three converter runs and 2.3 in the
+   comparator decks. Against the 2232 s and 208 CPU-minutes measured on commit b023eca, which had three other
+   simulations beside it, the wall time fell by 5% and the CPU time grew. The offset runs now take 6 or 7 trials
+   (7 to 12 before), but every run except the nominal ff_hot one still took at least one timed-out trial, 11 of
+   the 20 seeds took two or three, and each costs about 100 to 290 s of CPU on the loaded machine (session logs
+   of the runs above). The aim is still missed.
+
 The clean-clone runs show where the time goes. On the loaded machine an offset run takes 11 to 27 minutes. A
 timed-out trial takes 190 to 280 s of it, because the ring runs for the whole 930 ns left in the cycle at
 about 13,000 time points a microsecond. A decided trial near an edge takes 40 to 80 s, and the calibration 80
@@ -105,8 +125,26 @@ the end of the second conversion (profile of the first 37 us of the adc deck: 31
 that trial). A profile that saves every node at every time point gives the earlier figure of about 3.5 ms a
 Newton iteration. With only the measured nodes saved, an iteration of the offset fixture costs 1.3 ms and one of the
 whole converter 4 ms, and a ring transition takes about five iterations a time point. ngspice reduces trtol to
-1 for XSPICE devices by itself, so the converter benches cannot loosen it. The miss stays in
-``signoff/pending`` under ``ci_time``.
+1 for XSPICE devices by itself, so the converter benches cannot loosen it.
+
+Other ngspice options were tried on one batch deck of the offset fixture at tt with nominal devices, run from
+time 0 through the calibration to 13 us. The reference (Sparse, bypass on) took 19,275 accepted time points,
+6,403 rejected ones and 137,070 Newton iterations. KLU took the same steps (19,301 points, 137,234 iterations),
+so its gain is in the cost of each iteration. Every option that took fewer steps also changed the circuit's
+answer: reltol 2e-3 (94,798 iterations) changed decisions and moved ready edges by up to 0.4 us, reltol 5e-3
+and a looser chgtol ended calibration on trim codes 17 and 11 instead of 16, and Gear integration took more
+steps (232,204 iterations) and moved ready edges by 9 ns. A larger itl4 changed nothing, since the rejected
+steps are rejected for truncation error and not for Newton failures. noinit, interp and rshunt left the steps
+as they were. So KLU stays the only option taken. These decks also showed that CPU time is a poor measure on
+this machine: the same KLU deck took 235 s and 159 s of CPU in two runs with different loads beside it, with
+identical iteration counts.
+
+Paired runs side by side put KLU's gain at 1.0 to 1.2 times on that deck, and an instruction count (callgrind,
+first 5.75 us) found KLU executing more instructions than Sparse (74.6 G against 57.5 G), mostly in the
+factorization. Device evaluation is about three quarters of the CPU time under both solvers. So the 1.29 times
+of the converter run above is at the top of that spread, and KLU may give nothing on a fully loaded machine. Its
+figures agree with Sparse, so it stays, but whether it pays under CI's load has not been measured. The miss stays
+in ``signoff/pending`` under ``ci_time``.
 
 Offset run that never ended
 ---------------------------
@@ -129,3 +167,44 @@ fell, and the ring reset that follows a timeout kicks the plates differently fro
 The bench now reads the plates and sets the input a quarter of the way into the reset pulse, whose timing it
 takes from a calibration cycle. In a nominal tt run with this change (``signoff sim``, before the stop change
 above), every trial landed within 0.0003 mV of its request and the search took 7 trials instead of 8.
+
+Top-plate leakage above the supply
+----------------------------------
+
+``make crossings`` of commit e3927e2 converted the inputs 2.75 LSB from each end of full scale 16 LSB wrong
+at ff, 85 C and 1.71 V (codes 18 and 1004 for 2 and 1020), on the schematic. A rerun of the first conversion
+with the top plates saved showed why. The MSB trial of such an input lifts the P top plate to 1.764 V, above
+the 1.71 V supply. The top-plate switch's lvt pfet has its gate at vdd, so at that corner it is no longer off.
+An operating point of the switch alone gave 0.18 uA at 1.70 V, 0.42 uA at 1.75 V and 0.86 uA at 1.80 V on the
+plate. Within that one cycle the plates lost 57 mV of differential (bit 8's trial saw -798 mV for an ideal
+-855 mV), so every later decision was made against a shifted residue. The same inputs convert within -1 LSB at
+ss, 85 C and 1.71 V, and at ff_hot, where the plate stays below the 1.89 V supply (the stopped clean-clone run
+of commit 44f4a17). No fix has been
+tried yet, so no attempt is counted. The row stands in ``signoff/pending`` as ``crossing_ff_hot_low``. A fix
+has to keep the top plate off its switch across the whole swing of the MSB trial, for example a switch whose
+pfet gate is driven above the plate, an nfet-only switch, or a switching scheme that keeps the plates within
+the rails.
+
+Wrong bits at ff, 85 C, 1.89 V
+------------------------------
+
+The same sweep converted the input at -509.25 LSB to 256 instead of 2 at ff, 85 C and 1.89 V with res and cap
+high, so bit 8 was kept at 0.86 V of plate differential. A rerun of the first conversion of that deck with a
+2 ns step limit, in place of the bench's 20 ns, converted it to 2 with every decision of the expected sign and
+ready rising 65 to 110 ns after each edge. The miss therefore depends on the simulator's step, and its cause has
+not been found. It stands in ``signoff/pending`` as ``crossing_ff_rc_high_hot``.
+
+The clean-clone run of commit 44f4a17, which was stopped once its ff_hot converter run had ended, showed the
+same kind of miss at ff_hot itself (ff, 85 C, 1.89 V, res and cap low). The input at -311.75 LSB converted to 127
+instead of 199, because bit 7 was cleared at +71 LSB of residue, and the other five inputs were within -1 LSB.
+The six inputs of the earlier commits, each in the middle of its code, had all converted exactly at ff_hot, so
+the new inputs brought this out. ``dc_conversion`` stands in ``signoff/pending`` with that figure until the
+cause is found. No fix has been tried yet, so no attempt is counted.
+
+Output sampler without reset
+----------------------------
+
+A batch deck of the offset fixture showed that the EPC's output sampler has no reset. In the Sparse operating
+point its slave latch sat at 0.83 V and then settled low, KLU settled it low at once, and gmin 1e-11 settled it
+high. The engine reads comp only after ready, so no code changed in those runs, but the latch's power-up state
+depends on the solver. Nothing has been changed yet.

@@ -70,8 +70,10 @@ stand in ``signoff/pending`` until they are.
      - costs margin against the 30-minute aim
      - The adc bench is one ngspice run a corner, the offset fixture holds only the blocks around the
        comparator with lumped top-plate loads, and signoff runs the benches side by side. The whole run still
-       took 73 minutes in the clean-clone run of commit 53dd05b, so the 30-minute aim stands open in ``signoff/pending``.
-     - the CI log prints the wall time of each ``signoff run``, recorded in the README.
+       took 35 minutes and 258 CPU-minutes in the clean-clone run of commit bc293df, so the aim stands open in
+       ``signoff/pending`` (see V1).
+     - the CI log prints the wall time, CPU time and each bench's CPU minutes of every ``signoff run``,
+       recorded in the README.
    * - C1
      - A timed-out comparison gets a fixed decision, so the engine's bit changes at one edge of the timeout band,
        not at its middle. If calibration kept a timed-out bit and conversions cleared it, conversions would

@@ -21,44 +21,103 @@ that runs the conversions.
 
 ## Results
 
-Every figure below comes from the transistor schematics, since no block is drawn yet. All of them come from the
-whole `signoff run` of `.ci/run` on a clean clone of commit 53dd05b. The model, the logic bench and the flow are
-not built yet, so their rows stand open in `signoff/pending`.
+Every figure below comes from the transistor schematics, since no block is drawn yet. The first two tables come
+from the whole `signoff run` of `.ci/run` on a clean clone of commit bc293df. The model, the logic bench and the
+flow are not built yet, so their rows stand open in `signoff/pending`.
 
 | figure (specification row) | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| error of six DC inputs after calibration (`function_tt`, `dc_conversion`) | +-2 LSB | 0, 0, 0, 0, 0, 0 | 0, 0, 0, 0, 0, 0 | 0, 0, 0, 0, 0, 0 |
+| error of six DC inputs after calibration (`function_tt`, `dc_conversion`) | +-2 LSB | 0, 0, 0, 0, 0, 0 | 0, 0, -1, 0, 0, 0 | 0, **-72**, 0, 0, 0, -1 (missed) |
 | clock cycles from reset release to cal_done (`cal_cycles`) | at most 16 | 9 | 9 | 9 |
-| power from supply and references at 40 kS/s (`power`) | at most 30 uW, tt | 5.37 uW | 4.20 uW (not bound) | 5.60 uW (not bound) |
-| offset after calibration, nominal devices (`offset_after_cal_corners`) | +-2 mV | 0.55 mV | 0.75 mV | 0.48 mV |
+| power from supply and references at 40 kS/s (`power`) | at most 30 uW, tt | 5.60 uW | 4.89 uW (not bound) | 5.37 uW (not bound) |
+| offset after calibration, nominal devices (`offset_after_cal_corners`) | +-2 mV | 0.54 mV | 0.73 mV | 0.54 mV |
 | trim code, nominal devices (`trim_in_range_corners`) | 1 to 30 | 16 | 16 | 16 |
 | decision time from START to ready at +1 / -1 mV (`decision_time`) | at most 800 ns | 57.2 / 59.5 ns | 78.7 / 77.3 ns | 42.9 / 42.7 ns |
 | comparison energy at 0.5 mV over 20 mV, + / - sign (`energy_ratio`, stretch 8) | at least 4 | 9.39 / 10.70 | 11.98 / 13.39 | 7.57 / 7.69, stretch missed |
 
-The six inputs are -455, -230, -57, 0, 141 and 398 LSB (codes 56, 281, 454, 511, 652 and 909), each in the middle
-of its code. Power at 40 kS/s is the mean of the calibration and conversion run with the idle cycles of 40 kS/s
-added at the energy of an idle cycle measured in the same run. The run itself converts back to back, and its
-own mean is 9.85 uW at tt.
+The six inputs are -509.25, -311.75, -0.25, 173.25, 352.75 and 509.25 LSB (ideal codes 2, 199, 511, 684, 864 and
+1020). The first and last lie 2.75 LSB from the ends of full scale, and each sits a quarter LSB from the middle of
+its code, so that a quarter LSB of offset or gain error moves a code while no decision sees less than 0.88 mV.
+At ff_hot the second input converts to 127, because bit 7 is cleared at +71 LSB of residue. That wrong decision
+is not understood yet (see the design-failure notes), so `dc_conversion` stands in `signoff/pending` with its
+figure. Power at 40 kS/s is the mean of the calibration and conversion run with the idle cycles of 40 kS/s added
+at the energy of an idle cycle measured in the same run. The run itself converts back to back, and its own mean
+is 10.11 uW at tt.
 
 The offset bench calibrates once at reset release and then bisects over the decisions of back-to-back
-conversions, to 0.1 mV on both edges of the band of timed-out inputs. Its fixture is the comparator with
-start_gen, the trim arrays, the top-plate switches, the control drivers and the engine, with one MIM load of a
-CDAC half's area on each top plate. `offset_mv` is the input at which the engine's bit changes (a timed-out
-decision keeps the bit), and `band_mv` is the width of the band above it. The 20 mismatch seeds at tt
-(`offset_after_cal` and `trim_in_range`) gave:
+conversions. Its fixture is the comparator with start_gen, the trim arrays, the top-plate switches, the control
+drivers and the engine, with one MIM load of a CDAC half's area on each top plate. `offset_mv` is the input at
+which the engine's bit changes (a timed-out decision keeps the bit), bracketed to 0.1 mV. A timed-out trial
+costs a whole cycle of ring activity, so the search bisects only that edge. `band_mv` is the width of the band
+of timed-out inputs above it, with its upper edge taken from the trials that the search made anyway, and
+`band_resolution_mv` is the width of that bracket. The 20 mismatch seeds at tt (`offset_after_cal` and
+`trim_in_range`) gave:
 
 | seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 | 20 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| offset after calibration (mV) | -0.05 | -0.38 | -0.52 | 0.15 | 0.25 | -0.45 | 0.28 | 0.35 | -0.53 | 0.25 | -0.35 | 0.48 | -0.05 | -0.35 | 0.47 | 0.03 | -0.55 | 0.15 | 0.55 | -0.32 |
-| band of timed-out inputs (mV) | 0.22 | 0.43 | 0.27 | 0.42 | 0.32 | 0.17 | 0.15 | 0.32 | 0.35 | 0.40 | 0.13 | 0.27 | 0.13 | 0.10 | 0.30 | 0.30 | 0.42 | 0.20 | 0.37 | 0.08 |
+| offset after calibration (mV) | -0.05 | -0.34 | -0.44 | 0.15 | 0.24 | -0.44 | 0.24 | 0.34 | -0.54 | 0.24 | -0.34 | 0.44 | -0.05 | -0.44 | 0.44 | 0.05 | -0.61 | 0.15 | 0.63 | -0.34 |
+| band of timed-out inputs (mV) | 0.44 | 0.24 | 0.24 | 0.44 | 0.34 | 0.24 | 0.34 | 0.24 | 0.34 | 0.34 | 0.10 | 0.24 | 0.44 | 0.24 | 0.73 | 0.24 | 0.42 | 0.15 | 0.54 | 0.10 |
+| its resolution (mV) | 0.78 | 0.20 | 0.39 | 0.39 | 0.39 | 0.39 | 0.39 | 0.39 | 0.39 | 0.39 | 0.10 | 0.19 | 0.78 | 0.39 | 0.78 | 0.19 | 0.39 | 0.19 | 0.78 | 0.10 |
 | trim code | 19 | 14 | 17 | 18 | 14 | 12 | 17 | 16 | 19 | 16 | 13 | 17 | 18 | 15 | 16 | 14 | 14 | 15 | 20 | 17 |
-| pre-trim offset (mV) | -4.56 | 1.55 | -2.46 | -3.07 | 2.18 | 4.05 | -1.66 | -0.30 | -5.04 | -0.40 | 2.87 | -1.45 | -3.28 | 0.29 | -0.17 | 1.96 | 1.38 | 0.80 | -5.23 | -2.25 |
+| pre-trim offset (mV) | -4.56 | 1.59 | -2.37 | -3.07 | 2.17 | 4.06 | -1.69 | -0.31 | -5.05 | -0.40 | 2.88 | -1.49 | -3.28 | 0.21 | -0.21 | 1.98 | 1.32 | 0.79 | -5.15 | -2.27 |
 
-So the offset after calibration lies within -0.55 to +0.55 mV against the +-2 mV limit, from a pre-trim spread
-of -5.2 to +4.1 mV, and the trim codes stay within 12 to 20. The bands of timed-out inputs are 0.20 mV wide at
-nominal tt, 0.40 mV at ss_cold and 0.08 mV at ff_hot. The input-referred trim unit that the bench measures is
-0.644 mV at tt, 0.752 mV at ss_cold and 0.544 mV at ff_hot, and the top plates take 0.962 of a bottom-plate step
-at tt. The 20 seeds at ss_cold and ff_hot (`make mismatch-corners`) have not been run yet.
+So the offset after calibration lies within -0.61 to +0.63 mV against the +-2 mV limit, from a pre-trim spread
+of -5.15 to +4.06 mV, and the trim codes stay within 12 to 20. The input-referred trim unit that the bench
+measures is 0.644 mV at tt, 0.752 mV at ss_cold and 0.544 mV at ff_hot, and the top plates take 0.962 of a
+bottom-plate step at tt.
+
+### Mismatch at the extreme corners
+
+`make mismatch-corners` ran the same 20 seeds at ss_cold and ff_hot on commit e3927e2, with the schematic core
+(`runs/mismatch_corners/`, where `runs.txt` has every seed's figures). Every seed met both rows.
+
+| corner | offset after calibration, 20 seeds | worst seed | pre-trim spread | trim codes | nominal devices |
+|---|---|---|---|---|---|
+| ss_cold | -0.63 to +0.83 mV | seed 13, +0.83 mV | -3.52 to +2.11 mV | 14 to 18 | +0.73 mV, code 16 |
+| ff_hot | -0.44 to +0.83 mV | seed 14, +0.83 mV | -5.32 to +4.45 mV | 11 to 20 | +0.54 mV, code 16 |
+
+### Crossings
+
+`make crossings` ran each block's shortest bench on commit e3927e2, with the schematic core, at the corners
+where the specification's ranges cross (`runs/crossings/`). The first three keep the res and cap corner of the
+locked corner they leave, and the last two set passives against transistors.
+
+| figure | ss_hot_low | ff_hot_low | ff_cold_high | ss_rc_low_cold | ff_rc_high_hot |
+|---|---|---|---|---|---|
+| devices, temperature, supply, res and cap | ss, 85 C, 1.71 V, high | ff, 85 C, 1.71 V, low | ff, -40 C, 1.89 V, low | ss, -40 C, 1.71 V, low | ff, 85 C, 1.89 V, high |
+| decision time at +1 / -1 mV | 66.0 / 65.1 ns | 58.8 / 57.3 ns | 57.8 / 54.5 ns | 76.5 / 77.3 ns | 43.6 / 44.8 ns |
+| energy ratio, + / - sign | 7.79 / 7.62 | 8.64 / 8.60 | 13.15 / 14.58 | 12.25 / 12.32 | 7.69 / 7.43 |
+| offset after calibration, nominal devices | -0.83 mV, code 15 | +0.44 mV, code 16 | +0.15 mV, code 16 | +0.34 mV, code 16 | +0.73 mV, code 16 |
+| errors of the six DC inputs (LSB) | 0, 0, 0, 0, -1, -1 | **+16**, 0, 0, 0, -1, **-16** | 0, 0, 0, 0, 0, 0 | 0, 0, 0, 0, 0, 0 | **+254**, 0, 0, 0, 0, -1 |
+| power at 40 kS/s | 4.31 uW | 6.14 uW | 10.09 uW | 3.96 uW | 6.18 uW |
+
+The converter misses the +-2 LSB row at two crossings, both on the inputs 2.75 LSB from the ends of full scale,
+and both stand in `signoff/pending`. At ff_hot_low the MSB trial of such an input lifts one top plate to 1.76 V,
+above the 1.71 V supply. The lvt pfet of the top-plate switch, whose gate sits at vdd, then leaks 0.4 uA
+(operating point of the switch alone at that corner), and the plates lose 57 mV of differential within that
+cycle (a waveform of the first conversion). At ff_rc_high_hot the first input converts to 256 instead of 2, a
+wrong bit 8 at 0.86 V of plate differential. A rerun of that conversion with a 2 ns step limit in place of the
+bench's 20 ns converted it to 2, so the miss depends on the simulator's step, and its cause has not been found. Every other row holds at every crossing.
+
+### Comparator resolution within a cycle
+
+`make crossings` also runs the comparator alone (bench `epc_curve`, the epc_delay fixture with start_gen on a
+4 us period) at one input a run, from 20 uV to 20 mV of both signs, at tt, ss_cold and ff_hot. The table is
+`runs/epc_curve/curve.csv` (commit e3927e2, schematic core), and a run that never raised ready before the next
+reset is marked timed out.
+
+| input | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| +-20 mV | 9.7 / 9.8 ns, 2.0 pJ | 11.2 / 11.3 ns, 1.3 pJ | 8.3 / 8.3 ns, 2.6 pJ |
+| +-1 mV | 57 / 61 ns | 79 / 81 ns | 43 / 43 ns |
+| +-0.5 mV | 85 / 91 ns, 19.2 / 20.4 pJ | 120 / 128 ns, 15.7 / 16.7 pJ | 59 / 61 ns, 19.9 / 20.4 pJ |
+| +-0.2 mV | 137 / 159 ns | 345 ns / 3.03 us | 90 / 88 ns |
+| +-0.1 mV | 276 / 292 ns | timed out | 104 / 109 ns |
+| +-50 uV | 0.89 / 1.40 us | timed out | 124 / 122 ns |
+| +-20 uV | timed out | timed out | 167 / 151 ns |
+
+Within the 930 ns that a 1 MHz cycle leaves, the comparator therefore resolves about 0.1 mV at tt and 0.5 mV
+at ss_cold, which is enough at 10 bits (an LSB is 3.52 mV) but not for the fine CDAC of the later mode.
 
 ## Using it
 
@@ -69,6 +128,15 @@ table of that run.
 `make test` runs the unit tests of the measurement code and then `signoff run` on every configuration in
 `signoff/`. This is the command that CI runs (`.ci/run`).
 
+Two longer sweeps run outside CI and keep their records under `runs/`, with the commit that they simulated and
+the command's own output, which names the netlist of each block (schematic or extracted). They commit nothing.
+
+| target | runs | record |
+|---|---|---|
+| `make mismatch-corners` | the offset bench's 20 seeds and its nominal run at ss_cold and ff_hot | `runs/mismatch_corners/` |
+| `make crossings` | epc_delay, epc_energy, the nominal offset run and the adc bench at the five crossing corners of `sweeps/crossings.toml` | `runs/crossings/` |
+| `make crossings` | the comparator's decision time and energy from 20 uV to 20 mV, both signs, at tt, ss_cold and ff_hot (bench `epc_curve`) | `runs/epc_curve/curve.csv` |
+
 The project needs these tools on the machine: `signoff` (the sign-off command, which runs every bench at every
 corner and holds each figure to the specification), ngspice 45 with its XSPICE code models and `vlnggen`,
 Verilator, Icarus Verilog and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last line reads
@@ -77,12 +145,25 @@ a row each with its reason.
 
 ### Test time
 
-The whole `signoff run` of the clean-clone run of commit 53dd05b took 4396 s (73 minutes) on 8 cores, and the
-whole of `.ci/run` 74 minutes. That is more than twice the 30 minutes that CI aims at, so the aim stands open in
-`signoff/pending`. `make signoff` prints the wall time of each configuration's run. The 20 offset seeds and three
-nominal offset runs take most of it, 11 to 27 minutes each with eight runs side by side. Each of them took at
-least one timed-out comparison, and a timed-out comparison keeps the ring running for the rest of its cycle, 3 to 5
-minutes of CPU with the machine loaded. The three converter runs take 35 to 40 minutes each.
+`make signoff` prints the wall time and CPU time of each configuration's run, and then each bench's CPU minutes
+(user plus system), summed from the `cpu_seconds` figure that every bench run prints. The clean-clone run of
+commit bc293df on 8 cores, with nothing else running, gave:
+
+| bench | runs | CPU minutes |
+|---|---|---|
+| adc | 3 | 77.4 |
+| offset | 23 | 177.4 |
+| epc_delay | 3 | 1.0 |
+| epc_energy | 3 | 1.3 |
+| all benches | 32 | 257.1 |
+
+The whole `signoff run` took 2115 s (35 minutes) of wall time and 258 CPU-minutes, the planted fault's run
+included, and the whole of `.ci/run` 35.5 minutes. That misses both the 25 minutes of wall time and the
+120 CPU-minutes that CI is held to with the schematic core, so `ci_time` stands open in `signoff/pending`. An
+offset run takes 4.8 to 12 CPU-minutes, most of it in the one to three trials that time out, each of which keeps
+the ring racing for the rest of its cycle. A converter run takes 20 to 29 CPU-minutes. Note that CPU time on this
+machine grows with the load beside a run: the same deck took between 106 and 235 s of CPU in runs with
+identical iteration counts (see the design-failure notes).
 
 ## Layout of the repository
 
@@ -94,4 +175,6 @@ minutes of CPU with the machine loaded. The three converter runs take 35 to 40 m
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests of the measurement code, and planted faults under `tests/faults/` |
 | `doc/` | the design review table and the design-failure notes |
-| `scripts/` | generators of committed files |
+| `scripts/` | generators of committed files, and the CPU-time summary of a signoff run |
+| `sweeps/` | the crossings configuration and the recorder of the sweeps outside CI |
+| `runs/` | records of those sweeps, with the commit that made them |

@@ -23,5 +23,5 @@ Xadc vinp vinm vrefp vrefn vcm clk rst_n start data9 data8 data7 data6 data5 dat
 * device bypass, as in the offset fixture
 .option bypass=1
 
-* KLU solver: 1.29 times less CPU than Sparse, same codes and trim code, power within 0.4% (tt)
+* KLU solver: same codes and trim code as Sparse, power within 0.4% (tt), 1.29 times less CPU in one pair of runs
 .option klu

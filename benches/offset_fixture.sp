@@ -47,5 +47,6 @@ Xepc top_n top_p ring_start ready comp vdd 0 epc
 * device bypass: about 15% less CPU on this long search (same trim code and plate steps to 0.04% in a trial run)
 .option bypass=1
 
-* KLU solver: about 1.3 times less CPU than Sparse, same trim code and trip point within 0.1 mV (tt, nominal)
+* KLU solver: same trim code and trip point within 0.1 mV as Sparse (tt, nominal). Its CPU gain ranged
+* from 1.0 to 1.3 times in runs side by side, depending on the load beside them.
 .option klu

@@ -94,8 +94,8 @@ locked corner they leave, and the last two set passives against transistors.
 The converter misses the +-2 LSB row at two crossings, both on the inputs 2.75 LSB from the ends of full scale,
 and both stand in `signoff/pending`. At ff_hot_low the MSB trial of such an input lifts one top plate to 1.76 V,
 above the 1.71 V supply. The lvt pfet of the top-plate switch, whose gate sits at vdd, then leaks 0.4 uA
-(operating point of the switch alone at that corner), and the plates lose 57 mV of differential within that
-cycle (a waveform of the first conversion). At ff_rc_high_hot the first input converts to 256 instead of 2, a
+(an operating point of the switch alone at that corner), and the plates lose 57 mV of differential within that
+cycle (a rerun of that corner's first conversion with the plates saved, a scratch deck that is not kept). At ff_rc_high_hot the first input converts to 256 instead of 2, a
 wrong bit 8 at 0.86 V of plate differential. A rerun of that conversion with a 2 ns step limit in place of the
 bench's 20 ns converted it to 2, so the miss depends on the simulator's step, and its cause has not been found. Every other row holds at every crossing.
 

@@ -71,7 +71,7 @@ def control(plan, vdd):
     lines = [".control",
              "save v(rst_n) v(cal_done) v(cal_fail) v(done) " + " ".join(f"i({s})" for s in SUPPLIES) + " "
              + " ".join(f"v(data{b})" for b in range(10)) + " " + " ".join(f"v(trim{b})" for b in range(5)),
-             f"tran 20n {plan['stop']:.9g}",
+             f"tran 20n {plan['stop']:.9g} 0 {spice_run.MAX_STEP}",
              f"meas tran t_reset when v(rst_n)={half} rise=1",
              f"meas tran t_cal when v(cal_done)={half} rise=1",
              f"meas tran fail find v(cal_fail) at={plan['reads'][0]:.9g}"]

@@ -44,7 +44,7 @@ class Fixture:
                         + " ".join(f"v(d{b}_i)" for b in range(10)) + " " + " ".join(f"v(trim{b})" for b in range(5)))
         last = edge(FIRST_CONVERSION + (MAX_TRIALS // TRIALS_PER_CONVERSION + 2) * CONVERSION_CYCLES)
         first = edge(FIRST_CONVERSION) + 0.2 * PERIOD
-        session.run_to(first, first=f"tran 20n {last:.9g}")
+        session.run_to(first, first=f"tran 20n {last:.9g} 0 {spice_run.MAX_STEP}")
         t1 = session.value("t_trial1", f"when v(cmp)={self.half} rise=1")
         step = lambda node: (self.at(node, t1 + 30e-9) - self.at(node, t1 - 20e-9))
         # the first trim trial moves both top plates by 16 units

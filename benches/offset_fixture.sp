@@ -35,8 +35,8 @@ Ctop_p top_p 0 80f
 Ctop_n top_n 0 80f
 Cbot_p bp 0 520f
 Cbot_n bn 0 520f
-Xtop_p top_p vcm smp_top vdd 0 top_switch
-Xtop_n top_n vcm smp_top vdd 0 top_switch
+Xtop_p top_p vcm smp_top vrefp 0 top_switch
+Xtop_n top_n vcm smp_top vrefp 0 top_switch
 Xtrim_p top_p tp4 tp3 tp2 tp1 tp0 vrefp vrefn vdd 0 trim_array
 Xtrim_n top_n tn4 tn3 tn2 tn1 tn0 vrefp vrefn vdd 0 trim_array
 

@@ -16,6 +16,14 @@ set ngbehavior=hsa
 """
 
 
+# Largest time step of the converter and offset fixtures. Between a ring reset and the next START the
+# circuit is quiet and ngspice's steps grew to 10 ns; a 2 ns step then crossed START's rising edge and the
+# whole race of a large input, and the truncation-error estimate, whose divided differences span the long
+# steps before it, did not reject it (ff_hot, bit 7 of the input at -311.75 LSB decided at +240 mV of
+# plate differential). With steps of at most 1 ns the same estimate rejects a step that holds a ring
+# transition, and that conversion came out right.
+MAX_STEP = "1n"
+
 ERROR = re.compile(r"\berror\b|failed|singular|timestep too small|no such vector", re.IGNORECASE)
 
 

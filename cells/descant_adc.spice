@@ -19,7 +19,7 @@ Xbp_p2 bot_p2 vinp vrefp vrefn smp dp2 vdd vss bp_switch
 Xbp_p1 bot_p1 vinp vrefp vrefn smp dp1 vdd vss bp_switch
 Xbp_p0 bot_p0 vinp vrefp vrefn smp dp0 vdd vss bp_switch
 Xbp_pd bot_pd vinp vrefp vrefn smp vss vdd vss bp_switch
-Xtop_p top_p vcm smp_top vdd vss top_switch
+Xtop_p top_p vcm smp_top vrefp vss top_switch
 Xtrim_p top_p tp4 tp3 tp2 tp1 tp0 vrefp vrefn vdd vss trim_array
 
 * N half
@@ -35,7 +35,7 @@ Xbp_n2 bot_n2 vinm vrefp vrefn smp dn2 vdd vss bp_switch
 Xbp_n1 bot_n1 vinm vrefp vrefn smp dn1 vdd vss bp_switch
 Xbp_n0 bot_n0 vinm vrefp vrefn smp dn0 vdd vss bp_switch
 Xbp_nd bot_nd vinm vrefp vrefn smp vss vdd vss bp_switch
-Xtop_n top_n vcm smp_top vdd vss top_switch
+Xtop_n top_n vcm smp_top vrefp vss top_switch
 Xtrim_n top_n tn4 tn3 tn2 tn1 tn0 vrefp vrefn vdd vss trim_array
 
 * comparator: inp on the N top plate, so comp high keeps the trial bit

@@ -179,32 +179,61 @@ An operating point of the switch alone gave 0.18 uA at 1.70 V, 0.42 uA at 1.75 V
 plate. Within that one cycle the plates lost 57 mV of differential (bit 8's trial saw -798 mV for an ideal
 -855 mV), so every later decision was made against a shifted residue. The same inputs convert within -1 LSB at
 ss, 85 C and 1.71 V, and at ff_hot, where the plate stays below the 1.89 V supply (the stopped clean-clone run
-of commit 44f4a17). No fix has been
-tried yet, so no attempt is counted. The row stands in ``signoff/pending`` as ``crossing_ff_hot_low``. A fix
-has to keep the top plate off its switch across the whole swing of the MSB trial, for example a switch whose
-pfet gate is driven above the plate, an nfet-only switch, or a switching scheme that keeps the plates within
-the rails.
+of commit 44f4a17).
 
-Wrong bits at ff, 85 C, 1.89 V
-------------------------------
+Operating points of single devices at ff and 85 C (scratch decks, plate at 1.76 V for a pfet and at -0.05 V for
+an nfet, the other side on vcm) showed that the lvt pfet's short channel is the leak, not the plate's excursion
+alone. The pfet of W/L 1/0.35 leaked 486 nA with its gate at 1.71 V and still 106 nA with its gate at 1.8 V; one
+of W/L 1/1 with its gate at 1.8 V leaked 1.5 nA. The lvt nfet of W/L 1/0.15 with its gate at 0 V and the plate
+at -0.05 V leaked 0.45 nA, and one of W/L 2/0.15 2.3 nA. So the switch now has the nfet carry the current (W/L
+2/0.15) and a long pfet (W/L 1/1) beside it, with the pfet's gate and well on vrefp, so that its gate sits at or
+above the plate at every corner. The pair is 14.5 kohm at vcm at ss_cold, against 17.3 kohm before (operating
+points at ss, -40 C, 1.71 V). With the change and the step limit of the next note, ``signoff sim`` of the
+converter at ff, 85 C and 1.71 V (the crossings configuration) converted all six inputs exactly (codes 2, 199,
+511, 684, 864 and 1020), and so did ff_hot, where the old switch had given 1019 for 1020. The nominal tt offset
+run gave 0.537 mV and trim code 16, as before. These runs were made from the working tree before it was
+committed, on the schematic. This is the first attempt, and it met the row.
+
+Wrong bits after a long time step
+---------------------------------
 
 The same sweep converted the input at -509.25 LSB to 256 instead of 2 at ff, 85 C and 1.89 V with res and cap
-high, so bit 8 was kept at 0.86 V of plate differential. A rerun of the first conversion of that deck with a
-2 ns step limit, in place of the bench's 20 ns, converted it to 2 with every decision of the expected sign and
-ready rising 65 to 110 ns after each edge. The miss therefore depends on the simulator's step, and its cause has
-not been found. It stands in ``signoff/pending`` as ``crossing_ff_rc_high_hot``.
+high, so bit 8 was kept at 0.86 V of plate differential, and a rerun of that conversion with a 2 ns step limit
+converted it right. The clean-clone run of commit 44f4a17, stopped once its ff_hot converter run had ended,
+showed the same kind of miss at ff_hot itself: the input at -311.75 LSB converted to 127 instead of 199, because
+bit 7 was cleared at +71 LSB of residue. The six inputs of the earlier commits, each in the middle of its code,
+had all converted exactly at ff_hot, so the new inputs brought this out.
 
-The clean-clone run of commit 44f4a17, which was stopped once its ff_hot converter run had ended, showed the
-same kind of miss at ff_hot itself (ff, 85 C, 1.89 V, res and cap low). The input at -311.75 LSB converted to 127
-instead of 199, because bit 7 was cleared at +71 LSB of residue, and the other five inputs were within -1 LSB.
-The six inputs of the earlier commits, each in the middle of its code, had all converted exactly at ff_hot, so
-the new inputs brought this out. ``dc_conversion`` stands in ``signoff/pending`` with that figure until the
-cause is found. No fix has been tried yet, so no attempt is counted.
+A scratch rerun of the ff_hot converter deck to 29.6 us, saving the ring, detector and sampler nodes,
+showed that the simulator stepped over the race. Between the ring reset and the next START the circuit is quiet,
+and ngspice's steps grew to 6.7 and 9.7 ns. The next step, 1.99 ns long, crossed START's rising edge: the point
+after it already showed the ring collapsed, the hold node half drained and ready high, and the ring back in
+the state of the previous decision, so comp kept that decision's 0 at +240 mV of plate differential. The
+truncation-error estimate takes divided differences over the last few steps, and with 9.7 ns steps behind it a
+whole ring transition inside a 2 ns step stayed within its tolerance. In every other cycle of that run the
+steps before START were 0.04 to 0.2 ns, because start_gen's ramps were still moving, which is why the miss was
+rare. The same deck with a 1 ns or a 2 ns step limit decided bit 7 right, with the same plate differential at
+every decision to 0.05 mV, and its steps across START were at most 0.14 ns (1 ns limit) and 0.56 ns (2 ns
+limit).
+
+The converter and offset fixtures now limit the step to 1 ns (``MAX_STEP`` in ``benches/spice_run.py``),
+the smaller of the two, since the 2 ns limit still let a 0.56 ns step cross START. ``signoff sim`` runs of the
+working tree before it was committed, on the schematic, with the old top-plate switch: the converter at ff_hot
+gave errors of 0, 0, 0, 0, 0 and -1 LSB, at ff, 85 C, 1.89 V with res and cap high 0, 0, 0, 0, 0 and -1 LSB
+(before: +254 on the first input), and at tt all 0. The nominal tt offset run gave the same trip point (0.537
+mV), trim code, plate gain and trials as before. The step limit costs time: the 29.6 us scratch deck took 727 s
+of CPU with it against 618 s with a 2 ns limit, and the tt offset run took 568 s against 423 s in the clean-clone
+run of commit bc293df (different loads, so the ratio is rough). The comparator decks keep their 10 ns limit:
+their inputs of 1 mV and more race for 40 ns and more, and with a 1 ns limit their decision times moved by 0.2 to
+2.0 ns at the three corners (``signoff sim`` of epc_delay), with the same signs.
 
 Output sampler without reset
 ----------------------------
 
-A batch deck of the offset fixture showed that the EPC's output sampler has no reset. In the Sparse operating
-point its slave latch sat at 0.83 V and then settled low, KLU settled it low at once, and gmin 1e-11 settled it
-high. The engine reads comp only after ready, so no code changed in those runs, but the latch's power-up state
-depends on the solver. Nothing has been changed yet.
+A batch deck of the offset fixture showed that the EPC's output sampler has no reset. In the Sparse operating point
+its slave latch sat at 0.83 V and then settled low, KLU settled it low at once, and gmin 1e-11 settled it high. The
+engine reads comp only after ready, so no code changed in those runs, but the latch's power-up state depends on the
+solver. It cannot reach a code, because ready is START and quiet, start_gen holds START low while cmp is low, and
+the engine holds cmp low in reset and until its first calibration trial. So ready first rises at the end of the
+first comparison, when the flip-flop has just taken that comparison's value (read from the schematics of epc and
+start_gen and the engine's source). Nothing has been changed, and comp is defined only while ready is high.

@@ -146,6 +146,20 @@ of the converter run above is at the top of that spread, and KLU may give nothin
 figures agree with Sparse, so it stays, but whether it pays under CI's load has not been measured. The miss stays
 in ``signoff/pending`` under ``ci_time``.
 
+The step limit of the note "Wrong bits after a long time step" made it worse. The clean-clone run of commit
+aa99e35 took 3578 s (60 minutes) and 337 CPU-minutes for the whole ``signoff run``, with 122.8 CPU-minutes in
+the three converter runs and 210.5 in the 23 offset runs (77.4 and 177.4 without the limit), and other
+simulations shared the machine for its first 51 minutes. A profile of the converter deck at tt without the limit
+(``rusage`` every microsecond, a scratch run) shows where a run goes: 10 s up to 5 us, 360 s and 20,200 time
+points in the balanced first trim trial, 59 s in the other four trials, and 878 s and 51,500 time points in the
+72 conversion cycles, about 17 ms a time point throughout. The converter has about 720 transistors, and the
+bottom-plate switches alone hold 352 of them, so each time point costs several times what one of the bare
+comparator does (4 ms). With the limit every quiet microsecond takes at least a thousand points. A comb of
+breakpoints only around the time START may rise, in place of the global limit, was tried on the 29.6 us ff_hot
+deck and still took 39,700 points against 49,900 with the limit and 17,800 without, so it was not kept. This is
+not counted as an attempt, since the change was made for correctness. A 2-core machine would take about
+170 minutes for this run, past CI's two hours, so cutting the cost comes before anything else is added.
+
 Offset run that never ended
 ---------------------------
 
@@ -226,6 +240,22 @@ of CPU with it against 618 s with a 2 ns limit, and the tt offset run took 568 s
 run of commit bc293df (different loads, so the ratio is rough). The comparator decks keep their 10 ns limit:
 their inputs of 1 mV and more race for 40 ns and more, and with a 1 ns limit their decision times moved by 0.2 to
 2.0 ns at the three corners (``signoff sim`` of epc_delay), with the same signs.
+
+Idle cycle that is not idle at ss_cold
+--------------------------------------
+
+The adc bench adds the idle cycles of 40 kS/s at the energy of one cycle measured from 0.3 us after the edge
+that ends calibration. At ss_cold that cycle is not idle. When calibration ends the engine starts tracking
+the first input, and with that input 2.75 LSB from full scale the N bottom plates rise to 1.795 V, above the
+1.71 V supply, and kick top_n to 1.55 V. A scratch rerun of the ss_cold converter deck to 12 us with the
+commit's circuit showed top_n coming back to vcm over about 1 us (9.7 mV above vcm after 1 us), because its
+switch's nfet then has its source on vcm and only 0.81 V of gate drive, and because the bottom plate itself
+still creeps up through its input switch (1.7 mV short after 1 us). So 2.4 pC flowed back into vcm within the
+measured cycle, its energy came out negative (-1.5 pJ), and the 40 kS/s power at ss_cold reads low (4.17 uW in
+the clean-clone run of commit aa99e35, 4.89 uW in that of commit bc293df,
+when the old switch's short pfet returned the plate faster and 0.78 pC fell in the window). At tt and ff_hot
+the same cycle moved less than 0.01 pC through vcm. The power row binds at tt only, so no row is missed. The
+measured cycle should start later, once the plates have settled. Nothing has been changed yet.
 
 Output sampler without reset
 ----------------------------

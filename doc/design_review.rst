@@ -70,7 +70,7 @@ stand in ``signoff/pending`` until they are.
      - costs margin against the 30-minute aim
      - The adc bench is one ngspice run a corner, the offset fixture holds only the blocks around the
        comparator with lumped top-plate loads, and signoff runs the benches side by side. The whole run still
-       took 35 minutes and 258 CPU-minutes in the clean-clone run of commit bc293df, so the aim stands open in
+       took 60 minutes and 337 CPU-minutes in the clean-clone run of commit aa99e35, so the aim stands open in
        ``signoff/pending`` (see V1).
      - the CI log prints the wall time, CPU time and each bench's CPU minutes of every ``signoff run``,
        recorded in the README.
@@ -93,7 +93,9 @@ stand in ``signoff/pending`` until they are.
      - breaks CI's time limit on a smaller machine
      - Both transient fixtures use the KLU solver (same codes, trim code and trip point as Sparse). The offset
        search bisects only the lower edge of the band, where the engine's bit changes, and takes the upper edge
-       from the trials it has made anyway. Every bench run prints its own CPU seconds.
+       from the trials it has made anyway. Every bench run prints its own CPU seconds. The budget is still
+       missed (337 CPU-minutes in the clean-clone run of commit aa99e35, which also limits the fixtures' step
+       to 1 ns), so ``ci_time`` stands in ``signoff/pending``.
      - ``make signoff`` prints each bench's CPU minutes, and the README's test section records them from the
        clean-clone run; ``tests/test_benches.py`` checks that the search no longer bisects the upper edge.
    * - V2
@@ -103,7 +105,8 @@ stand in ``signoff/pending`` until they are.
      - The six inputs (-509.25, -311.75, -0.25, 173.25, 352.75 and 509.25 LSB) span the range, the first and last
        within 3 LSB of the ends of full scale and one within half an LSB of zero. Each sits a quarter LSB from the
        middle of its code, so a quarter LSB of error moves a code.
-     - ``dc_conversion`` and ``function_tt`` on those inputs.
+     - ``dc_conversion`` and ``function_tt`` on those inputs. They brought out a wrong bit at ff_hot, which was
+       the simulator stepping over a comparison (see the design-failure notes).
    * - V3
      - The bare comparator decides 0.1 mV in 276 ns and 50 uV in 0.4 to 0.9 us at tt, but not 20 uV within 3.9 us,
        while the top plates ripple by +-40 uV with each edge. No row reads this at 10 bits, but the fine CDAC

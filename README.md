@@ -22,14 +22,14 @@ that runs the conversions.
 ## Results
 
 Every figure below comes from the transistor schematics, since no block is drawn yet. The first two tables come
-from the whole `signoff run` of `.ci/run` on a clean clone of commit bc293df. The model, the logic bench and the
+from the whole `signoff run` of `.ci/run` on a clean clone of commit aa99e35. The model, the logic bench and the
 flow are not built yet, so their rows stand open in `signoff/pending`.
 
 | figure (specification row) | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| error of six DC inputs after calibration (`function_tt`, `dc_conversion`) | +-2 LSB | 0, 0, 0, 0, 0, 0 | 0, 0, -1, 0, 0, 0 | 0, **-72**, 0, 0, 0, -1 (missed) |
+| error of six DC inputs after calibration (`function_tt`, `dc_conversion`) | +-2 LSB | 0, 0, 0, 0, 0, 0 | 0, 0, -1, 0, 0, 0 | 0, 0, 0, 0, 0, 0 |
 | clock cycles from reset release to cal_done (`cal_cycles`) | at most 16 | 9 | 9 | 9 |
-| power from supply and references at 40 kS/s (`power`) | at most 30 uW, tt | 5.60 uW | 4.89 uW (not bound) | 5.37 uW (not bound) |
+| power from supply and references at 40 kS/s (`power`) | at most 30 uW, tt | 5.50 uW | 4.17 uW (not bound, reads low) | 5.61 uW (not bound) |
 | offset after calibration, nominal devices (`offset_after_cal_corners`) | +-2 mV | 0.54 mV | 0.73 mV | 0.54 mV |
 | trim code, nominal devices (`trim_in_range_corners`) | 1 to 30 | 16 | 16 | 16 |
 | decision time from START to ready at +1 / -1 mV (`decision_time`) | at most 800 ns | 57.2 / 59.5 ns | 78.7 / 77.3 ns | 42.9 / 42.7 ns |
@@ -38,11 +38,12 @@ flow are not built yet, so their rows stand open in `signoff/pending`.
 The six inputs are -509.25, -311.75, -0.25, 173.25, 352.75 and 509.25 LSB (ideal codes 2, 199, 511, 684, 864 and
 1020). The first and last lie 2.75 LSB from the ends of full scale, and each sits a quarter LSB from the middle of
 its code, so that a quarter LSB of offset or gain error moves a code while no decision sees less than 0.88 mV.
-At ff_hot the second input converts to 127, because bit 7 is cleared at +71 LSB of residue. That wrong decision
-is not understood yet (see the design-failure notes), so `dc_conversion` stands in `signoff/pending` with its
-figure. Power at 40 kS/s is the mean of the calibration and conversion run with the idle cycles of 40 kS/s added
+An earlier run converted the second input to 127 at ff_hot, a wrong bit 7 at +71 LSB of residue, because
+ngspice had stepped over that comparison in one 2 ns step after a quiet stretch. The converter and offset
+fixtures now limit the step to 1 ns (see the design-failure notes). Power at 40 kS/s is the mean of the calibration and conversion run with the idle cycles of 40 kS/s added
 at the energy of an idle cycle measured in the same run. The run itself converts back to back, and its own mean
-is 10.11 uW at tt.
+is 10.07 uW at tt. At ss_cold the measured idle cycle still holds the top plates' return to vcm after calibration,
+so its energy comes out negative and the 40 kS/s figure there reads low (a design-failure note gives the cause).
 
 The offset bench calibrates once at reset release and then bisects over the decisions of back-to-back
 conversions. Its fixture is the comparator with start_gen, the trim arrays, the top-plate switches, the control
@@ -55,21 +56,22 @@ of timed-out inputs above it, with its upper edge taken from the trials that the
 
 | seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 | 20 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| offset after calibration (mV) | -0.05 | -0.34 | -0.44 | 0.15 | 0.24 | -0.44 | 0.24 | 0.34 | -0.54 | 0.24 | -0.34 | 0.44 | -0.05 | -0.44 | 0.44 | 0.05 | -0.61 | 0.15 | 0.63 | -0.34 |
-| band of timed-out inputs (mV) | 0.44 | 0.24 | 0.24 | 0.44 | 0.34 | 0.24 | 0.34 | 0.24 | 0.34 | 0.34 | 0.10 | 0.24 | 0.44 | 0.24 | 0.73 | 0.24 | 0.42 | 0.15 | 0.54 | 0.10 |
-| its resolution (mV) | 0.78 | 0.20 | 0.39 | 0.39 | 0.39 | 0.39 | 0.39 | 0.39 | 0.39 | 0.39 | 0.10 | 0.19 | 0.78 | 0.39 | 0.78 | 0.19 | 0.39 | 0.19 | 0.78 | 0.10 |
+| offset after calibration (mV) | -0.05 | -0.44 | -0.54 | 0.15 | 0.24 | -0.44 | 0.24 | 0.34 | -0.54 | 0.24 | -0.34 | 0.44 | -0.05 | -0.44 | 0.44 | 0.05 | -0.54 | 0.15 | 0.54 | -0.34 |
+| band of timed-out inputs (mV) | 0.44 | 0.83 | 0.34 | 0.44 | 0.34 | 0.24 | 0.34 | 0.24 | 0.34 | 0.34 | 0.10 | 0.24 | 0.44 | 0.24 | 0.24 | 0.24 | 0.34 | 0.15 | 0.64 | 0.10 |
+| its resolution (mV) | 0.78 | 0.78 | 0.39 | 0.39 | 0.39 | 0.39 | 0.39 | 0.39 | 0.39 | 0.39 | 0.10 | 0.19 | 0.78 | 0.39 | 0.19 | 0.19 | 0.39 | 0.19 | 0.78 | 0.10 |
 | trim code | 19 | 14 | 17 | 18 | 14 | 12 | 17 | 16 | 19 | 16 | 13 | 17 | 18 | 15 | 16 | 14 | 14 | 15 | 20 | 17 |
-| pre-trim offset (mV) | -4.56 | 1.59 | -2.37 | -3.07 | 2.17 | 4.06 | -1.69 | -0.31 | -5.05 | -0.40 | 2.88 | -1.49 | -3.28 | 0.21 | -0.21 | 1.98 | 1.32 | 0.79 | -5.15 | -2.27 |
+| pre-trim offset (mV) | -4.56 | 1.49 | -2.47 | -3.07 | 2.17 | 4.07 | -1.69 | -0.30 | -5.05 | -0.40 | 2.88 | -1.49 | -3.27 | 0.21 | -0.20 | 1.98 | 1.40 | 0.79 | -5.25 | -2.28 |
 
-So the offset after calibration lies within -0.61 to +0.63 mV against the +-2 mV limit, from a pre-trim spread
-of -5.15 to +4.06 mV, and the trim codes stay within 12 to 20. The input-referred trim unit that the bench
+So the offset after calibration lies within -0.54 to +0.54 mV against the +-2 mV limit, from a pre-trim spread
+of -5.25 to +4.07 mV, and the trim codes stay within 12 to 20. The input-referred trim unit that the bench
 measures is 0.644 mV at tt, 0.752 mV at ss_cold and 0.544 mV at ff_hot, and the top plates take 0.962 of a
 bottom-plate step at tt.
 
 ### Mismatch at the extreme corners
 
 `make mismatch-corners` ran the same 20 seeds at ss_cold and ff_hot on commit e3927e2, with the schematic core
-(`runs/mismatch_corners/`, where `runs.txt` has every seed's figures). Every seed met both rows.
+(`runs/mismatch_corners/`, where `runs.txt` has every seed's figures). Every seed met both rows. That commit
+had the earlier top-plate switch and no step limit in the fixtures, and the sweep has not been run again since.
 
 | corner | offset after calibration, 20 seeds | worst seed | pre-trim spread | trim codes | nominal devices |
 |---|---|---|---|---|---|
@@ -78,33 +80,34 @@ bottom-plate step at tt.
 
 ### Crossings
 
-`make crossings` ran each block's shortest bench on commit e3927e2, with the schematic core, at the corners
+`make crossings` ran each block's shortest bench on commit fc685c3, with the schematic core, at the corners
 where the specification's ranges cross (`runs/crossings/`). The first three keep the res and cap corner of the
-locked corner they leave, and the last two set passives against transistors.
+locked corner they leave, and the last two set passives against transistors. Every row holds at every crossing
+except the energy ratio's stretch of 8, which ss_hot_low and ff_rc_high_hot miss as ff_hot does.
 
 | figure | ss_hot_low | ff_hot_low | ff_cold_high | ss_rc_low_cold | ff_rc_high_hot |
 |---|---|---|---|---|---|
 | devices, temperature, supply, res and cap | ss, 85 C, 1.71 V, high | ff, 85 C, 1.71 V, low | ff, -40 C, 1.89 V, low | ss, -40 C, 1.71 V, low | ff, 85 C, 1.89 V, high |
 | decision time at +1 / -1 mV | 66.0 / 65.1 ns | 58.8 / 57.3 ns | 57.8 / 54.5 ns | 76.5 / 77.3 ns | 43.6 / 44.8 ns |
 | energy ratio, + / - sign | 7.79 / 7.62 | 8.64 / 8.60 | 13.15 / 14.58 | 12.25 / 12.32 | 7.69 / 7.43 |
-| offset after calibration, nominal devices | -0.83 mV, code 15 | +0.44 mV, code 16 | +0.15 mV, code 16 | +0.34 mV, code 16 | +0.73 mV, code 16 |
-| errors of the six DC inputs (LSB) | 0, 0, 0, 0, -1, -1 | **+16**, 0, 0, 0, -1, **-16** | 0, 0, 0, 0, 0, 0 | 0, 0, 0, 0, 0, 0 | **+254**, 0, 0, 0, 0, -1 |
-| power at 40 kS/s | 4.31 uW | 6.14 uW | 10.09 uW | 3.96 uW | 6.18 uW |
+| offset after calibration, nominal devices | +0.83 mV, code 16 | +0.44 mV, code 16 | +0.05 mV, code 16 | +0.34 mV, code 16 | +0.73 mV, code 16 |
+| errors of the six DC inputs (LSB) | 0, 0, 0, 0, 0, 0 | 0, 0, 0, 0, 0, 0 | 0, 0, 0, 0, 0, 0 | 0, 0, 0, 0, 0, 0 | 0, 0, 0, 0, 0, 0 |
+| power at 40 kS/s | 4.13 uW | 6.35 uW | 9.99 uW | 3.62 uW | 6.34 uW |
 
-The converter misses the +-2 LSB row at two crossings, both on the inputs 2.75 LSB from the ends of full scale,
-and both stand in `signoff/pending`. At ff_hot_low the MSB trial of such an input lifts one top plate to 1.76 V,
-above the 1.71 V supply. The lvt pfet of the top-plate switch, whose gate sits at vdd, then leaks 0.4 uA
-(an operating point of the switch alone at that corner), and the plates lose 57 mV of differential within that
-cycle (a rerun of that corner's first conversion with the plates saved, a scratch deck that is not kept). At ff_rc_high_hot the first input converts to 256 instead of 2, a
-wrong bit 8 at 0.86 V of plate differential. A rerun of that conversion with a 2 ns step limit in place of the
-bench's 20 ns converted it to 2, so the miss depends on the simulator's step, and its cause has not been found. Every other row holds at every crossing.
+The first run of this sweep, on commit e3927e2, missed the +-2 LSB row at two crossings, on the inputs 2.75 LSB
+from the ends of full scale. At ff_hot_low (+16 and -16 LSB) the MSB trial lifted one top plate to 1.76 V, above
+the 1.71 V supply, where the top-plate switch's short lvt pfet, gated from vdd, leaked 0.4 uA. The switch now
+conducts through its nfet and keeps a long pfet gated from vrefp, which leaks 1.5 nA there. At ff_rc_high_hot
+(+254 LSB) ngspice had stepped over one comparison in a single 2 ns step after a quiet stretch, and the
+converter and offset fixtures now limit the step to 1 ns. The design-failure notes give both. The comparator
+decks did not change, and their figures equal those of the first run.
 
 ### Comparator resolution within a cycle
 
-`make crossings` also runs the comparator alone (bench `epc_curve`, the epc_delay fixture with start_gen on a
-4 us period) at one input a run, from 20 uV to 20 mV of both signs, at tt, ss_cold and ff_hot. The table is
-`runs/epc_curve/curve.csv` (commit e3927e2, schematic core), and a run that never raised ready before the next
-reset is marked timed out.
+`make crossings` also runs the comparator alone (bench `epc_curve`, the epc_delay fixture with start_gen on a 4
+us period) at one input a run, from 20 uV to 20 mV of both signs, at tt, ss_cold and ff_hot. The table is
+`runs/epc_curve/curve.csv` (commit fc685c3, schematic core, the same table as the run of commit e3927e2), and a
+run that never raised ready before the next reset is marked timed out.
 
 | input | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -147,23 +150,27 @@ a row each with its reason.
 
 `make signoff` prints the wall time and CPU time of each configuration's run, and then each bench's CPU minutes
 (user plus system), summed from the `cpu_seconds` figure that every bench run prints. The clean-clone run of
-commit bc293df on 8 cores, with nothing else running, gave:
+commit aa99e35 on 8 cores gave the figures below. Other simulations shared the machine during its first 51
+minutes: the last runs of `make crossings` (two converter runs, five offset runs and the comparator decks), one
+more converter run and a scratch converter deck.
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| adc | 3 | 77.4 |
-| offset | 23 | 177.4 |
+| adc | 3 | 122.8 |
+| offset | 23 | 210.5 |
 | epc_delay | 3 | 1.0 |
-| epc_energy | 3 | 1.3 |
-| all benches | 32 | 257.1 |
+| epc_energy | 3 | 1.7 |
+| all benches | 32 | 335.9 |
 
-The whole `signoff run` took 2115 s (35 minutes) of wall time and 258 CPU-minutes, the planted fault's run
-included, and the whole of `.ci/run` 35.5 minutes. That misses both the 25 minutes of wall time and the
-120 CPU-minutes that CI is held to with the schematic core, so `ci_time` stands open in `signoff/pending`. An
-offset run takes 4.8 to 12 CPU-minutes, most of it in the one to three trials that time out, each of which keeps
-the ring racing for the rest of its cycle. A converter run takes 20 to 29 CPU-minutes. Note that CPU time on this
-machine grows with the load beside a run: the same deck took between 106 and 235 s of CPU in runs with
-identical iteration counts (see the design-failure notes).
+The whole `signoff run` took 3578 s (60 minutes) of wall time and 337 CPU-minutes, the planted fault's run
+included, and the whole of `.ci/run` 60.1 minutes. That misses both the 25 minutes of wall time and the
+120 CPU-minutes that CI is held to with the schematic core, by more than before, so `ci_time` stands open in
+`signoff/pending`. An offset run takes 6.6 to 11.2 CPU-minutes, most of it in the one or two trials that time
+out, each of which keeps the ring racing for the rest of its cycle. A converter run takes 37 to 43 CPU-minutes.
+The 1 ns step limit that the fixtures now need costs part of this, since every quiet microsecond now takes at
+least a thousand time points (the clean-clone run of commit bc293df, without it, took 77.4 and 177.4
+CPU-minutes for the two benches). CPU time on this machine also grows with the load beside a run: the same deck
+took between 106 and 235 s of CPU in runs with identical iteration counts (see the design-failure notes).
 
 ## Layout of the repository
 

@@ -11,14 +11,23 @@ CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS    := ss_hot_low,ff_hot_low,ff_cold_high,ss_rc_low_cold,ff_rc_high_hot
 CURVE_INPUTS := 20u,50u,100u,200u,500u,1m,2m,5m,10m,20m,-20u,-50u,-100u,-200u,-500u,-1m,-2m,-5m,-10m,-20m
 
-.PHONY: all build test unit signoff mismatch-corners crossings clean
+LAYOUT    := $(wildcard layout/*.py)
+
+.PHONY: all build test unit signoff mismatch-corners crossings plots clean
 
 # whole converter at typical, default inputs
 all: build
 	signoff sim signoff/descant.toml adc --corner tt
 	@cat build/signoff/descant.sim.adc/spec/table.md
 
-build: $(COSIM_LIB)
+build: $(COSIM_LIB) build/gds/epc.gds
+
+build/gds/epc.gds: $(LAYOUT)
+	python3 layout/epc.py
+
+# layout picture for the README, committed
+plots: build/gds/epc.gds
+	python3 layout/plot.py doc/epc_layout.png
 
 # vlnggen names its library after a .v source only, so a .sv build leaves ".so" in its own
 # folder. It also exits 0 on failure, so we test for the library and the output port order.

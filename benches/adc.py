@@ -12,12 +12,15 @@ from benches import cpu_seconds, spice_run
 PERIOD = 1e-6
 FIRST_EDGE = 0.5e-6
 RESET_RELEASE = 2.2e-6
-IDLE_EDGE = 10         # one whole idle cycle after calibration, from this edge to the next
+# One whole idle cycle, from this edge to the next. The cycle right after calibration is not yet idle at
+# ss_cold, where the top plates are still coming back to vcm and return charge into it.
+IDLE_EDGE = 11
 FIRST_START_EDGE = 12
 CONVERSION_CYCLES = 12
 SAMPLE_CYCLES = 25     # 40 kS/s
 LSB = 1.8 / 512
 SUPPLIES = ("Vdd", "Vrefp", "Vrefn", "Vcm")
+START_FILE = "start.txt"
 
 # Differential inputs in LSB. Each sits a quarter LSB from the middle of its code, so that an offset or gain
 # error of a quarter LSB moves a code, while every decision still sees at least 0.88 mV of residue.
@@ -70,8 +73,10 @@ def control(plan, vdd):
     half = vdd / 2
     lines = [".control",
              "save v(rst_n) v(cal_done) v(cal_fail) v(done) " + " ".join(f"i({s})" for s in SUPPLIES) + " "
-             + " ".join(f"v(data{b})" for b in range(10)) + " " + " ".join(f"v(trim{b})" for b in range(5)),
-             f"tran 20n {plan['stop']:.9g} 0 {spice_run.MAX_STEP}",
+             + " ".join(f"v(data{b})" for b in range(10)) + " " + " ".join(f"v(trim{b})" for b in range(5))
+             + " v(xadc.ring_start)",
+             f"tran 20n {plan['stop']:.9g}",
+             f"wrdata {START_FILE} v(xadc.ring_start)",
              f"meas tran t_reset when v(rst_n)={half} rise=1",
              f"meas tran t_cal when v(cal_done)={half} rise=1",
              f"meas tran fail find v(cal_fail) at={plan['reads'][0]:.9g}"]
@@ -150,14 +155,18 @@ def main():
     vrefp = float(spice_run.environ("SIGNOFF_VREFP"))
     vcm = float(spice_run.environ("SIGNOFF_VCM"))
     plan = schedule()
-    body = (Path(__file__).with_name("adc_fixture.sp").read_text() + stimulus(plan, vcm) + control(plan, vdd))
+    body = (Path(__file__).with_name("adc_fixture.sp").read_text() + spice_run.step_control(FIRST_EDGE, PERIOD)
+            + stimulus(plan, vcm) + control(plan, vdd))
     text = spice_run.deck("adc whole converter", header, netlist,
                           ["cells/sar_engine_io.spice", "cells/descant_adc.spice"], body, {})
     result = figures(spice_run.run(text, folder, "adc"), vdd, vrefp, vcm)
+    earliest, latest = spice_run.check_starts(spice_run.rises(folder / START_FILE, vdd / 2), FIRST_EDGE, PERIOD)
     for error in result["dc_error_lsb"]:
         spice_run.figure("dc_error_lsb", error)
     for name in ("cal_cycles", "cal_trim_code", "cal_fail", "power_uw", "power_back_to_back_uw"):
         spice_run.figure(name, result[name])
+    spice_run.figure("start_earliest_ns", earliest * 1e9)
+    spice_run.figure("start_latest_ns", latest * 1e9)
     print("codes: " + " ".join(str(code) for code in result["codes"]))
     spice_run.figure("cpu_seconds", cpu_seconds.process_seconds())
 

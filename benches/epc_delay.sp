@@ -54,6 +54,11 @@ let t_m = (ready_m - start_m)*1e9
 echo "t_decide_ns = $&t_p"
 echo "t_decide_ns = $&t_m"
 
+* the two edge paths, compared: difference of the two times over the shorter
+let t_short = (t_p + t_m - abs(t_p - t_m))/2
+let spread = abs(t_p - t_m)/t_short*100
+echo "t_decide_spread_pct = $&spread"
+
 * sign check 20 ns after ready
 let at_p = ready_p + 20n
 let at_m = ready_m + 20n

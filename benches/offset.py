@@ -11,7 +11,7 @@ from benches import cpu_seconds, spice_run
 
 PERIOD = 1e-6
 FIRST_EDGE = 0.5e-6
-FIRST_CONVERSION = 13  # rising edge that takes the first request; calibration has ended by then
+FIRST_CONVERSION = 11  # rising edge that takes the first request; calibration ends at edge 10
 CONVERSION_CYCLES = 12
 TRIALS_PER_CONVERSION = 9
 RESOLUTION_MV = 0.1
@@ -21,6 +21,7 @@ WIDENINGS = 4
 MAX_TRIALS = 40
 GAIN_STEP_MV = 100.0
 LAST_MV = 1000.0       # input of the tenth decision, which no trial reads
+START_FILE = "start.txt"
 
 
 def edge(index):
@@ -44,7 +45,7 @@ class Fixture:
                         + " ".join(f"v(d{b}_i)" for b in range(10)) + " " + " ".join(f"v(trim{b})" for b in range(5)))
         last = edge(FIRST_CONVERSION + (MAX_TRIALS // TRIALS_PER_CONVERSION + 2) * CONVERSION_CYCLES)
         first = edge(FIRST_CONVERSION) + 0.2 * PERIOD
-        session.run_to(first, first=f"tran 20n {last:.9g} 0 {spice_run.MAX_STEP}")
+        session.run_to(first, first=f"tran 20n {last:.9g}")
         t1 = session.value("t_trial1", f"when v(cmp)={self.half} rise=1")
         step = lambda node: (self.at(node, t1 + 30e-9) - self.at(node, t1 - 20e-9))
         # the first trim trial moves both top plates by 16 units
@@ -55,7 +56,7 @@ class Fixture:
         rise = session.value("reset_rise", f"when v(ring_start)={self.half} rise=1 td={fall:.12g}")
         self.set_delay = fall - second + 0.25 * (rise - fall)
         self.code = trim_code({f"code{b}": self.at(f"trim{b}", first) for b in range(5)}, vdd)
-        self.cal_done = self.at("cal_done", first)
+        self.cal_done = self.at("cal_done", edge(FIRST_CONVERSION) - 0.1 * PERIOD)
         self.gain = None
 
     def at(self, node, time):
@@ -130,7 +131,7 @@ def decision(entry, vdd):
     """0 or 1 for a decided first bit, None for a timeout; the engine's own bit must agree (a timeout keeps it)."""
     high = vdd / 2
     if entry["cal_done"] < high:
-        raise spice_run.SimulationError("calibration had not ended when the conversion was read")
+        raise spice_run.SimulationError("calibration had not ended by the edge that takes the first request")
     decided = entry["ready"] > high
     value = (1 if entry["comp"] > high else 0) if decided else None
     kept = entry["bit"] > high
@@ -194,15 +195,17 @@ def main():
     header, netlist, folder = spice_run.signoff_files()
     vdd = float(spice_run.environ("SIGNOFF_VDD"))
     vcm = float(spice_run.environ("SIGNOFF_VCM"))
-    body = Path(__file__).with_name("offset_fixture.sp").read_text()
+    body = Path(__file__).with_name("offset_fixture.sp").read_text() + spice_run.step_control(FIRST_EDGE, PERIOD)
     text = spice_run.deck("offset calibrated trip point", header, netlist, ["cells/sar_engine_io.spice"], body,
                           {"t_start": edge(FIRST_CONVERSION) - 0.3 * PERIOD})
     session = spice_run.Session(text, folder, "offset")
     try:
         fixture = Fixture(session, vdd, vcm)
         lower, upper, trials = find_edges(fixture.decide)
+        session.command(f"wrdata {START_FILE} v(ring_start)")
     finally:
         session.close()
+    earliest, latest = spice_run.check_starts(spice_run.rises(folder / START_FILE, vdd / 2), FIRST_EDGE, PERIOD)
 
     # input-referred trim unit: top-plate step per unit over the plates' share of a bottom-plate step
     gain = fixture.gain
@@ -217,6 +220,8 @@ def main():
     spice_run.figure("trim_unit_mv", unit_mv)
     spice_run.figure("plate_gain", gain)
     spice_run.figure("trials", trials)
+    spice_run.figure("start_earliest_ns", earliest * 1e9)
+    spice_run.figure("start_latest_ns", latest * 1e9)
     for value, entry in fixture.trials:
         outcome = {0: "clear", 1: "keep", None: "timeout"}[decision(entry, vdd)]
         print(f"trial {value:+.4f} mV: {outcome}")

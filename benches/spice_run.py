@@ -1,5 +1,6 @@
 """Run ngspice on a fixture deck inside a signoff command bench and read back what it printed."""
 
+import math
 import os
 import re
 import subprocess
@@ -16,13 +17,21 @@ set ngbehavior=hsa
 """
 
 
-# Largest time step of the converter and offset fixtures. Between a ring reset and the next START the
-# circuit is quiet and ngspice's steps grew to 10 ns; a 2 ns step then crossed START's rising edge and the
-# whole race of a large input, and the truncation-error estimate, whose divided differences span the long
-# steps before it, did not reject it (ff_hot, bit 7 of the input at -311.75 LSB decided at +240 mV of
-# plate differential). With steps of at most 1 ns the same estimate rejects a step that holds a ring
-# transition, and that conversion came out right.
-MAX_STEP = "1n"
+# Time-step control of the converter and offset fixtures
+# Between a ring reset and the next START the circuit is quiet, and ngspice's steps grew to 10 ns. A 2 ns step
+# then crossed START's rising edge and the whole race of a large input without being rejected, because the
+# truncation-error estimate spanned the long steps before it (ff_hot, bit 7 of the input at -311.75 LSB
+# decided at +240 mV of plate differential). A 1 ns limit on every step cured it, but then every quiet
+# microsecond took at least a thousand time points.
+# We now keep the steps short only in a window after every clock edge, with a sine on a capacitor of its own
+# node, and START's rise (50 ns after the edge at ff_hot to about 121 ns at ss_cold) must fall inside it.
+# The window holds a whole number of periods, so the source returns to zero without a jump. It opens just
+# after the clock edge, a breakpoint, so ngspice enters it with short steps. A step of a whole number of
+# periods from outside it would see no change in the sine and would not be cut.
+STEP_WINDOW = (5e-9, 205e-9)
+STEP_PERIOD = 10e-9
+# START must rise this far inside the window
+START_MARGIN = 20e-9
 
 ERROR = re.compile(r"\berror\b|failed|singular|timestep too small|no such vector", re.IGNORECASE)
 
@@ -63,6 +72,46 @@ def deck(title, header, netlist, includes, body, params):
     lines += [f".param {name}={value!r}" for name, value in params.items()]
     lines.append(body)
     return "\n".join(lines) + "\n.end\n"
+
+
+def step_control(first_edge, period):
+    """Deck lines of the windowed step control for a clock with the given first rising edge and period."""
+    phase = f"(time-{first_edge:.9g}-floor((time-{first_edge:.9g})/{period:.9g})*{period:.9g})"
+    begin, end = STEP_WINDOW
+    wave = f"sin({2 * math.pi / STEP_PERIOD:.10g}*({phase}-{begin:.9g}))"
+    return ("* step control\n"
+            f"Bstep step_control 0 V = ({phase} > {begin:.9g} && {phase} < {end:.9g}) ? {wave} : 0\n"
+            "Cstep step_control 0 1p\n")
+
+
+def rises(path, threshold):
+    """Times at which the value column of a wrdata file rises through threshold, interpolated."""
+    found, last = [], None
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) != 2:
+            continue
+        try:
+            point = float(words[0]), float(words[1])
+        except ValueError:
+            raise SimulationError(f"garbled line in {path}: {line.strip()}") from None
+        if last is not None and last[1] < threshold <= point[1]:
+            found.append(last[0] + (threshold - last[1]) / (point[1] - last[1]) * (point[0] - last[0]))
+        last = point
+    return found
+
+
+def check_starts(rise_times, first_edge, period):
+    """Earliest and latest rise of START after its clock edge; a rise too near the ends of the step window raises."""
+    if not rise_times:
+        raise SimulationError("START never rose")
+    low, high = STEP_WINDOW[0] + START_MARGIN, STEP_WINDOW[1] - START_MARGIN
+    phases = [(rise - first_edge) % period for rise in rise_times]
+    for rise, phase in zip(rise_times, phases):
+        if not low <= phase <= high:
+            raise SimulationError(f"START rose {phase * 1e9:.1f} ns after its clock edge (at {rise * 1e6:.4f} us), "
+                                  f"outside {low * 1e9:.0f} to {high * 1e9:.0f} ns, where the step control holds")
+    return min(phases), max(phases)
 
 
 def run(text, folder, name, minutes=120):

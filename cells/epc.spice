@@ -10,10 +10,6 @@ xns out in nd vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2
 * W/L 1/0.3: trip-point matching against node load
 xnl nd lim vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * W/L 2/0.5: 27 uA at vcm (ss, -40 C), area for offset
-cpu pu vss 0.5f
-cnd nd vss 0.5f
-cout out vss 1.5f
-* wire load estimates
 .ends
 
 * starved NAND injector, START low forces out high
@@ -26,11 +22,6 @@ xpr out start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd
 xns out in ns vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnt ns start nd vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnl nd lim vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cpu pu vss 0.5f
-cns ns vss 0.5f
-cnd nd vss 0.5f
-cout out vss 1.5f
-* wire load estimates
 .ends
 
 * XOR of two ring nodes that sit five stages apart, high when they differ
@@ -50,12 +41,6 @@ xn2 s1 bc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.4
 xn3 x ab s2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xn4 s2 bb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * minimum devices: logic only, off the inputs
-cab ab vss 0.5f
-cbb bb vss 0.5f
-cac ac vss 0.5f
-cbc bc vss 0.5f
-cx x vss 1f
-* wire load estimates
 .ends
 
 * static inverter, minimum size
@@ -84,6 +69,12 @@ xc7 r6 r7 inm vdd vss epc_cell
 xc8 r7 r8 inp vdd vss epc_cell
 xc9 r8 r9 inm vdd vss epc_cell
 
+* dummy stages at both ends of both rows of the drawn ring, held with in and lim at vss
+xdum1 vss dum1 vss vdd vss epc_cell
+xdum2 vss dum2 vss vdd vss epc_cell
+xdum3 vss dum3 vss vdd vss epc_cell
+xdum4 vss dum4 vss vdd vss epc_cell
+
 * collapse detector: a pair that agrees marks an edge in transit
 xd0 r0 r5 x0 n0 n5 vdd vss epc_pair
 xd1 r1 r6 x1 n1 n6 vdd vss epc_pair
@@ -100,8 +91,6 @@ xe7 e1 x1 e2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42
 xe8 e2 x2 e3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xe9 e3 x3 e4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xe10 e4 x4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-cedge edge vss 2f
-* wire load estimate, detector bus
 
 * hand-off filter: an edge charges hold at once, a collapse drains it slowly
 xf1 edge edgeb vdd vss epc_inv
@@ -109,8 +98,6 @@ xf2 hold edgeb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 xf3 hold edgeb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * W/L 0.42/2 into 20 fF: about 1 ns at tt, 1.2 ns at ss_cold
 xcf hold vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-cf hold vss 1f
-* wire load estimate
 xf4 hold quiet vdd vss epc_inv
 
 * ready = start and quiet
@@ -121,8 +108,6 @@ xr4 r1n quiet vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd
 xr5 ready readyb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xr6 ready readyb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * W 1/0.5: output bridge and sampler clock
-cready readyb vss 1f
-* wire load estimate
 
 * output sampler: flip-flop on ready rising, data n5 = not r5
 xm1 n5 m readyb ready vdd vss epc_tg
@@ -134,9 +119,6 @@ xl2 s sb vdd vss epc_inv
 xl3 sb sf vdd vss epc_inv
 xl4 sf s readyb ready vdd vss epc_tg
 xo1 sb comp vdd vss epc_inv
-cm m vss 0.5f
-cs s vss 0.5f
-* wire load estimates
 
 * dummy master latch on n0
 * Without it the sampler's load on n5 alone gives a systematic offset of
@@ -145,5 +127,4 @@ xy1 n0 my readyb ready vdd vss epc_tg
 xy2 my mby vdd vss epc_inv
 xy3 mby mfy vdd vss epc_inv
 xy4 mfy my ready readyb vdd vss epc_tg
-cmy my vss 0.5f
 .ends

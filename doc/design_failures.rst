@@ -2,8 +2,8 @@ Design failures
 ===============
 
 Each note gives what failed, why, and what was changed. Attempts are counted where a limit was missed. Every
-figure here comes from the transistor schematics. Figures given as ``signoff sim`` or clean-clone runs are
-named so; the others (run times of single trials, the sampler offset, the 32-bit output test) come from scratch
+figure here comes from the transistor schematics, except in the notes on the drawn core, which say where their
+figures come from. Figures given as ``signoff sim`` or clean-clone runs are named so; the others (run times of single trials, the sampler offset, the 32-bit output test) come from scratch
 decks of the same cells that were run while designing and are not kept in the project.
 
 Offset bench too slow to run
@@ -267,3 +267,36 @@ solver. It cannot reach a code, because ready is START and quiet, start_gen hold
 the engine holds cmp low in reset and until its first calibration trial. So ready first rises at the end of the
 first comparison, when the flip-flop has just taken that comparison's value (read from the schematics of epc and
 start_gen and the engine's source). Nothing has been changed, and comp is defined only while ready is high.
+
+Implant that Magic did not see
+------------------------------
+
+The first full layout of the comparator drew the lvt implant of every pull-up limiter in the top cell, over the
+placed stage cells, so that one loop places all fourteen boxes. A netgen comparison of a Magic extraction of
+that GDS (a scratch LVS of the ring and detector rows) found 40 plain pfets and no lvt one. Magic forms its device
+types cell by cell as it reads a GDS, and a stage cell held diffusion and poly but no implant, so flattening in
+Magic afterwards no longer changed the device type. ``layout/epc.py`` now flattens the layout before it writes
+the GDS, and the same comparison then matched with 14 lvt pfets. The planted layout fault relies on this loop:
+it starts the loop one position late, and LVS must then find a plain pfet at position 0.
+
+Detector lines that loaded one row's links
+------------------------------------------
+
+The inverter outputs of the detector rows first ran from their risers to the right only, towards the logic block.
+A link of row A was then crossed by the lines of the risers to its left, and its turned twin in row B by the
+lines of the risers to its right, so the twins differed. A scratch Magic extraction of the array with a stand-in
+logic block (``ext2spice cthresh 0``) gave the turn link of position 4, crossed by every line, 3.78 fF of
+wiring and its twin at position 9, crossed by none, 3.46 fF. Since position i and position i + 5 carry the two
+racing edges at the same point of the ring, such a difference is an offset that no seed moves. Each line
+now runs the whole width of the array, past the lim verticals at both ends, so that every link crosses the
+five lines of its own row. The same extraction then gave the twins 3.796 and 3.775 fF (turn links), and 3.474
+and 3.463, 3.358 and 3.349, 3.222 and 3.210, 3.135 and 3.123 fF. The lines now carry more wire, which slows the
+detector a little and loads no ring node.
+
+Logic rows that shared a rail
+-----------------------------
+
+The first logic block overlapped its 3.64 um rows by a rail's width, as the standard-cell rows of a kit do, and
+Magic found about 1,900 errors: the tap contacts of epc_inv sit 0.32 um from its edge, so two overlapping rows
+half-overlap them. The rows of the logic block and the two detector rows now abut instead, with the rail pairs
+side by side.

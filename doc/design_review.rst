@@ -4,7 +4,8 @@ Design review
 The plan of descant-edge was reviewed before any circuit was drawn. Each finding below is a failing case
 worked through the plan, the fix that went into the design, and the run or test in this project that covers it.
 A second review of the plan added case C1, and a review of the plan for corners, the drawn core, the model and
-the logic added the measured cases V1 to V3. Parts that are not built yet are named as such, and their cases
+the logic added the measured cases V1 to V3 and the findings F1 to F5. Cases L1 to L3 are the layout choices
+that protect a row. Parts that are not built yet are named as such, and their cases
 stand in ``signoff/pending`` until they are.
 
 .. list-table::
@@ -23,7 +24,8 @@ stand in ``signoff/pending`` until they are.
      - breaks decision time, trim range and conversion at ss_cold
      - Pull-up limiters are pfet_01v8_lvt with L of at least 0.35 um, and the ring is sized at ss_cold.
      - ``decision_time`` at ss_cold; the epc_delay bench prints ``limiter_up_ua`` and ``limiter_down_ua``
-       from replica limiters at every corner; the planted fault ``regular_vt_limiter``.
+       from replica limiters at every corner; the planted layout fault ``missing_lvt_implant``, which leaves
+       one pull-up limiter without its implant and which LVS must catch.
    * - R2
      - A search over the conversion's trim levels truncates. With a 0.7 mV unit and +4.1 mV of offset the trip
        after calibration is 2.3 mV.
@@ -115,3 +117,51 @@ stand in ``signoff/pending`` until they are.
      - The comparator's decision time and energy are recorded against input from 20 uV to 20 mV, both signs, at
        tt, ss_cold and ff_hot.
      - ``make crossings`` (the epc_curve bench), with its record under ``runs/epc_curve/``.
+   * - F2
+     - Once epc is drawn, every bench simulates its extraction, so a fault patched into ``cells/epc.spice`` (the
+       regular-Vt limiter) changes nothing that runs and is no longer caught.
+     - breaks the faults check
+     - The limiter slip moved into ``layout/epc.py``: ``tests/faults/missing_lvt_implant.patch`` starts the loop
+       that draws the lvt implants one ring position late. The circuit fault now aims at a block that stays
+       schematic: ``tests/faults/regular_vt_input_gate.patch`` draws the bottom-plate switch's input gate as a
+       regular-Vt pair, which no longer settles the MSB plate at ss_cold before the top plates open.
+     - the faults check of ``signoff run``: LVS of ``signoff/epc.toml`` for the layout fault, and the project's
+       row ``sample_settling`` (bench ``bp_settle``) of ``signoff/descant.toml`` for the circuit fault.
+   * - F3
+     - No row sees an asymmetry between the drawn edge paths: the trim absorbs up to +-17 mV of offset, and
+       ``decision_time`` ignores the sign, so a detour on one path would pass every row.
+     - a layout slip goes unseen
+     - Rows of the project's own: the nominal pre-trim offset within +-3 mV at every corner, no decision of the
+       wrong sign at +1 and -1 mV, and decision times at +1 and -1 mV within 20% of each other, on the
+       extracted core.
+     - ``pretrim_offset`` in ``signoff/descant.toml``; ``decision_sign`` and ``decision_balance`` in
+       ``signoff/epc.toml``.
+   * - F4
+     - The 20 seeds at the extreme corners and the crossings were run on the schematic core only, so the
+       datasheet's curves and worst seeds would not describe the drawn circuit.
+     - figures that name the wrong source
+     - Both make targets ran again after extraction, and each record names the commit and the core it simulated.
+     - ``runs/mismatch_corners/`` and ``runs/crossings/``, ``runs/epc_curve/`` (``source.txt`` in each).
+   * - L1
+     - A layout in which the two edge paths see different wiring gives an offset that no seed moves, which the
+       trim then hides.
+     - moves the nominal offset; hidden by the trim
+     - Row B is row A turned by 180 degrees about the centre of the array, which maps position i onto i + 5 and
+       inp onto inm, and each column holds one inp and one inm stage. The detector lines cross the whole array,
+       so every link sees the lines of its own row.
+     - ``pretrim_offset`` at every corner, ``decision_balance``; the wiring of each pair of twin links in a
+       scratch extraction (see the design-failure notes).
+   * - L2
+     - A ring folded into two rows has two turns, and if they were shorter or longer than the links inside the
+       rows, the positions after them would be slower or faster than the rest.
+     - moves the decision time and, if the turns differ, the offset
+     - Every link, the turn from 4 to 5 and the wrap from 9 to 0 included, is 13.29 um of 0.14 um met2 with the
+       same pads and the same tap.
+     - ``decision_time`` and ``decision_balance`` on the extracted core.
+   * - L3
+     - The output sampler loads n5 alone. Without its twin on n0 the sampler's load gave about 0.15 mV of
+       systematic offset in the schematic, and a drawn sampler brings its wiring too.
+     - moves the nominal offset
+     - The dummy master latch on n0 is drawn as the mirror image of the sampler's master. The n5 and n0 lines
+       still differ inside the logic block (4.68 against 3.07 fF of extracted wiring in the block alone).
+     - ``pretrim_offset`` at every corner.

@@ -20,6 +20,11 @@ signoff sim "$@" --out "$out" > "$runs/sim.log" 2>&1
 status=$?
 echo "signoff sim exit status $status (non-zero while a row of the bench is unmeasured, see sim.log)" >> "$runs/source.txt"
 
+# which comparator core ran: signoff names the blocks that it simulated from their schematics
+if grep -Eq '^Not a sign-off\. Schematic of .*\bepc\b' "$runs/sim.log"; then core=schematic; else core=extracted; fi
+grep -q '^Not a sign-off\. Schematic of' "$runs/sim.log" || core="unknown (sim.log names no schematic blocks)"
+echo "comparator core: $core" >> "$runs/source.txt"
+
 # deck and command benches with rows leave their tables; the comparator curve has none
 for table in table.md values.csv; do
   [[ -f $out/spec/$table ]] && cp "$out/spec/$table" "$runs/"

@@ -212,6 +212,40 @@ def test_batch_run_reports_ngspice_errors(tmp_path):
         spice_run.run(bad, tmp_path, "bad")
 
 
+def test_step_control_window(tmp_path):
+    # clock edges at 0.5 us + n us; the source is a sine inside the window and zero outside it
+    begin, end = spice_run.STEP_WINDOW
+    probes = {"before": 1.4e-6, "inside": 1.5e-6 + begin + spice_run.STEP_PERIOD / 4, "after": 1.5e-6 + end + 100e-9}
+    lines = [f"meas tran {name} find v(step_control) at={time:.12g}" for name, time in probes.items()]
+    text = (RC + spice_run.step_control(0.5e-6, 1e-6) + ".control\ntran 0.5n 2u\n" + "\n".join(lines)
+            + '\necho "record step before $&before inside $&inside after $&after"\n.endc\n.end\n')
+    found = spice_run.records(spice_run.run(text, tmp_path, "step"), "step")[0]
+    assert found["before"] == pytest.approx(0.0, abs=1e-9)
+    assert found["inside"] == pytest.approx(1.0, abs=0.02)
+    assert found["after"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_start_rises_inside_the_window(tmp_path):
+    # START low, rising through 0.9 V 80 ns after the edge at 1.5 us and 120 ns after the one at 2.5 us
+    points = [(0, 0), (1.579e-6, 0), (1.581e-6, 1.8), (1.6e-6, 0), (2.619e-6, 0), (2.621e-6, 1.8)]
+    path = tmp_path / "start.txt"
+    path.write_text("".join(f" {t:.10e}  {v:.10e} \n" for t, v in points))
+    times = spice_run.rises(path, 0.9)
+    assert times == pytest.approx([1.58e-6, 2.62e-6])
+    earliest, latest = spice_run.check_starts(times, 0.5e-6, 1e-6)
+    assert earliest == pytest.approx(80e-9) and latest == pytest.approx(120e-9)
+
+
+def test_start_outside_the_window_fails():
+    end = spice_run.STEP_WINDOW[1]
+    with pytest.raises(spice_run.SimulationError):
+        spice_run.check_starts([3.5e-6 + end - spice_run.START_MARGIN / 2], 0.5e-6, 1e-6)
+    with pytest.raises(spice_run.SimulationError):
+        spice_run.check_starts([3.5e-6 + 2e-9], 0.5e-6, 1e-6)
+    with pytest.raises(spice_run.SimulationError):
+        spice_run.check_starts([], 0.5e-6, 1e-6)
+
+
 def test_edges_with_inexact_inputs():
     # the fixture applies its input through measured plates, so it lands near the request
     decide = banded(0.37, 0.37)

@@ -122,14 +122,48 @@ run that never raised ready before the next reset is marked timed out.
 Within the 930 ns that a 1 MHz cycle leaves, the comparator therefore resolves about 0.1 mV at tt and 0.5 mV
 at ss_cold, which is enough at 10 bits (an LSB is 3.52 mV) but not for the fine CDAC of the later mode.
 
+## Drawn core
+
+The comparator core (`epc`) is drawn by `layout/epc.py`, a klayout.db script that `make` runs into
+`build/gds/epc.gds`. It measures 41.11 by 28.24 um (1160.9 um2, the `epc.area_um2` figure of `signoff run
+signoff/epc.toml`). Every other block is still simulated from its schematic.
+
+![epc layout: diffusion, poly, lvt implant, met2 to met4](doc/epc_layout.png)
+
+The ring is folded into two rows of five stages at a 2.61 um pitch, with a dummy stage at each end of each row.
+Row A (top) holds positions 0 to 4 and row B (bottom) positions 5 to 9. Row B is row A turned by 180 degrees
+about the centre of the array, which maps position i onto position i + 5 and the inp limiters onto the inm ones,
+so the two racing edges meet the same devices and wiring at every point of the ring. Across the rows the
+limiters alternate, and each column of the array holds one inp and one inm stage, so a gradient along the rows
+moves both sets alike. Between the rows lie two rows of detector inverters, one for the nodes of each ring row,
+and the logic block (pair XORs, collapse detector, hand-off filter with its 3 by 3 um MIM, ready gate, output
+sampler and dummy latch) sits on the right. The picture shows diffusion, poly, the lvt implant of the fourteen
+pull-up limiters, the met2 links, the met3 detector lines and lim buses, and the met4 start tree.
+
+| group | how it is matched |
+|---|---|
+| stage-to-stage links | each is 0.14 um met2 of the same length, 13.29 um plus its two pin pads. A link inside a row dips into the detector rows as a U, and the turn from position 4 to 5 and the wrap from 9 to 0 run straight across. Each taps its detector inverter through the same via on the leg that leaves the driving stage. |
+| detector lines | each inverter output runs on met3 across the whole width of the array, so every link crosses the five lines of its own row |
+| inp and inm | met3 buses over the pull-up half of each row, outer bus inp and inner inm in row A and the other way round in row B, joined by met2 verticals at the two ends; they cross no ring node |
+| start | a met4 tree from the centre of the array to the two injectors, each branch the turned image of the other |
+| sampler and dummy latch | the sampler's master on n5 and the dummy master on n0 are mirror images in the logic block |
+
+`signoff run signoff/epc.toml` checks the drawn core: zero errors in the kit's KLayout deck (one thread) and in
+Magic's full rules, a netgen match with device sizes within 1%, the Magic extraction (capacitance only) that
+every bench of both configurations then simulates, and the three rows of the comparator alone at tt, ss_cold and
+ff_hot. Its bench, epc_delay, makes START with the converter's start_gen, which is not drawn; `epc.toml` takes
+that schematic in as part of the stimulus, so it judges the extracted core and nothing else drawn. Its planted layout fault, `tests/faults/missing_lvt_implant.patch`, starts the implant loop one ring
+position late, so that the injector at position 0 gets a plain pfet as its pull-up limiter, and LVS must fail.
+
 ## Using it
 
-`make` builds the engine's cosimulation library and runs the whole converter at typical (tt, 1.8 V, 27 C) with
+`make` builds the engine's cosimulation library and the comparator's GDS, and runs the whole converter at typical (tt, 1.8 V, 27 C) with
 its default inputs: a calibration at reset release, then six DC conversions at 40 kS/s. It prints the results
 table of that run.
 
 `make test` runs the unit tests of the measurement code and then `signoff run` on every configuration in
-`signoff/`. This is the command that CI runs (`.ci/run`).
+`signoff/`: `descant.toml`, the converter against the specification, and `epc.toml`, the drawn comparator core
+alone. This is the command that CI runs (`.ci/run`). `make plots` redraws `doc/epc_layout.png` from the GDS.
 
 Two longer sweeps run outside CI and keep their records under `runs/`, with the commit that they simulated and
 the command's own output, which names the netlist of each block (schematic or extracted). They commit nothing.
@@ -142,7 +176,7 @@ the command's own output, which names the netlist of each block (schematic or ex
 
 The project needs these tools on the machine: `signoff` (the sign-off command, which runs every bench at every
 corner and holds each figure to the specification), ngspice 45 with its XSPICE code models and `vlnggen`,
-Verilator, Icarus Verilog and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last line reads
+Verilator, Icarus Verilog, Magic, netgen, KLayout with its Python module and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last line reads
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`,
 a row each with its reason.
 
@@ -177,11 +211,12 @@ took between 106 and 235 s of CPU in runs with identical iteration counts (see t
 | folder | contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and the top level `descant_adc.spice` |
+| `layout/` | the klayout.db script of the drawn comparator core (`epc.py`) with its stage, logic and kit modules, and the script of its picture (`plot.py`) |
 | `rtl/` | the SAR engine and its d_cosim wrapper |
 | `benches/` | ngspice benches and the scripts that step them and compute their figures |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests of the measurement code, and planted faults under `tests/faults/` |
-| `doc/` | the design review table and the design-failure notes |
+| `doc/` | the design review table, the design-failure notes and the layout picture |
 | `scripts/` | generators of committed files, and the CPU-time summary of a signoff run |
 | `sweeps/` | the crossings configuration and the recorder of the sweeps outside CI |
 | `runs/` | records of those sweeps, with the commit that made them |

@@ -76,7 +76,7 @@ CI time over its aim
 --------------------
 
 The whole ``signoff run`` is the CI check, and CI aims at 30 minutes on 8 cores, within 120 CPU-minutes with
-the schematic core. Four attempts have been made on it so far.
+the schematic core and 140 with the drawn core. Five attempts have been made on it so far.
 
 1. Commits 6400a9b and f7cb77e started the offset search from a 1.6 mV bracket and gave the offset fixture
    device bypass. The clean-clone run of the commit before them (0f30c04) had taken 37 to 42 minutes for each
@@ -159,6 +159,16 @@ breakpoints only around the time START may rise, in place of the global limit, w
 deck and still took 39,700 points against 49,900 with the limit and 17,800 without, so it was not kept. This is
 not counted as an attempt, since the change was made for correctness. A 2-core machine would take about
 170 minutes for this run, past CI's two hours, so cutting the cost comes before anything else is added.
+
+The fifth attempt replaced the global limit with a window. A behavioural source on a node of its own, a 10 ns
+sine on 1 pF, is active from 5 to 205 ns after every clock edge and zero elsewhere, so ngspice keeps its steps
+short only where START rises (50 ns after the edge at ff_hot to about 123 ns at ss_cold). Both fixtures record
+START and fail their run if it ever rises within 20 ns of the window's ends, and they print the earliest and
+latest rise. The adc bench now also reads its idle cycle one cycle later and the offset search starts at edge 11,
+since calibration has ended by edge 10. Scratch runs on the schematic, the old and the new bench side by side,
+took 2056 against 2621 s of CPU for the converter at tt and 2116 against 2718 s at ss_cold, with the same codes
+and trim codes. The drawn core then added its wiring, and the clean-clone run of commit f8f5bf5 took 113 minutes
+and 439 CPU-minutes with the two sweeps beside it for 75 minutes. The miss stays in ``signoff/pending``.
 
 Offset run that never ended
 ---------------------------

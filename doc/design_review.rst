@@ -95,9 +95,10 @@ stand in ``signoff/pending`` until they are.
      - breaks CI's time limit on a smaller machine
      - Both transient fixtures use the KLU solver (same codes, trim code and trip point as Sparse). The offset
        search bisects only the lower edge of the band, where the engine's bit changes, and takes the upper edge
-       from the trials it has made anyway. Every bench run prints its own CPU seconds. The budget is still
-       missed (337 CPU-minutes in the clean-clone run of commit aa99e35, which also limits the fixtures' step
-       to 1 ns), so ``ci_time`` stands in ``signoff/pending``.
+       from the trials it has made anyway. Every bench run prints its own CPU seconds. The fixtures keep their
+       steps short only in a window after each clock edge. The budget is still missed (439 CPU-minutes in the
+       clean-clone run of commit f8f5bf5 with the extracted core, loaded by the sweeps), so ``ci_time`` stands
+       in ``signoff/pending``.
      - ``make signoff`` prints each bench's CPU minutes, and the README's test section records them from the
        clean-clone run; ``tests/test_benches.py`` checks that the search no longer bisects the upper edge.
    * - V2
@@ -140,8 +141,10 @@ stand in ``signoff/pending`` until they are.
      - The 20 seeds at the extreme corners and the crossings were run on the schematic core only, so the
        datasheet's curves and worst seeds would not describe the drawn circuit.
      - figures that name the wrong source
-     - Both make targets ran again after extraction, and each record names the commit and the core it simulated.
-     - ``runs/mismatch_corners/`` and ``runs/crossings/``, ``runs/epc_curve/`` (``source.txt`` in each).
+     - Both make targets run again after extraction, and each record names the commit and the core it simulated
+       (``sweeps/record.sh`` reads the core from signoff's own list of schematic blocks).
+     - Not yet covered: both sweeps were started on the extracted core of commit f8f5bf5 and had not finished,
+       so ``runs/`` still holds the schematic records and ``sweeps_extracted`` stands in ``signoff/pending``.
    * - L1
      - A layout in which the two edge paths see different wiring gives an offset that no seed moves, which the
        trim then hides.

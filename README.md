@@ -21,29 +21,47 @@ that runs the conversions.
 
 ## Results
 
-Every figure below comes from the transistor schematics, since no block is drawn yet. The first two tables come
-from the whole `signoff run` of `.ci/run` on a clean clone of commit aa99e35. The model, the logic bench and the
-flow are not built yet, so their rows stand open in `signoff/pending`.
+The comparator core is drawn, and every bench now simulates its Magic extraction (capacitance only) beside the
+schematics of the other blocks. The first table gives each figure as schematic; extracted. The extracted
+figures come from the whole `signoff run` of `.ci/run` on a clean clone of commit f8f5bf5. The
+schematic ones come from the clean-clone run of commit aa99e35, whose fixtures limited every step to 1 ns, read
+the idle cycle one cycle earlier and started the offset search two cycles later. The model, the logic bench and
+the flow are not built yet, so their rows stand open in `signoff/pending`.
 
 | figure (specification row) | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| error of six DC inputs after calibration (`function_tt`, `dc_conversion`) | +-2 LSB | 0, 0, 0, 0, 0, 0 | 0, 0, -1, 0, 0, 0 | 0, 0, 0, 0, 0, 0 |
-| clock cycles from reset release to cal_done (`cal_cycles`) | at most 16 | 9 | 9 | 9 |
-| power from supply and references at 40 kS/s (`power`) | at most 30 uW, tt | 5.50 uW | 4.17 uW (not bound, reads low) | 5.61 uW (not bound) |
-| offset after calibration, nominal devices (`offset_after_cal_corners`) | +-2 mV | 0.54 mV | 0.73 mV | 0.54 mV |
-| trim code, nominal devices (`trim_in_range_corners`) | 1 to 30 | 16 | 16 | 16 |
-| decision time from START to ready at +1 / -1 mV (`decision_time`) | at most 800 ns | 57.2 / 59.5 ns | 78.7 / 77.3 ns | 42.9 / 42.7 ns |
-| comparison energy at 0.5 mV over 20 mV, + / - sign (`energy_ratio`, stretch 8) | at least 4 | 9.39 / 10.70 | 11.98 / 13.39 | 7.57 / 7.69, stretch missed |
+| error of six DC inputs after calibration (`function_tt`, `dc_conversion`) | +-2 LSB | all 0; all 0 | 0, 0, -1, 0, 0, 0; all 0 | all 0; all 0 |
+| clock cycles from reset release to cal_done (`cal_cycles`) | at most 16 | 9; 9 | 9; 9 | 9; 9 |
+| power from supply and references at 40 kS/s (`power`) | at most 30 uW, tt | 5.50; 8.33 uW | 4.17 (reads low); 9.31 uW (not bound) | 5.61; 7.11 uW (not bound) |
+| offset after calibration, nominal devices (`offset_after_cal_corners`) | +-2 mV | 0.54; 0.44 mV | 0.73; 0.63 mV | 0.54; -0.54 mV |
+| trim code, nominal devices (`trim_in_range_corners`) | 1 to 30 | 16; 16 | 16; 16 | 16; 15 |
+| pre-trim offset, nominal devices (`pretrim_offset`, the project's own) | +-3 mV | -0.11; -0.21 mV | -0.02; -0.12 mV | -0.01; +0.01 mV |
+| decision time from START to ready at +1 / -1 mV (`decision_time`) | at most 800 ns | 57.2 / 59.5; 78.4 / 73.8 ns | 78.7 / 77.3; 98.2 / 105.2 ns | 42.9 / 42.7; 54.2 / 53.5 ns |
+| comparison energy at 0.5 mV over 20 mV, + / - sign (`energy_ratio`, stretch 8) | at least 4 | 9.39 / 10.70; 11.24 / 10.50 | 11.98 / 13.39; 16.55 / 14.82 | 7.57 / 7.69; 7.88 / 7.41, stretch missed |
+| MSB bottom plate settled to a quarter LSB, from vrefp / vrefn (`sample_settling`, the project's own) | at most 1500 ns | 67.8 / 31.8 ns | 381.8 / 210.0 ns | 30.3 / 21.5 ns |
 
-The six inputs are -509.25, -311.75, -0.25, 173.25, 352.75 and 509.25 LSB (ideal codes 2, 199, 511, 684, 864 and
-1020). The first and last lie 2.75 LSB from the ends of full scale, and each sits a quarter LSB from the middle of
-its code, so that a quarter LSB of offset or gain error moves a code while no decision sees less than 0.88 mV.
-An earlier run converted the second input to 127 at ff_hot, a wrong bit 7 at +71 LSB of residue, because
-ngspice had stepped over that comparison in one 2 ns step after a quiet stretch. The converter and offset
-fixtures now limit the step to 1 ns (see the design-failure notes). Power at 40 kS/s is the mean of the calibration and conversion run with the idle cycles of 40 kS/s added
-at the energy of an idle cycle measured in the same run. The run itself converts back to back, and its own mean
-is 10.07 uW at tt. At ss_cold the measured idle cycle still holds the top plates' return to vcm after calibration,
-so its energy comes out negative and the 40 kS/s figure there reads low (a design-failure note gives the cause).
+`sample_settling` is new with this commit and has no extracted block in its bench, so it has one figure a corner.
+`signoff/epc.toml` holds the extracted core alone to three rows on the epc_delay bench at the same corners: the
+decision time above, no decision of the wrong sign at +1 and -1 mV (none at any corner), and the difference of
+the two decision times over the shorter within 20% (6.2% at tt, 7.1% at ss_cold, 1.3% at ff_hot).
+
+What moved with the drawing, and why:
+
+- The ring is slower, by 24 to 37%. Each ring node now carries 3.1 to 3.8 fF of extracted wiring (its link, the
+  stubs in the two cells and the tap), where the schematic had 1.5 fF of estimate on out.
+- The comparison energy about doubled (41.5 against 19.2 pJ at +0.5 mV and tt, 3.7 against 2.0 pJ at +20 mV), so
+  the power at 40 kS/s rose to 8.33 uW at tt. The largest new load is the detector's: the ten inverter outputs
+  n0 to n9 carry 9.0 to 11.8 fF of wiring each (106 fF in all, against 34 fF on the ten ring nodes, from
+  `build/extracted/epc.spice`), because each runs the whole width of the array and on to the logic block, and
+  every one of them switches at each edge that passes its node. No run has split the energy by net. The energy ratio rose at tt and ss_cold and stayed at 7.4 to 7.9 at ff_hot, where the stretch of 8 is
+  still missed.
+- At ss_cold the power reading is no longer low. The adc bench now reads its idle cycle one cycle later, once
+  the top plates are back on vcm (the design-failure note on the idle cycle), and on the schematic the same
+  bench gives 5.17 uW there (a `signoff sim` of the working tree before commit f8f5bf5).
+- The nominal pre-trim offsets moved by at most 0.1 mV, since row B is row A turned about the centre of the
+  array. At ff_hot, where the pre-trim offset is 0.01 mV, the trim now ends on code 15 instead of 16, so the
+  offset after calibration sits one trim unit lower (-0.54 against +0.54 mV). The input at -0.25 LSB now
+  converts exactly at ss_cold.
 
 The offset bench calibrates once at reset release and then bisects over the decisions of back-to-back
 conversions. Its fixture is the comparator with start_gen, the trim arrays, the top-plate switches, the control
@@ -52,26 +70,33 @@ which the engine's bit changes (a timed-out decision keeps the bit), bracketed t
 costs a whole cycle of ring activity, so the search bisects only that edge. `band_mv` is the width of the band
 of timed-out inputs above it, with its upper edge taken from the trials that the search made anyway, and
 `band_resolution_mv` is the width of that bracket. The 20 mismatch seeds at tt (`offset_after_cal` and
-`trim_in_range`) gave:
+`trim_in_range`) on the extracted core, from the same clean-clone run, gave:
 
 | seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 | 20 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| offset after calibration (mV) | -0.05 | -0.44 | -0.54 | 0.15 | 0.24 | -0.44 | 0.24 | 0.34 | -0.54 | 0.24 | -0.34 | 0.44 | -0.05 | -0.44 | 0.44 | 0.05 | -0.54 | 0.15 | 0.54 | -0.34 |
-| band of timed-out inputs (mV) | 0.44 | 0.83 | 0.34 | 0.44 | 0.34 | 0.24 | 0.34 | 0.24 | 0.34 | 0.34 | 0.10 | 0.24 | 0.44 | 0.24 | 0.24 | 0.24 | 0.34 | 0.15 | 0.64 | 0.10 |
-| its resolution (mV) | 0.78 | 0.78 | 0.39 | 0.39 | 0.39 | 0.39 | 0.39 | 0.39 | 0.39 | 0.39 | 0.10 | 0.19 | 0.78 | 0.39 | 0.19 | 0.19 | 0.39 | 0.19 | 0.78 | 0.10 |
-| trim code | 19 | 14 | 17 | 18 | 14 | 12 | 17 | 16 | 19 | 16 | 13 | 17 | 18 | 15 | 16 | 14 | 14 | 15 | 20 | 17 |
-| pre-trim offset (mV) | -4.56 | 1.49 | -2.47 | -3.07 | 2.17 | 4.07 | -1.69 | -0.30 | -5.05 | -0.40 | 2.88 | -1.49 | -3.27 | 0.21 | -0.20 | 1.98 | 1.40 | 0.79 | -5.25 | -2.28 |
+| offset after calibration (mV) | -0.25 | -0.63 | -0.34 | -0.24 | -0.63 | -0.44 | 0.63 | -0.05 | 0.15 | -0.05 | -0.15 | 0.14 | 0.05 | -0.44 | 0.54 | -0.14 | -0.24 | -0.15 | 0.05 | 0.54 |
+| band of timed-out inputs (mV) | 0.63 | 1.02 | 0.73 | 0.15 | 0.44 | 0.24 | 0.54 | 0.44 | 0.44 | 0.44 | 1.32 | 0.15 | 0.54 | 0.83 | 0.63 | 0.53 | 0.64 | 0.54 | 1.12 | 0.63 |
+| its resolution (mV) | 0.78 | 0.78 | 0.78 | 0.19 | 0.39 | 0.39 | 0.78 | 0.78 | 0.39 | 0.78 | 0.78 | 0.20 | 0.39 | 0.78 | 0.78 | 0.78 | 0.78 | 0.78 | 0.78 | 0.78 |
+| trim code | 19 | 18 | 22 | 16 | 12 | 21 | 17 | 18 | 18 | 19 | 19 | 20 | 18 | 15 | 16 | 17 | 17 | 16 | 19 | 18 |
+| pre-trim offset (mV) | -4.76 | -3.85 | -8.72 | -0.89 | 3.88 | -7.52 | -1.30 | -3.28 | -3.08 | -4.56 | -4.66 | -5.65 | -3.18 | 0.21 | -0.11 | -2.08 | -2.18 | -0.79 | -4.45 | -2.69 |
 
-So the offset after calibration lies within -0.54 to +0.54 mV against the +-2 mV limit, from a pre-trim spread
-of -5.25 to +4.07 mV, and the trim codes stay within 12 to 20. The input-referred trim unit that the bench
-measures is 0.644 mV at tt, 0.752 mV at ss_cold and 0.544 mV at ff_hot, and the top plates take 0.962 of a
-bottom-plate step at tt.
+So the offset after calibration lies within -0.63 to +0.63 mV against the +-2 mV limit, and the trim codes stay
+within 12 to 22. The pre-trim offsets spread from -8.72 to +3.88 mV. On the schematic (run of commit aa99e35) the
+same seeds gave -0.54 to +0.54 mV after calibration, trim codes 12 to 20 and pre-trim offsets of -5.25 to +4.07
+mV. A seed draws other values for the extracted netlist, whose devices are named and ordered otherwise, so seed
+by seed the two runs do not compare. Their means do: the pre-trim offset of the extracted seeds averages -2.98
+mV against -0.75 mV on the schematic, while the nominal extracted core sits at -0.21 mV. Twenty seeds with a
+spread of 2.8 mV would rarely put the mean that far from the nominal, and the cause has not been found.
+The trim absorbs it, and no row is missed. The input-referred trim unit is 0.645 mV at tt, 0.753 mV at ss_cold
+and 0.544 mV at ff_hot, and the top plates take 0.960 of a bottom-plate step at tt.
 
 ### Mismatch at the extreme corners
 
 `make mismatch-corners` ran the same 20 seeds at ss_cold and ff_hot on commit e3927e2, with the schematic core
 (`runs/mismatch_corners/`, where `runs.txt` has every seed's figures). Every seed met both rows. That commit
-had the earlier top-plate switch and no step limit in the fixtures, and the sweep has not been run again since.
+had the earlier top-plate switch and no step limit in the fixtures. A run of this sweep on the extracted core
+(commit f8f5bf5) was started beside the clean-clone CI run and had not finished when this README was written,
+so the table below still describes the schematic core.
 
 | corner | offset after calibration, 20 seeds | worst seed | pre-trim spread | trim codes | nominal devices |
 |---|---|---|---|---|---|
@@ -81,7 +106,8 @@ had the earlier top-plate switch and no step limit in the fixtures, and the swee
 ### Crossings
 
 `make crossings` ran each block's shortest bench on commit fc685c3, with the schematic core, at the corners
-where the specification's ranges cross (`runs/crossings/`). The first three keep the res and cap corner of the
+where the specification's ranges cross (`runs/crossings/`). Its run on the extracted core (commit f8f5bf5) had
+not finished either, so this section and the next still describe the schematic core. The first three keep the res and cap corner of the
 locked corner they leave, and the last two set passives against transistors. Every row holds at every crossing
 except the energy ratio's stretch of 8, which ss_hot_low and ff_rc_high_hot miss as ff_hot does.
 
@@ -184,27 +210,28 @@ a row each with its reason.
 
 `make signoff` prints the wall time and CPU time of each configuration's run, and then each bench's CPU minutes
 (user plus system), summed from the `cpu_seconds` figure that every bench run prints. The clean-clone run of
-commit aa99e35 on 8 cores gave the figures below. Other simulations shared the machine during its first 51
-minutes: the last runs of `make crossings` (two converter runs, five offset runs and the comparator decks), one
-more converter run and a scratch converter deck.
+commit f8f5bf5 on 8 cores, with the extracted core, gave the figures below. The two sweeps on the extracted
+core and four scratch converter and offset runs shared the machine with it for its first 75 minutes, at up to
+28 runnable processes on the 8 cores, so its CPU minutes read high: CPU time on this machine grows with the
+load beside a run (see the design-failure notes).
 
-| bench | runs | CPU minutes |
-|---|---|---|
-| adc | 3 | 122.8 |
-| offset | 23 | 210.5 |
-| epc_delay | 3 | 1.0 |
-| epc_energy | 3 | 1.7 |
-| all benches | 32 | 335.9 |
+| configuration | bench | runs | CPU minutes |
+|---|---|---|---|
+| descant | adc | 3 | 125.9 |
+| descant | offset | 23 | 307.1 |
+| descant | epc_delay | 3 | 1.8 |
+| descant | epc_energy | 3 | 3.1 |
+| descant | bp_settle | 3 | 0.0 |
+| epc | epc_delay | 3 | 2.0 |
+| all | | 38 | 439.9 |
 
-The whole `signoff run` took 3578 s (60 minutes) of wall time and 337 CPU-minutes, the planted fault's run
-included, and the whole of `.ci/run` 60.1 minutes. That misses both the 25 minutes of wall time and the
-120 CPU-minutes that CI is held to with the schematic core, by more than before, so `ci_time` stands open in
-`signoff/pending`. An offset run takes 6.6 to 11.2 CPU-minutes, most of it in the one or two trials that time
-out, each of which keeps the ring racing for the rest of its cycle. A converter run takes 37 to 43 CPU-minutes.
-The 1 ns step limit that the fixtures now need costs part of this, since every quiet microsecond now takes at
-least a thousand time points (the clean-clone run of commit bc293df, without it, took 77.4 and 177.4
-CPU-minutes for the two benches). CPU time on this machine also grows with the load beside a run: the same deck
-took between 106 and 235 s of CPU in runs with identical iteration counts (see the design-failure notes).
+`signoff run signoff/descant.toml` took 6798 s (113 minutes) of wall time and 439 CPU-minutes, the planted
+fault's run included, `signoff run signoff/epc.toml` 61 s and 2.4 CPU-minutes, and the whole of `.ci/run` 114.6
+minutes. That misses both the 30 minutes of wall time and the 140 CPU-minutes that CI is held to with the drawn
+core, so `ci_time` stands open in `signoff/pending`. The fixtures now keep their steps short only in a window
+after each clock edge, which took 22% off a converter run on the schematic (2056 against 2621 s at tt in scratch
+runs side by side). A converter run took 32 to 51 CPU-minutes in CI and an offset run 5.9 to 22.2, most of the
+latter in the trials that time out, each of which keeps the ring racing for the rest of its cycle.
 
 ## Layout of the repository
 

@@ -88,7 +88,7 @@ by seed the two runs do not compare. Their means do: the pre-trim offset of the 
 mV against -0.75 mV on the schematic, while the nominal extracted core sits at -0.21 mV. Twenty seeds with a
 spread of 2.8 mV would rarely put the mean that far from the nominal, and the cause has not been found. The
 bare comparator shows no such lean: scratch `signoff sim` runs of epc_delay with 20 seeds at tt decided +1 mV
-wrongly in 8 seeds and -1 mV in 6 on the extracted core (19 seeds read, one printed no decision), against 11
+wrongly in 8 seeds and -1 mV in 6 on the extracted core (one more seed never decided -1 mV), against 11
 and 6 on the schematic.
 The trim absorbs it, and no row is missed. The input-referred trim unit is 0.645 mV at tt, 0.753 mV at ss_cold
 and 0.544 mV at ff_hot, and the top plates take 0.960 of a bottom-plate step at tt.

@@ -143,8 +143,10 @@ stand in ``signoff/pending`` until they are.
      - figures that name the wrong source
      - Both make targets run again after extraction, and each record names the commit and the core it simulated
        (``sweeps/record.sh`` reads the core from signoff's own list of schematic blocks).
-     - Not yet covered: both sweeps were started on the extracted core of commit f8f5bf5 and had not finished,
-       so ``runs/`` still holds the schematic records and ``sweeps_extracted`` stands in ``signoff/pending``.
+     - Partly covered: ``runs/mismatch_corners/`` is the extracted core of commit f8f5bf5, with 8 ss_cold seeds
+       lost to the run limit under load. The crossings had not finished on the extracted core, so
+       ``runs/crossings/`` and ``runs/epc_curve/`` still hold schematic records, and ``sweeps_extracted`` stands
+       in ``signoff/pending``.
    * - L1
      - A layout in which the two edge paths see different wiring gives an offset that no seed moves, which the
        trim then hides.

@@ -95,22 +95,26 @@ and 0.544 mV at ff_hot, and the top plates take 0.960 of a bottom-plate step at 
 
 ### Mismatch at the extreme corners
 
-`make mismatch-corners` ran the same 20 seeds at ss_cold and ff_hot on commit e3927e2, with the schematic core
-(`runs/mismatch_corners/`, where `runs.txt` has every seed's figures). Every seed met both rows. That commit
-had the earlier top-plate switch and no step limit in the fixtures. A run of this sweep on the extracted core
-(commit f8f5bf5) was started beside the clean-clone CI run and had not finished when this README was written,
-so the table below still describes the schematic core.
+`make mismatch-corners` ran the same 20 seeds at ss_cold and ff_hot on commit f8f5bf5, with the extracted core
+(`runs/mismatch_corners/`, where `runs.txt` has every seed's figures and `source.txt` the commit and core). It
+ran beside the clean-clone CI run, held back to the lowest priority, and 8 of the 20 ss_cold seeds (1, 7, 9 and
+10 to 14) hit signoff's 60-minute limit a run and gave no figures, so `offset_after_cal` and `trim_in_range` are
+unmeasured there. Every seed that finished met both rows. The sweep must run again with the machine to itself.
 
-| corner | offset after calibration, 20 seeds | worst seed | pre-trim spread | trim codes | nominal devices |
+| corner | offset after calibration | worst seed | pre-trim spread | trim codes | nominal devices |
 |---|---|---|---|---|---|
-| ss_cold | -0.63 to +0.83 mV | seed 13, +0.83 mV | -3.52 to +2.11 mV | 14 to 18 | +0.73 mV, code 16 |
-| ff_hot | -0.44 to +0.83 mV | seed 14, +0.83 mV | -5.32 to +4.45 mV | 11 to 20 | +0.54 mV, code 16 |
+| ss_cold (12 of 20 seeds) | -0.54 to +0.73 mV | seed 8, +0.73 mV | -7.22 to +2.21 mV | 14 to 20 | +0.63 mV, code 16 |
+| ff_hot (20 seeds) | -0.44 to +0.44 mV | seed 17, -0.44 mV | -8.81 to +4.46 mV | 11 to 24 | -0.54 mV, code 15 |
+
+The pre-trim offsets lean negative here too (means of -2.15 and -2.78 mV), as at tt. On the schematic core
+(commit e3927e2, with the earlier top-plate switch and no step limit) the same sweep gave -0.63 to +0.83 mV at
+ss_cold and -0.44 to +0.83 mV at ff_hot, with trim codes 14 to 18 and 11 to 20.
 
 ### Crossings
 
 `make crossings` ran each block's shortest bench on commit fc685c3, with the schematic core, at the corners
-where the specification's ranges cross (`runs/crossings/`). Its run on the extracted core (commit f8f5bf5) had
-not finished either, so this section and the next still describe the schematic core. The first three keep the res and cap corner of the
+where the specification's ranges cross (`runs/crossings/`). Its run on the extracted core (commit f8f5bf5), started
+beside the CI run, had not finished, so this section and the next still describe the schematic core. The first three keep the res and cap corner of the
 locked corner they leave, and the last two set passives against transistors. Every row holds at every crossing
 except the energy ratio's stretch of 8, which ss_hot_low and ff_rc_high_hot miss as ff_hot does.
 

@@ -310,3 +310,14 @@ The first logic block overlapped its 3.64 um rows by a rail's width, as the stan
 Magic found about 1,900 errors: the tap contacts of epc_inv sit 0.32 um from its edge, so two overlapping rows
 half-overlap them. The rows of the logic block and the two detector rows now abut instead, with the rail pairs
 side by side.
+
+Sweeps starved beside CI
+------------------------
+
+Both sweeps on the extracted core (commit f8f5bf5) ran beside the clean-clone CI run, and to let CI finish they
+were held at the lowest priority for about two hours. signoff limits each run by wall time (60 minutes for an
+offset run, 110 for a converter run), so 8 of the 20 ss_cold seeds of ``make mismatch-corners`` and 4 of the 5
+converter runs of ``make crossings`` hit their limits, and several runs of the comparator curve printed no
+figure. The mismatch record is committed with its lost seeds; the crossings record (in the sweep clone) is not,
+and ``runs/crossings/`` and ``runs/epc_curve/`` still hold the schematic records. The fix is to run each sweep
+with the machine to itself. ``sweeps_extracted`` stays in ``signoff/pending`` until then.

@@ -144,7 +144,7 @@ stand in ``signoff/pending`` until they are.
      - Both make targets run again after extraction, and each record names the commit and the core it simulated
        (``sweeps/record.sh`` reads the core from signoff's own list of schematic blocks).
      - Partly covered: ``runs/mismatch_corners/`` is the extracted core of commit f8f5bf5, with 8 ss_cold seeds
-       lost to the run limit under load. The crossings had not finished on the extracted core, so
+       lost to the run limit under load. The crossings on the extracted core lost most of their converter runs to the run limit under load, so
        ``runs/crossings/`` and ``runs/epc_curve/`` still hold schematic records, and ``sweeps_extracted`` stands
        in ``signoff/pending``.
    * - L1
@@ -168,5 +168,5 @@ stand in ``signoff/pending`` until they are.
        systematic offset in the schematic, and a drawn sampler brings its wiring too.
      - moves the nominal offset
      - The dummy master latch on n0 is drawn as the mirror image of the sampler's master. The n5 and n0 lines
-       still differ inside the logic block (4.68 against 3.07 fF of extracted wiring in the block alone).
+       still differ inside the logic block (4.68 against 3.07 fF of wiring in a scratch Magic extraction of the logic block alone).
      - ``pretrim_offset`` at every corner.

@@ -114,7 +114,8 @@ ss_cold and -0.44 to +0.83 mV at ff_hot, with trim codes 14 to 18 and 11 to 20.
 
 `make crossings` ran each block's shortest bench on commit fc685c3, with the schematic core, at the corners
 where the specification's ranges cross (`runs/crossings/`). Its run on the extracted core (commit f8f5bf5), started
-beside the CI run, had not finished, so this section and the next still describe the schematic core. The first three keep the res and cap corner of the
+beside the CI run, lost 4 of its 5 converter runs to the 110-minute limit under load and is not recorded, so this
+section and the next still describe the schematic core. The first three keep the res and cap corner of the
 locked corner they leave, and the last two set passives against transistors. Every row holds at every crossing
 except the energy ratio's stretch of 8, which ss_hot_low and ff_rc_high_hot miss as ff_hot does.
 

@@ -10,10 +10,18 @@ CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # sweeps outside CI
 CROSSINGS    := ss_hot_low,ff_hot_low,ff_cold_high,ss_rc_low_cold,ff_rc_high_hot
 CURVE_INPUTS := 20u,50u,100u,200u,500u,1m,2m,5m,10m,20m,-20u,-50u,-100u,-200u,-500u,-1m,-2m,-5m,-10m,-20m
+# top plates driven through their switches, or released 50 ns before the first START
+PLATES       := 1,50n
+SWEEP_JOBS   ?= $(shell nproc)
+
+# tolerance study of the comparator, loosest setting first
+TOLERANCE_INPUTS := 20u,50u,100u,200u,1m,-20u,-50u,-100u,-200u,-1m
+RELTOLS          := 1m,300u,100u,30u,10u
+STEP_LIMIT       := 20p
 
 LAYOUT    := $(wildcard layout/*.py)
 
-.PHONY: all build test unit signoff mismatch-corners crossings plots clean
+.PHONY: all build test unit signoff mismatch-corners crossings tolerance plots clean
 
 # whole converter at typical, default inputs
 all: build
@@ -62,10 +70,21 @@ mismatch-corners: build
 # comparator's decision time and energy against input at the three corners, recorded under runs/
 crossings: build
 	sweeps/record.sh crossings sweeps/crossings.toml epc_delay epc_energy offset adc --corner $(CROSSINGS) --samples 0 -j 4 & \
-	sweeps/record.sh epc_curve sweeps/crossings.toml epc_curve --corner tt,ss_cold,ff_hot --at vdiff=$(CURVE_INPUTS) -j 4; \
+	sweeps/record.sh epc_curve sweeps/crossings.toml epc_curve --corner tt,ss_cold,ff_hot --at release=$(PLATES) \
+	  --at vdiff=$(CURVE_INPUTS) -j 4; \
 	wait
-	python3 sweeps/curve_table.py build/sweeps/epc_curve --corners tt,ss_cold,ff_hot --inputs $(CURVE_INPUTS) \
-	  > runs/epc_curve/curve.csv
+	python3 sweeps/curve_table.py build/sweeps/epc_curve --corners tt,ss_cold,ff_hot --at release=$(PLATES) \
+	  --at vdiff=$(CURVE_INPUTS) > runs/epc_curve/curve.csv
+
+# decision time of the comparator against reltol and a step limit, at tt and ss_cold, recorded under runs/
+tolerance: build
+	sweeps/record.sh tolerance sweeps/crossings.toml epc_curve --corner tt,ss_cold --at release=$(PLATES) \
+	  --at reltol=$(RELTOLS) --at vdiff=$(TOLERANCE_INPUTS) -j $(SWEEP_JOBS)
+	sweeps/record.sh tolerance_step sweeps/crossings.toml epc_curve --corner tt,ss_cold --at release=$(PLATES) \
+	  --at tmax=$(STEP_LIMIT) --at vdiff=$(TOLERANCE_INPUTS) -j $(SWEEP_JOBS)
+	python3 sweeps/tolerance_table.py build/sweeps/tolerance build/sweeps/tolerance_step --corners tt,ss_cold \
+	  --inputs $(TOLERANCE_INPUTS) --reltols $(RELTOLS) --tmax $(STEP_LIMIT) --csv runs/tolerance/study.csv \
+	  > runs/tolerance/convergence.md
 
 clean:
 	rm -rf build

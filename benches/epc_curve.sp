@@ -1,17 +1,27 @@
 * epc_curve: decision time and comparison energy at one differential input
 
 .param vdiff = 1m
+* top switches open here; past the run's end the plates stay driven
+.param release = 1
+* simulator tolerance and step limit, swept by the tolerance study
+.param reltol = 1e-3
+.param tmax = 10n
 
 * supplies
 vepc vdd_epc 0 {vdd}
 vgen vdd_gen 0 {vdd}
 vref vdd_ref 0 {vdd}
+vrp vrefp 0 {vrefp}
 
-* inputs, top plates
+* inputs through the top-plate switches, top plates
 vinp inp_src 0 {vcm+vdiff/2}
 vinm inm_src 0 {vcm-vdiff/2}
-rinp inp_src inp 1k
-rinm inm_src inm 1k
+rinp inp_src inp_sw 1k
+rinm inm_src inm_sw 1k
+vsmp smp_src 0 pwl(0 {vdd} {release} {vdd} {release+2n} 0)
+rsmp smp_src smp_top 50
+xswp inp inp_sw smp_top vrefp 0 top_switch
+xswm inm inm_sw smp_top vrefp 0 top_switch
 xcp inp 0 sky130_fd_pr__cap_mim_m3_1 w=60.6 l=60.6
 xcm inm 0 sky130_fd_pr__cap_mim_m3_1 w=60.6 l=60.6
 
@@ -26,21 +36,29 @@ xepc inp inm start ready comp vdd_epc 0 epc
 cready ready 0 5f
 ccomp comp 0 5f
 
+.option reltol={reltol}
+.tran 1n 4150n 0 {tmax}
+
 .control
 set num_threads=1
 option klu
 * trtol stays at 1, as in the other comparator benches. The default of 7
 * loses the ring's timing and can flip the sign of a small decision.
 option trtol=1
-save start ready comp vdd_ref inp_src inm_src vepc#branch
+save start ready comp vdd_ref inp inm vepc#branch
 
 * one comparison, and the next reset at the clock edge of 4100 ns
-tran 1n 4150n 0 10n
+run
 let half = v(vdd_ref)[0]/2
 let supply = v(vdd_ref)[0]
-let vdiff_mv = (v(inp_src)[0] - v(inm_src)[0])*1e3
 meas tran t_start when v(start)=$&half rise=1 td=100n
 meas tran t_reset when v(start)=$&half fall=1 td=$&t_start
+
+* the input that the ring sees, read from the plates as START rises
+let at_input = t_start - 1n
+meas tran plate_p find v(inp) at=$&at_input
+meas tran plate_m find v(inm) at=$&at_input
+let vdiff_mv = (plate_p - plate_m)*1e3
 
 * A ready that never comes keeps this value, and so does one after the reset.
 * Either is a time-out, whose energy runs to the reset.
@@ -70,5 +88,9 @@ if timed_out eq 0
   echo "t_decide_ns = $&t_decide_ns"
   echo "decision = $&decision"
 end
+
+* CPU time of this run, for the tolerance study
+echo
+shell python3 $ROOT/benches/cpu_seconds.py
 .endc
 .end

@@ -2,12 +2,13 @@
 
 import argparse
 import csv
+import itertools
 import re
 import sys
 from pathlib import Path
 
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
-COLUMNS = ["corner", "vdiff", "vdiff_mv", "status", "t_decide_ns", "energy_pj", "decision"]
+FIGURES = ["vdiff_mv", "status", "t_decide_ns", "energy_pj", "decision", "cpu_seconds"]
 
 
 def figures(log):
@@ -19,14 +20,20 @@ def figures(log):
     return found
 
 
-def row(folder, corner, vdiff):
-    entry = {"corner": corner, "vdiff": vdiff, "status": "failed"}
-    log = folder / "spec" / "epc_curve" / f"{corner}_vdiff_{vdiff}" / "run.log"
+def run_folder(folder, corner, swept):
+    """signoff names a run after its corner and its --at values, in the order of their names."""
+    name = corner + "".join(f"_{key}_{swept[key]}" for key in sorted(swept))
+    return Path(folder) / "spec" / "epc_curve" / name
+
+
+def row(folder, corner, swept):
+    entry = {"corner": corner, **swept, "status": "failed"}
+    log = run_folder(folder, corner, swept) / "run.log"
     if not log.is_file():
         return entry, f"{log} is missing"
 
     found = figures(log)
-    wanted = ["vdiff_mv", "timed_out", "energy_pj"]
+    wanted = ["vdiff_mv", "timed_out", "energy_pj", "cpu_seconds"]
     if found.get("timed_out") == ["0"]:
         wanted += ["t_decide_ns", "decision"]
     for name in wanted:
@@ -45,24 +52,42 @@ def row(folder, corner, vdiff):
     return entry, None
 
 
+def sweep(at):
+    """Every combination of the --at values, as signoff runs them."""
+    names = [name for name, _ in at]
+    return [dict(zip(names, values)) for values in itertools.product(*(values for _, values in at))]
+
+
+def parse_at(text):
+    name, _, values = text.partition("=")
+    if not name or not values:
+        raise argparse.ArgumentTypeError(f"expected NAME=VALUES, got {text}")
+    return name, values.split(",")
+
+
+def collect(folder, corners, at):
+    """One row for every expected run, and the reasons of the runs that printed too little."""
+    rows, errors = [], []
+    for corner in corners:
+        for swept in sweep(at):
+            entry, error = row(folder, corner, swept)
+            rows.append(entry)
+            if error:
+                errors.append(error)
+    return rows, errors
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", type=Path, help="the --out folder of signoff sim")
     parser.add_argument("--corners", required=True, help="corners, with commas between them")
-    parser.add_argument("--inputs", required=True, help="the --at vdiff values, with commas between them")
+    parser.add_argument("--at", required=True, action="append", type=parse_at, help="NAME=VALUES, as given to signoff sim")
     args = parser.parse_args()
 
-    # every expected run gets a row, and a run that printed too little is marked failed
-    writer = csv.DictWriter(sys.stdout, COLUMNS, extrasaction="ignore")
+    rows, errors = collect(args.folder, args.corners.split(","), args.at)
+    writer = csv.DictWriter(sys.stdout, ["corner"] + [name for name, _ in args.at] + FIGURES, extrasaction="ignore")
     writer.writeheader()
-    errors = []
-    for corner in args.corners.split(","):
-        for vdiff in args.inputs.split(","):
-            entry, error = row(args.folder, corner, vdiff)
-            writer.writerow(entry)
-            if error:
-                errors.append(error)
-
+    writer.writerows(rows)
     for error in errors:
         print(f"epc_curve: {error}", file=sys.stderr)
     return 1 if errors else 0

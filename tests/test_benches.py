@@ -305,26 +305,38 @@ def test_bench_cpu_fails_on_a_run_without_figure(tmp_path):
 
 # comparator curve table
 
-def curve_log(root, corner, vdiff, text):
-    folder = root / "spec" / "epc_curve" / f"{corner}_vdiff_{vdiff}"
+def curve_log(root, corner, swept, text):
+    folder = curve_table.run_folder(root, corner, swept)
     folder.mkdir(parents=True)
     (folder / "run.log").write_text(text)
 
 
+def test_curve_run_folder_follows_signoff_names(tmp_path):
+    folder = curve_table.run_folder(tmp_path, "tt", {"vdiff": "-100u", "release": "50n", "reltol": "30u"})
+    assert folder.name == "tt_release_50n_reltol_30u_vdiff_-100u"
+
+
 def test_curve_rows_decided_and_timed_out(tmp_path):
-    curve_log(tmp_path, "tt", "1m", "vdiff_mv = 1\ntimed_out = 0\nenergy_pj = 12.9\nt_decide_ns = 57.2\ndecision = 1\n")
-    curve_log(tmp_path, "tt", "-20u", "vdiff_mv = -0.02\ntimed_out = 1\nenergy_pj = 846.7\n")
-    decided, error = curve_table.row(tmp_path, "tt", "1m")
+    curve_log(tmp_path, "tt", {"vdiff": "1m"},
+              "vdiff_mv = 1\ntimed_out = 0\nenergy_pj = 12.9\nt_decide_ns = 57.2\ndecision = 1\ncpu_seconds = 14\n")
+    curve_log(tmp_path, "tt", {"vdiff": "-20u"}, "vdiff_mv = -0.02\ntimed_out = 1\nenergy_pj = 846.7\ncpu_seconds = 170\n")
+    decided, error = curve_table.row(tmp_path, "tt", {"vdiff": "1m"})
     assert error is None
     assert decided["status"] == "decided" and decided["t_decide_ns"] == "57.2" and decided["decision"] == "1"
-    timed_out, error = curve_table.row(tmp_path, "tt", "-20u")
+    timed_out, error = curve_table.row(tmp_path, "tt", {"vdiff": "-20u"})
     assert error is None
     assert timed_out["status"] == "timed out" and "t_decide_ns" not in timed_out
 
 
 def test_curve_rows_missing_or_garbled_fail(tmp_path):
-    curve_log(tmp_path, "ss_cold", "1m", "vdiff_mv = 1\ntimed_out = 0\nenergy_pj = 12.9\n")
-    curve_log(tmp_path, "ss_cold", "2m", "vdiff_mv = 2\ntimed_out = 0\nenergy_pj = nan?\nt_decide_ns = 40\ndecision = 1\n")
+    curve_log(tmp_path, "ss_cold", {"vdiff": "1m"}, "vdiff_mv = 1\ntimed_out = 0\nenergy_pj = 12.9\ncpu_seconds = 9\n")
+    curve_log(tmp_path, "ss_cold", {"vdiff": "2m"},
+              "vdiff_mv = 2\ntimed_out = 0\nenergy_pj = nan?\nt_decide_ns = 40\ndecision = 1\ncpu_seconds = 9\n")
     for vdiff in ("1m", "2m", "5m"):
-        entry, error = curve_table.row(tmp_path, "ss_cold", vdiff)
+        entry, error = curve_table.row(tmp_path, "ss_cold", {"vdiff": vdiff})
         assert error is not None and entry["status"] == "failed"
+
+
+def test_curve_sweep_is_every_combination():
+    runs = curve_table.sweep([("release", ["1", "50n"]), ("vdiff", ["1m", "-1m", "20u"])])
+    assert len(runs) == 6 and {"release": "50n", "vdiff": "20u"} in runs

@@ -17,6 +17,7 @@ SWEEP_JOBS   ?= $(shell nproc)
 # tolerance study of the comparator, loosest setting first
 TOLERANCE_INPUTS := 20u,50u,100u,200u,1m,-20u,-50u,-100u,-200u,-1m
 RELTOLS          := 1m,300u,100u,30u,10u
+FINE_RELTOLS     := 3u,1u
 STEP_LIMIT       := 20p
 
 LAYOUT    := $(wildcard layout/*.py)
@@ -82,8 +83,10 @@ tolerance: build
 	  --at reltol=$(RELTOLS) --at vdiff=$(TOLERANCE_INPUTS) -j $(SWEEP_JOBS)
 	sweeps/record.sh tolerance_step sweeps/crossings.toml epc_curve --corner tt,ss_cold --at release=$(PLATES) \
 	  --at tmax=$(STEP_LIMIT) --at vdiff=$(TOLERANCE_INPUTS) -j $(SWEEP_JOBS)
-	python3 sweeps/tolerance_table.py build/sweeps/tolerance build/sweeps/tolerance_step --corners tt,ss_cold \
-	  --inputs $(TOLERANCE_INPUTS) --reltols $(RELTOLS) --tmax $(STEP_LIMIT) --csv runs/tolerance/study.csv \
+	sweeps/record.sh tolerance_fine sweeps/crossings.toml epc_curve --corner tt,ss_cold --at release=1 \
+	  --at reltol=$(FINE_RELTOLS) --at vdiff=$(TOLERANCE_INPUTS) -j $(SWEEP_JOBS)
+	python3 sweeps/tolerance_table.py build/sweeps/tolerance build/sweeps/tolerance_fine build/sweeps/tolerance_step \
+	  --order "$$(echo $(RELTOLS),$(FINE_RELTOLS) | sed 's/\([^,]*\)/reltol \1/g')" --csv runs/tolerance/study.csv \
 	  > runs/tolerance/convergence.md
 
 clean:

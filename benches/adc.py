@@ -22,10 +22,12 @@ LSB = 1.8 / 512
 SUPPLIES = ("Vdd", "Vrefp", "Vrefn", "Vcm")
 START_FILE = "start.txt"
 
-# Differential inputs in LSB. Each sits a quarter LSB from the middle of its code, so that an offset or gain
-# error of a quarter LSB moves a code, while every decision still sees at least 0.88 mV of residue.
-# The first and last lie within 3 LSB of the ends of full scale, and the third within half an LSB of zero.
-INPUTS_LSB = (-509.25, -311.75, -0.25, 173.25, 352.75, 509.25)
+# Differential inputs in LSB. Five sit a quarter LSB from the middle of their codes, so that an offset or gain
+# error of a quarter LSB moves a code, while each of their decisions sees at least 0.88 mV of residue. The first
+# and last lie within 3 LSB of the ends of full scale, and the third within half an LSB of zero. The fourth lies
+# 0.02 LSB above the transition from code 684 to 685, so that its last decision races near balance at every
+# corner and may time out. Either code is right there, an error of 0 or -1 LSB.
+INPUTS_LSB = (-509.25, -311.75, -0.25, 173.52, 352.75, 509.25)
 
 
 def ideal_code(vd):

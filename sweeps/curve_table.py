@@ -20,9 +20,17 @@ def figures(log):
     return found
 
 
+def signoff_value(text):
+    """An --at value as signoff writes it into a run's name: a plain number as a float, one with a suffix as given."""
+    try:
+        return str(float(text))
+    except ValueError:
+        return text
+
+
 def run_folder(folder, corner, swept):
     """signoff names a run after its corner and its --at values, in the order of their names."""
-    name = corner + "".join(f"_{key}_{swept[key]}" for key in sorted(swept))
+    name = corner + "".join(f"_{key}_{signoff_value(swept[key])}" for key in sorted(swept))
     return Path(folder) / "spec" / "epc_curve" / name
 
 

@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import re
 import sys
 from pathlib import Path
 
@@ -10,7 +11,8 @@ if __package__ in (None, ""):
 
 from sweeps import curve_table
 
-PLATES = {"1": "driven", "50n": "floating"}
+RUN = re.compile(r"^(?P<corner>.+?)_release_(?P<release>[^_]+)_(?P<setting>reltol|tmax)_(?P<value>[^_]+)_vdiff_(?P<vdiff>[^_]+)$")
+PLATES = {"1.0": "driven", "50n": "floating"}
 LIMIT_PCT = 5.0
 COLUMNS = ["corner", "plates", "vdiff", "setting", "vdiff_mv", "status", "t_decide_ns", "energy_pj", "decision",
            "cpu_seconds"]
@@ -26,10 +28,13 @@ def outcome(entry):
 def compare(cases, setting, reference):
     """Cases where the setting's decision differs from the reference's, and the largest move of a decision time.
 
-    cases maps (corner, plates, vdiff) to {setting: row}. A timeout on either side counts as a differing decision.
+    cases maps (corner, plates, vdiff) to {setting: row}; only cases run at both settings count. A timeout on
+    either side counts as a differing decision.
     """
     differing, worst = [], (0.0, None)
     for case, runs in sorted(cases.items()):
+        if setting not in runs or reference not in runs:
+            continue
         loose, tight = runs[setting], runs[reference]
         if outcome(loose) is None or outcome(tight) is None:
             raise ValueError(f"{case} has a failed run at {setting} or {reference}")
@@ -52,32 +57,37 @@ def choose(cases, order):
     return chosen, verdicts
 
 
+def collect(folders):
+    """Every epc_curve run of the study folders: cases, CSV rows and the runs that printed too little."""
+    cases, rows, errors = {}, [], []
+    for folder in folders:
+        runs = sorted((Path(folder) / "spec" / "epc_curve").glob("*"))
+        if not runs:
+            errors.append(f"{folder} holds no epc_curve runs")
+        for run in runs:
+            match = RUN.match(run.name)
+            if not match or match["release"] not in PLATES:
+                errors.append(f"{run} is not a run of the study")
+                continue
+            swept = {"release": match["release"], match["setting"]: match["value"], "vdiff": match["vdiff"]}
+            entry, error = curve_table.row(folder, match["corner"], swept)
+            label = f"{match['setting']} {match['value']}"
+            entry.update(plates=PLATES[match["release"]], setting=label)
+            rows.append(entry)
+            cases.setdefault((match["corner"], PLATES[match["release"]], match["vdiff"]), {})[label] = entry
+            if error:
+                errors.append(error)
+    return cases, rows, errors
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("reltol_folder", type=Path, help="signoff sim --out folder of the reltol sweep")
-    parser.add_argument("step_folder", type=Path, help="signoff sim --out folder of the step-limit run")
-    parser.add_argument("--corners", required=True)
-    parser.add_argument("--inputs", required=True)
-    parser.add_argument("--reltols", required=True, help="loosest first")
-    parser.add_argument("--tmax", required=True)
+    parser.add_argument("folders", nargs="+", type=Path, help="signoff sim --out folders of the study")
+    parser.add_argument("--order", required=True, help="the chain of settings, loosest first, as 'reltol 1m,reltol 300u'; others are only tabled")
     parser.add_argument("--csv", type=Path, required=True)
     args = parser.parse_args()
 
-    corners, inputs = args.corners.split(","), args.inputs.split(",")
-    settings = [(f"reltol {value}", args.reltol_folder, {"reltol": value}) for value in args.reltols.split(",")]
-    settings.append((f"step {args.tmax}", args.step_folder, {"tmax": args.tmax}))
-
-    cases, rows, errors = {}, [], []
-    for label, folder, swept in settings:
-        for corner in corners:
-            for release, plates in PLATES.items():
-                for vdiff in inputs:
-                    entry, error = curve_table.row(folder, corner, {"release": release, "vdiff": vdiff, **swept})
-                    entry.update(plates=plates, setting=label)
-                    rows.append(entry)
-                    cases.setdefault((corner, plates, vdiff), {})[label] = entry
-                    if error:
-                        errors.append(error)
+    cases, rows, errors = collect(args.folders)
     with args.csv.open("w", newline="") as file:
         writer = csv.DictWriter(file, COLUMNS, extrasaction="ignore")
         writer.writeheader()
@@ -87,8 +97,7 @@ def main():
             print(f"tolerance: {error}", file=sys.stderr)
         return 1
 
-    # each reltol against the next tighter one, the tightest against the step limit
-    order = [label for label, _, _ in settings]
+    order = args.order.split(",")
     chosen, verdicts = choose(cases, order)
     print(f"| setting | against | differing decisions | largest move of a decision time | within {LIMIT_PCT:g}% |")
     print("|---|---|---|---|---|")
@@ -97,8 +106,23 @@ def main():
         shown = "; ".join(", ".join(item) for item in differing) or "none"
         print(f"| {setting} | {reference} | {shown} | {where} | {'yes' if good else 'no'} |")
     print()
-    print(f"chosen: {chosen or 'none of the settings'}")
-    return 0 if chosen else 1
+    print(f"loosest setting within {LIMIT_PCT:g}% of the next tighter one on every case: {chosen or 'none'}")
+
+    # decision time of every case at every setting, in ns, with its sign
+    print()
+    columns = order + sorted({setting for runs in cases.values() for setting in runs} - set(order))
+    print("| corner | plates | input | " + " | ".join(columns) + " |")
+    print("|---|---|---|" + "---|" * len(columns))
+    for case, runs in sorted(cases.items()):
+        cells = [shown_time(runs[setting]) if setting in runs else "" for setting in columns]
+        print(f"| {' | '.join(case)} | " + " | ".join(cells) + " |")
+    return 0
+
+
+def shown_time(entry):
+    if outcome(entry) == 0:
+        return "timed out"
+    return f"{float(entry['t_decide_ns']):.0f} ({'+' if outcome(entry) > 0 else '-'})"
 
 
 if __name__ == "__main__":

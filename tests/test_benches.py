@@ -1,3 +1,4 @@
+import math
 import os
 import subprocess
 import sys
@@ -6,7 +7,7 @@ import pytest
 
 from benches import adc, cpu_seconds, offset, spice_run
 from scripts import bench_cpu
-from sweeps import curve_table
+from sweeps import curve_table, lean, tolerance_table
 
 
 # trip search against a known band
@@ -110,6 +111,17 @@ def test_ideal_code_transfer():
     assert adc.ideal_code(0.51 * adc.LSB) == 512
     assert adc.ideal_code(2.0) == 1023
     assert adc.ideal_code(-2.0) == 0
+
+
+def test_inputs_cover_the_transfer():
+    # distance of each input from the middle of its code and from the nearest code transition, in LSB
+    middle = [abs(n - round(n)) for n in adc.INPUTS_LSB]
+    transition = [abs(n - (math.floor(n) + 0.5)) for n in adc.INPUTS_LSB]
+    assert min(adc.INPUTS_LSB) <= -509 and max(adc.INPUTS_LSB) >= 509
+    assert min(abs(n) for n in adc.INPUTS_LSB) <= 0.5
+    assert min(middle) >= 0.15
+    assert min(transition) <= 0.05
+    assert adc.ideal_code(173.52 * adc.LSB) == 685
 
 
 def test_cal_cycles_counts_edges():
@@ -314,6 +326,9 @@ def curve_log(root, corner, swept, text):
 def test_curve_run_folder_follows_signoff_names(tmp_path):
     folder = curve_table.run_folder(tmp_path, "tt", {"vdiff": "-100u", "release": "50n", "reltol": "30u"})
     assert folder.name == "tt_release_50n_reltol_30u_vdiff_-100u"
+    # signoff writes a plain number as a float
+    folder = curve_table.run_folder(tmp_path, "ss_cold", {"release": "1", "reltol": "1e-4", "vdiff": "1m"})
+    assert folder.name == "ss_cold_release_1.0_reltol_0.0001_vdiff_1m"
 
 
 def test_curve_rows_decided_and_timed_out(tmp_path):
@@ -340,3 +355,115 @@ def test_curve_rows_missing_or_garbled_fail(tmp_path):
 def test_curve_sweep_is_every_combination():
     runs = curve_table.sweep([("release", ["1", "50n"]), ("vdiff", ["1m", "-1m", "20u"])])
     assert len(runs) == 6 and {"release": "50n", "vdiff": "20u"} in runs
+
+
+# pre-trim lean
+
+EPC_NETLIST = """.subckt epc inp inm start ready comp vdd vss
+X1 xi0_nd inp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
+X2 xc1_nd inm vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
+X3 vdd inp xi0_pu vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35
+X4 vdd inm xc1_pu vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35
+X5 r0 r9 xi0_pu vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.3
+X6 r1 r0 xc1_pu vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.3
+X7 r0 r9 xi0_ns vss sky130_fd_pr__nfet_01v8 w=1 l=0.3
+X8 xi0_ns start xi0_nd vss sky130_fd_pr__nfet_01v8 w=1 l=0.3
+X9 r1 r0 xc1_nd vss sky130_fd_pr__nfet_01v8 w=1 l=0.3
+X10 n0 r0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends
+.subckt other a
+X1 a inp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
+.ends
+"""
+
+
+def test_lean_groups_ring_devices(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(EPC_NETLIST)
+    devices = lean.ring_devices(netlist)
+    assert devices["x1"] == ("nfet_limiter", "inp") and devices["x2"] == ("nfet_limiter", "inm")
+    assert devices["x5"] == ("pfet_switch", "inp") and devices["x6"] == ("pfet_switch", "inm")
+    assert devices["x7"] == ("nfet_switch", "inp") and devices["x9"] == ("nfet_switch", "inm")
+    assert "x8" not in devices and "x10" not in devices and len(devices) == 8
+
+
+def test_lean_empty_group_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(EPC_NETLIST.replace("X2 xc1_nd inm", "X2 xc1_nd vss"))
+    with pytest.raises(lean.ListingError):
+        lean.ring_devices(netlist)
+
+
+def test_lean_regression_finds_known_weights():
+    rows = []
+    for k in range(12):
+        row = {"nfet_limiter": math.sin(k), "pfet_limiter": math.cos(3 * k), "pfet_switch": (k % 5) - 2.0,
+               "nfet_switch": math.sin(2.7 * k + 1)}
+        row["pretrim_offset_mv"] = -0.3 + 1.0 * row["nfet_limiter"] + 0.2 * row["pfet_switch"] - 0.5 * row["nfet_switch"]
+        rows.append(row)
+    intercept, weights, rms = lean.regress(rows)
+    assert intercept == pytest.approx(-0.3)
+    assert weights["nfet_limiter"] == pytest.approx(1.0) and weights["pfet_switch"] == pytest.approx(0.2)
+    assert weights["nfet_switch"] == pytest.approx(-0.5) and abs(weights["pfet_limiter"]) < 1e-9
+    assert rms < 1e-9
+
+
+def test_lean_differences_are_inp_less_inm():
+    devices = {"a": ("nfet_limiter", "inp"), "b": ("nfet_limiter", "inm"), "c": ("pfet_limiter", "inp"),
+               "d": ("pfet_limiter", "inm"), "e": ("pfet_switch", "inp"), "f": ("pfet_switch", "inm"),
+               "g": ("nfet_switch", "inp"), "h": ("nfet_switch", "inm")}
+    found = {"a": 0.004, "b": 0.001, "c": 0.0, "d": 0.002, "e": 0.0, "f": 0.0, "g": 0.0, "h": 0.0}
+    result = lean.differences(devices, found)
+    assert result["nfet_limiter"] == pytest.approx(3.0) and result["pfet_limiter"] == pytest.approx(-2.0)
+
+
+def test_lean_pretrim_missing_or_twice_fails(tmp_path):
+    (tmp_path / "command.log").write_text("offset_mv = 0.1\n")
+    with pytest.raises(lean.ListingError):
+        lean.pretrim(tmp_path)
+    (tmp_path / "command.log").write_text("pretrim_offset_mv = 0.1\npretrim_offset_mv = 0.2\n")
+    with pytest.raises(lean.ListingError):
+        lean.pretrim(tmp_path)
+
+
+# tolerance study
+
+def decided(time, sign=1):
+    return {"status": "decided", "t_decide_ns": str(time), "decision": str(sign)}
+
+
+TIMED_OUT = {"status": "timed out"}
+
+
+def test_tolerance_picks_loosest_converged_setting():
+    cases = {("tt", "driven", "100u"): {"a": TIMED_OUT, "b": decided(175), "c": decided(210), "d": decided(216)},
+             ("tt", "driven", "-1m"): {"a": decided(60, -1), "b": decided(61, -1), "c": decided(62, -1),
+                                       "d": decided(62, -1)}}
+    chosen, verdicts = tolerance_table.choose(cases, ["a", "b", "c", "d"])
+    assert chosen == "c"
+    assert verdicts[0][2] == [("tt", "driven", "100u")]
+    assert verdicts[1][3] == pytest.approx(35 / 210 * 100)
+
+
+def test_tolerance_worst_move_in_either_order():
+    for first, second in ((decided(100), decided(50)), (decided(50), decided(100))):
+        cases = {("tt", "driven", "1m"): {"a": decided(100), "b": decided(100)},
+                 ("ss_cold", "floating", "1m"): {"a": first, "b": second}}
+        differing, (move, case) = tolerance_table.compare(cases, "a", "b")
+        assert not differing and case == ("ss_cold", "floating", "1m")
+        assert move == pytest.approx(50.0 if first["t_decide_ns"] == "50" else 100.0)
+
+
+def test_tolerance_sign_change_or_timeout_differs():
+    cases = {("tt", "floating", "20u"): {"a": decided(300, -1), "b": decided(300, 1)},
+             ("tt", "floating", "50u"): {"a": TIMED_OUT, "b": TIMED_OUT}}
+    differing, _ = tolerance_table.compare(cases, "a", "b")
+    assert differing == [("tt", "floating", "20u"), ("tt", "floating", "50u")]
+    chosen, _ = tolerance_table.choose(cases, ["a", "b"])
+    assert chosen is None
+
+
+def test_tolerance_failed_run_fails():
+    cases = {("tt", "driven", "1m"): {"a": {"status": "failed"}, "b": decided(60)}}
+    with pytest.raises(ValueError):
+        tolerance_table.compare(cases, "a", "b")

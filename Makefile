@@ -19,6 +19,12 @@ TOLERANCE_INPUTS := 20u,50u,100u,200u,1m,-20u,-50u,-100u,-200u,-1m
 RELTOLS          := 1m,300u,100u,30u,10u
 FINE_RELTOLS     := 3u,1u
 STEP_LIMIT       := 20p
+CHGTOLS          := 1e-15,1e-16,1e-17
+FINE_CHGTOLS     := 1e-16,1e-17
+CHAIN_RELTOL     := reltol 1m chgtol 1e-14,reltol 300u chgtol 1e-14,reltol 100u chgtol 1e-14,reltol 30u chgtol 1e-14,$\
+                    reltol 10u chgtol 1e-14,reltol 3u chgtol 1e-14,reltol 1u chgtol 1e-14
+CHAIN_CHGTOL     := reltol 1m chgtol 1e-14,reltol 1m chgtol 1e-15,reltol 1m chgtol 1e-16,reltol 1m chgtol 1e-17
+CHAIN_BOTH       := reltol 100u chgtol 1e-16,reltol 100u chgtol 1e-17
 
 LAYOUT    := $(wildcard layout/*.py)
 
@@ -85,9 +91,13 @@ tolerance: build
 	  --at tmax=$(STEP_LIMIT) --at vdiff=$(TOLERANCE_INPUTS) -j $(SWEEP_JOBS)
 	sweeps/record.sh tolerance_fine sweeps/crossings.toml epc_curve --corner tt,ss_cold --at release=1 \
 	  --at reltol=$(FINE_RELTOLS) --at vdiff=$(TOLERANCE_INPUTS) -j $(SWEEP_JOBS)
-	python3 sweeps/tolerance_table.py build/sweeps/tolerance build/sweeps/tolerance_fine build/sweeps/tolerance_step \
-	  --order "$$(echo $(RELTOLS),$(FINE_RELTOLS) | sed 's/\([^,]*\)/reltol \1/g')" --csv runs/tolerance/study.csv \
-	  > runs/tolerance/convergence.md
+	sweeps/record.sh tolerance_chgtol sweeps/crossings.toml epc_curve --corner tt,ss_cold --at release=$(PLATES) \
+	  --at reltol=1m --at chgtol=$(CHGTOLS) --at vdiff=$(TOLERANCE_INPUTS) -j $(SWEEP_JOBS)
+	sweeps/record.sh tolerance_chgtol_fine sweeps/crossings.toml epc_curve --corner tt,ss_cold --at release=1 \
+	  --at reltol=100u --at chgtol=$(FINE_CHGTOLS) --at vdiff=$(TOLERANCE_INPUTS) -j $(SWEEP_JOBS)
+	python3 sweeps/tolerance_table.py $(addprefix build/sweeps/,tolerance tolerance_fine tolerance_step \
+	  tolerance_chgtol tolerance_chgtol_fine) --order "$(CHAIN_RELTOL);$(CHAIN_CHGTOL);$(CHAIN_BOTH)" \
+	  --csv runs/tolerance/study.csv > runs/tolerance/convergence.md
 
 clean:
 	rm -rf build

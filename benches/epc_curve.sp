@@ -6,6 +6,7 @@
 * simulator tolerance and step limit, swept by the tolerance study
 .param reltol = 1e-3
 .param tmax = 10n
+.param chgtol = 1e-14
 
 * supplies
 vepc vdd_epc 0 {vdd}
@@ -36,7 +37,7 @@ xepc inp inm start ready comp vdd_epc 0 epc
 cready ready 0 5f
 ccomp comp 0 5f
 
-.option reltol={reltol}
+.option reltol={reltol} chgtol={chgtol}
 .tran 1n 4150n 0 {tmax}
 
 .control

@@ -11,7 +11,10 @@ if __package__ in (None, ""):
 
 from sweeps import curve_table
 
-RUN = re.compile(r"^(?P<corner>.+?)_release_(?P<release>[^_]+)_(?P<setting>reltol|tmax)_(?P<value>[^_]+)_vdiff_(?P<vdiff>[^_]+)$")
+CORNERS = ("tt", "ss_cold")
+SWEPT = ("chgtol", "release", "reltol", "tmax", "vdiff")
+# the deck's own values where a run does not set them
+DEFAULTS = {"reltol": "1m", "chgtol": "1e-14"}
 PLATES = {"1.0": "driven", "50n": "floating"}
 LIMIT_PCT = 5.0
 COLUMNS = ["corner", "plates", "vdiff", "setting", "vdiff_mv", "status", "t_decide_ns", "energy_pj", "decision",
@@ -57,6 +60,27 @@ def choose(cases, order):
     return chosen, verdicts
 
 
+def parse(name):
+    """Corner and --at values of a run folder, named by signoff as CORNER_NAME_VALUE_NAME_VALUE..."""
+    corner = next((corner for corner in CORNERS if name.startswith(corner + "_")), None)
+    if corner is None:
+        return None
+    words = name[len(corner) + 1:].split("_")
+    if len(words) % 2 or any(key not in SWEPT for key in words[::2]):
+        return None
+    swept = dict(zip(words[::2], words[1::2]))
+    if "release" not in swept or "vdiff" not in swept:
+        return None
+    return corner, swept
+
+
+def label(swept):
+    """The simulator setting of a run: reltol and chgtol, and the step limit where one was set."""
+    values = {**DEFAULTS, **swept}
+    text = f"reltol {values['reltol']} chgtol {values['chgtol']}"
+    return text + (f" tmax {values['tmax']}" if "tmax" in values else "")
+
+
 def collect(folders):
     """Every epc_curve run of the study folders: cases, CSV rows and the runs that printed too little."""
     cases, rows, errors = {}, [], []
@@ -65,16 +89,16 @@ def collect(folders):
         if not runs:
             errors.append(f"{folder} holds no epc_curve runs")
         for run in runs:
-            match = RUN.match(run.name)
-            if not match or match["release"] not in PLATES:
+            parsed = parse(run.name)
+            if not parsed or parsed[1]["release"] not in PLATES:
                 errors.append(f"{run} is not a run of the study")
                 continue
-            swept = {"release": match["release"], match["setting"]: match["value"], "vdiff": match["vdiff"]}
-            entry, error = curve_table.row(folder, match["corner"], swept)
-            label = f"{match['setting']} {match['value']}"
-            entry.update(plates=PLATES[match["release"]], setting=label)
+            corner, swept = parsed
+            entry, error = curve_table.row(folder, corner, swept)
+            plates, setting = PLATES[swept["release"]], label(swept)
+            entry.update(plates=plates, setting=setting)
             rows.append(entry)
-            cases.setdefault((match["corner"], PLATES[match["release"]], match["vdiff"]), {})[label] = entry
+            cases.setdefault((corner, plates, swept["vdiff"]), {})[setting] = entry
             if error:
                 errors.append(error)
     return cases, rows, errors
@@ -83,7 +107,8 @@ def collect(folders):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folders", nargs="+", type=Path, help="signoff sim --out folders of the study")
-    parser.add_argument("--order", required=True, help="the chain of settings, loosest first, as 'reltol 1m,reltol 300u'; others are only tabled")
+    parser.add_argument("--order", required=True, help="chains of settings, loosest first, as 'reltol 1m chgtol 1e-14,reltol 300u chgtol 1e-14'; "
+                        "chains are separated by ';', and other settings are only tabled")
     parser.add_argument("--csv", type=Path, required=True)
     args = parser.parse_args()
 
@@ -97,16 +122,17 @@ def main():
             print(f"tolerance: {error}", file=sys.stderr)
         return 1
 
-    order = args.order.split(",")
-    chosen, verdicts = choose(cases, order)
+    chains = [chain.split(",") for chain in args.order.split(";")]
+    order = [setting for chain in chains for setting in chain]
     print(f"| setting | against | differing decisions | largest move of a decision time | within {LIMIT_PCT:g}% |")
     print("|---|---|---|---|---|")
-    for setting, reference, differing, move, case, good in verdicts:
-        where = f"{move:.1f}% ({', '.join(case)})" if case else "none"
-        shown = "; ".join(", ".join(item) for item in differing) or "none"
-        print(f"| {setting} | {reference} | {shown} | {where} | {'yes' if good else 'no'} |")
-    print()
-    print(f"loosest setting within {LIMIT_PCT:g}% of the next tighter one on every case: {chosen or 'none'}")
+    for chain in chains:
+        chosen, verdicts = choose(cases, chain)
+        for setting, reference, differing, move, case, good in verdicts:
+            where = f"{move:.1f}% ({', '.join(case)})" if case else "none"
+            shown = "; ".join(", ".join(item) for item in differing) or "none"
+            print(f"| {setting} | {reference} | {shown} | {where} | {'yes' if good else 'no'} |")
+        print(f"| loosest within {LIMIT_PCT:g}% on every case | | | {chosen or 'none'} | |")
 
     # decision time of every case at every setting, in ns, with its sign
     print()

@@ -467,3 +467,13 @@ def test_tolerance_failed_run_fails():
     cases = {("tt", "driven", "1m"): {"a": {"status": "failed"}, "b": decided(60)}}
     with pytest.raises(ValueError):
         tolerance_table.compare(cases, "a", "b")
+
+
+def test_tolerance_run_names_parse():
+    corner, swept = tolerance_table.parse("ss_cold_chgtol_1e-16_release_1.0_reltol_100u_vdiff_-20u")
+    assert corner == "ss_cold" and swept == {"chgtol": "1e-16", "release": "1.0", "reltol": "100u", "vdiff": "-20u"}
+    assert tolerance_table.label(swept) == "reltol 100u chgtol 1e-16"
+    corner, swept = tolerance_table.parse("tt_release_50n_tmax_20p_vdiff_1m")
+    assert tolerance_table.label(swept) == "reltol 1m chgtol 1e-14 tmax 20p"
+    assert tolerance_table.parse("ff_hot_release_1.0_vdiff_1m") is None
+    assert tolerance_table.parse("tt_release_1.0_gain_3_vdiff_1m") is None

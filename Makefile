@@ -23,12 +23,13 @@ CHGTOLS          := 1e-15,1e-16,1e-17
 FINE_CHGTOLS     := 1e-16,1e-17
 CHAIN_RELTOL     := reltol 1m chgtol 1e-14,reltol 300u chgtol 1e-14,reltol 100u chgtol 1e-14,reltol 30u chgtol 1e-14,$\
                     reltol 10u chgtol 1e-14,reltol 3u chgtol 1e-14,reltol 1u chgtol 1e-14
-CHAIN_CHGTOL     := reltol 1m chgtol 1e-14,reltol 1m chgtol 1e-15,reltol 1m chgtol 1e-16,reltol 1m chgtol 1e-17
+CHAIN_CHGTOL     := reltol 1m chgtol 1e-14,reltol 1m chgtol 1e-15,reltol 1m chgtol 1e-16,reltol 1m chgtol 1e-17,$\
+                    reltol 100u chgtol 1e-17,reltol 1u chgtol 1e-14
 CHAIN_BOTH       := reltol 100u chgtol 1e-16,reltol 100u chgtol 1e-17
 
 LAYOUT    := $(wildcard layout/*.py)
 
-.PHONY: all build test unit signoff mismatch-corners crossings tolerance plots clean
+.PHONY: all build test unit signoff mismatch-corners crossings tolerance tolerance-table plots clean
 
 # whole converter at typical, default inputs
 all: build
@@ -86,15 +87,19 @@ crossings: build
 # decision time of the comparator against reltol and a step limit, at tt and ss_cold, recorded under runs/
 tolerance: build
 	sweeps/record.sh tolerance sweeps/crossings.toml epc_curve --corner tt,ss_cold --at release=$(PLATES) \
-	  --at reltol=$(RELTOLS) --at vdiff=$(TOLERANCE_INPUTS) -j $(SWEEP_JOBS)
+	  --at reltol=$(RELTOLS) --at chgtol=1e-14 --at vdiff=$(TOLERANCE_INPUTS) -j $(SWEEP_JOBS)
 	sweeps/record.sh tolerance_step sweeps/crossings.toml epc_curve --corner tt,ss_cold --at release=$(PLATES) \
-	  --at tmax=$(STEP_LIMIT) --at vdiff=$(TOLERANCE_INPUTS) -j $(SWEEP_JOBS)
+	  --at reltol=1m --at chgtol=1e-14 --at tmax=$(STEP_LIMIT) --at vdiff=$(TOLERANCE_INPUTS) -j $(SWEEP_JOBS)
 	sweeps/record.sh tolerance_fine sweeps/crossings.toml epc_curve --corner tt,ss_cold --at release=1 \
-	  --at reltol=$(FINE_RELTOLS) --at vdiff=$(TOLERANCE_INPUTS) -j $(SWEEP_JOBS)
+	  --at reltol=$(FINE_RELTOLS) --at chgtol=1e-14 --at vdiff=$(TOLERANCE_INPUTS) -j $(SWEEP_JOBS)
 	sweeps/record.sh tolerance_chgtol sweeps/crossings.toml epc_curve --corner tt,ss_cold --at release=$(PLATES) \
 	  --at reltol=1m --at chgtol=$(CHGTOLS) --at vdiff=$(TOLERANCE_INPUTS) -j $(SWEEP_JOBS)
 	sweeps/record.sh tolerance_chgtol_fine sweeps/crossings.toml epc_curve --corner tt,ss_cold --at release=1 \
 	  --at reltol=100u --at chgtol=$(FINE_CHGTOLS) --at vdiff=$(TOLERANCE_INPUTS) -j $(SWEEP_JOBS)
+	$(MAKE) tolerance-table
+
+# the study's table and convergence verdicts from the records' run folders
+tolerance-table:
 	python3 sweeps/tolerance_table.py $(addprefix build/sweeps/,tolerance tolerance_fine tolerance_step \
 	  tolerance_chgtol tolerance_chgtol_fine) --order "$(CHAIN_RELTOL);$(CHAIN_CHGTOL);$(CHAIN_BOTH)" \
 	  --csv runs/tolerance/study.csv > runs/tolerance/convergence.md

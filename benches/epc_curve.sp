@@ -3,10 +3,10 @@
 .param vdiff = 1m
 * top switches open here; past the run's end the plates stay driven
 .param release = 1
-* simulator tolerance and step limit, swept by the tolerance study
+* simulator tolerances and step limit, swept by the tolerance study; chgtol as in the other comparator benches
 .param reltol = 1e-3
 .param tmax = 10n
-.param chgtol = 1e-14
+.param chgtol = 1e-17
 
 * supplies
 vepc vdd_epc 0 {vdd}

@@ -50,3 +50,7 @@ Xepc top_n top_p ring_start ready comp vdd 0 epc
 * KLU solver: same trim code and trip point within 0.1 mV as Sparse (tt, nominal). Its CPU gain ranged
 * from 1.0 to 1.3 times in runs side by side, depending on the load beside them.
 .option klu
+
+* Charge floor of the truncation-error test, as in the comparator benches: at the default 1e-14 C the
+* ring's race timed out falsely within about 0.2 mV of balance (runs/tolerance)
+.option chgtol=1e-17

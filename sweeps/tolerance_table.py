@@ -50,6 +50,24 @@ def compare(cases, setting, reference):
     return differing, worst
 
 
+def magnitude(vdiff):
+    """|input| in volts from an --at value such as -50u."""
+    scale = {"u": 1e-6, "m": 1e-3}
+    text = vdiff.lstrip("+-")
+    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
+
+
+def converged_down_to(cases, setting, reference, corner):
+    """The smallest input magnitude from which every larger case of the corner agrees within LIMIT_PCT, or None."""
+    levels = sorted({magnitude(case[2]) for case in cases if case[0] == corner})
+    for level in levels:
+        chosen = {case: runs for case, runs in cases.items() if case[0] == corner and magnitude(case[2]) >= level}
+        differing, (move, _) = compare(chosen, setting, reference)
+        if not differing and move < LIMIT_PCT:
+            return level
+    return None
+
+
 def choose(cases, order):
     """The loosest setting that decides every case as the next tighter one does, with times within LIMIT_PCT."""
     verdicts = []
@@ -123,16 +141,21 @@ def main():
         return 1
 
     chains = [chain.split(",") for chain in args.order.split(";")]
-    order = [setting for chain in chains for setting in chain]
-    print(f"| setting | against | differing decisions | largest move of a decision time | within {LIMIT_PCT:g}% |")
-    print("|---|---|---|---|---|")
+    order = list(dict.fromkeys(setting for chain in chains for setting in chain))
+    corners = sorted({case[0] for case in cases}, key=CORNERS.index)
+    print(f"| setting | against | differing decisions | largest move of a decision time | within {LIMIT_PCT:g}% | "
+          + " | ".join(f"within {LIMIT_PCT:g}% from, {corner}" for corner in corners) + " |")
+    print("|---|---|---|---|---|" + "---|" * len(corners))
     for chain in chains:
         chosen, verdicts = choose(cases, chain)
         for setting, reference, differing, move, case, good in verdicts:
             where = f"{move:.1f}% ({', '.join(case)})" if case else "none"
             shown = "; ".join(", ".join(item) for item in differing) or "none"
-            print(f"| {setting} | {reference} | {shown} | {where} | {'yes' if good else 'no'} |")
-        print(f"| loosest within {LIMIT_PCT:g}% on every case | | | {chosen or 'none'} | |")
+            levels = [converged_down_to(cases, setting, reference, corner) for corner in corners]
+            shown_levels = [f"{level * 1e6:g} uV" if level is not None else "no input" for level in levels]
+            print(f"| {setting} | {reference} | {shown} | {where} | {'yes' if good else 'no'} | "
+                  + " | ".join(shown_levels) + " |")
+        print(f"| loosest within {LIMIT_PCT:g}% on every case | | | {chosen or 'none'} | |" + " |" * len(corners))
 
     # decision time of every case at every setting, in ns, with its sign
     print()

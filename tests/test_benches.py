@@ -477,3 +477,13 @@ def test_tolerance_run_names_parse():
     assert tolerance_table.label(swept) == "reltol 1m chgtol 1e-14 tmax 20p"
     assert tolerance_table.parse("ff_hot_release_1.0_vdiff_1m") is None
     assert tolerance_table.parse("tt_release_1.0_gain_3_vdiff_1m") is None
+
+
+def test_tolerance_converged_down_to_an_input():
+    cases = {("ss_cold", "driven", "20u"): {"a": decided(600), "b": decided(900)},
+             ("ss_cold", "driven", "-50u"): {"a": decided(540), "b": decided(560)},
+             ("ss_cold", "driven", "1m"): {"a": decided(96), "b": decided(97)},
+             ("tt", "driven", "20u"): {"a": TIMED_OUT, "b": decided(300)}}
+    assert tolerance_table.converged_down_to(cases, "a", "b", "ss_cold") == pytest.approx(50e-6)
+    assert tolerance_table.converged_down_to(cases, "a", "b", "tt") is None
+    assert tolerance_table.magnitude("-50u") == pytest.approx(50e-6) and tolerance_table.magnitude("1m") == 1e-3

@@ -170,6 +170,51 @@ took 2056 against 2621 s of CPU for the converter at tt and 2116 against 2718 s 
 and trim codes. The drawn core then added its wiring, and the clean-clone run of commit f8f5bf5 took 113 minutes
 and 439 CPU-minutes with the two sweeps beside it for 75 minutes. The miss stays in ``signoff/pending``.
 
+False timeouts from the simulator's charge floor
+------------------------------------------------
+
+With the core extracted, the bare comparator timed out at +-20 to +-200 uV for the whole 3.9 us of the
+epc_curve deck at tt and ss_cold, while the same inputs decide within 300 ns (tt) and 1 us (ss_cold) once the
+simulator is tight enough. So the band of timed-out inputs that the offset bench measured (0.15 to 1.3 mV wide
+across the tt seeds) and the timed-out trim trials were mostly numerical, and a false timeout also cost about
+five times the CPU of a resolved race. The cause is in ngspice's truncation-error test (``cktterr.c`` of the
+public ngspice source, which was read). The charge tolerance of each capacitive state is reltol times the larger
+of its charge and ``chgtol``, and ``chgtol`` defaults to 1e-14 C. The ring nodes and the devices' own charges are a
+few fC, so that floor, not the charge itself, set the allowed error, and the steps lost the picoseconds that
+the input adds to each lap. This fits what the third design review saw in its own runs: the timeouts came back as soon as the
+ring nodes carried load, and grounding the extracted coupling capacitors did not remove them.
+
+``make tolerance`` records the study (``runs/tolerance/``, ``convergence.md`` and ``study.csv``, with the
+raw runs in ``runs/tolerance*/``). The epc_curve deck ran on the extracted core at tt and ss_cold, at +-20, 50,
+100 and 200 uV and +-1 mV, with the top plates driven (through 1 kohm and the top-plate switch) and floating (the
+switch opened 50 ns before START, as in the converter), at reltol 1e-3 to 1e-6 with the default charge floor, at
+charge floors of 1e-15 to 1e-17 C with reltol 1e-3, at reltol 1e-4 with floors of 1e-16 and 1e-17 C, and with a
+20 ps step limit. Some of the study shared the machine with other runs, so its CPU seconds only rank the settings.
+What it showed:
+
+- At the default floor, tightening reltol alone converges slowly. Against the next tighter setting, 3e-5 moved
+  decision times at tt by at most 1.8%, but at ss_cold it moved them by 28% at 20 uV and 10% at 100 uV, and even
+  3e-6 against 1e-6 moved the ss_cold times at +-20 uV by 6%. A 20 ps step limit at reltol 1e-3 came within 6%
+  of reltol 1e-5 at tt and within 21% at ss_cold.
+- The charge floor is the knob. At reltol 1e-3, a floor of 1e-17 C gave decision times within 5% of reltol 1e-4
+  with the same floor from 20 uV at tt and from 50 uV at ss_cold (9.6% at +20 uV there), and that setting in turn
+  agrees with reltol 1e-6 at the default floor within 2% on every case, so both tight settings have converged.
+  A floor of 1e-16 C was within 5% only from 100 uV (tt) and 200 uV (ss_cold).
+- No decided comparison changed sign at any setting. At reltol 1e-3 with the default floor, 31 of the 32 runs
+  below 1 mV timed out.
+
+The loosest setting that meets the study's rule (no differing decision and under 5% of movement against the
+next tighter one, on every case) is reltol 1e-4 with a floor of 1e-17 C, and a comparator run there cost about
+2.5 times one at reltol 1e-3 with the same floor. Every comparator deck and both fixtures now run at reltol 1e-3
+with ``chgtol`` 1e-17, which meets the rule on every case except +-20 uV at ss_cold, where decisions come about
+9% early (877 against 970 ns at +20 uV). Only the ss_cold figures that rest on a race at 20 uV count as
+estimates: in a 1 MHz cycle such a race at ss_cold is near the cycle's end at either setting, so the band of
+timed-out inputs at ss_cold may be up to about 0.02 mV wider than measured, which is below the offset search's
+0.1 mV resolution. Tightening reltol instead (3e-5) cost about as much in the comparator and 1.6 times as much in
+the converter (2508 against 1590 CPU-seconds at tt, each beside other runs) while converging worse at ss_cold.
+Changing reltol in the middle of a transient, to tighten it only around each race, was tried on a small deck and
+has no effect in ngspice, which keeps the options that the transient started with.
+
 Offset run that never ended
 ---------------------------
 

@@ -4,8 +4,8 @@ Design review
 The plan of descant-edge was reviewed before any circuit was drawn. Each finding below is a failing case
 worked through the plan, the fix that went into the design, and the run or test in this project that covers it.
 A second review of the plan added case C1, and a review of the plan for corners, the drawn core, the model and
-the logic added the measured cases V1 to V3 and the findings F1 to F5. Cases L1 to L3 are the layout choices
-that protect a row. Parts that are not built yet are named as such, and their cases
+the logic added the measured cases V1 to V3 and the findings F1 to F5, and a review of the converter with its
+core drawn added M1 and T1 to T4. Cases L1 to L3 are the layout choices that protect a row. Parts that are not built yet are named as such, and their cases
 stand in ``signoff/pending`` until they are.
 
 .. list-table::
@@ -147,6 +147,49 @@ stand in ``signoff/pending`` until they are.
        lost to the run limit under load. The crossings on the extracted core lost most of their converter runs to the run limit under load, so
        ``runs/crossings/`` and ``runs/epc_curve/`` still hold schematic records, and ``sweeps_extracted`` stands
        in ``signoff/pending``.
+   * - M1
+     - The CI cost recorded for the drawn core (439 CPU-minutes, 114 minutes) came from a run with up to 28
+       processes on 8 cores. On a quiet machine the same commit took 14 minutes and 96 CPU-minutes, and the
+       sweeps that ran beside CI lost runs to their time limits.
+     - wrong figures; a budget chased that was already met
+     - CI, bench costs and sweeps are measured with nothing else running, and each sweep runs alone.
+     - The README's test section, from the clean-clone run with nothing beside it; the records of
+       ``make mismatch-corners`` and ``make crossings``, each run alone.
+   * - T1
+     - The 20 pre-trim offsets at tt lean to -3 mV, 4.5 standard errors from the nominal -0.21 mV.
+     - none; an unexplained figure in the datasheet
+     - The lean comes from the draw. The pre-trim offset follows the inp-less-inm threshold difference of the
+       five nfet pull-down limiters almost one to one, and seeds 1 to 20 happen to draw that difference well
+       below zero. Nothing in the circuit or bench is changed.
+     - ``make lean`` (``runs/pretrim_lean/``): the threshold draws of every ring device of each seed, listed
+       from the seed's own offset deck, regressed against its pre-trim offset, for seeds 1 to 20 and for a
+       second draw of 20 seeds (``--seed 3``) run on transistors; the design-failure note on the lean.
+   * - T2
+     - The band of timed-out inputs in the offset fixture was 0.15 to 1.3 mV wide, and the bare extracted
+       comparator timed out at +-20 to +-200 uV over 3.9 us at the benches' tolerance, while tighter settings
+       decided the same inputs within 300 ns at tt.
+     - wrong figures for the comparator's resolution, the trip point and power; most of the offset bench's CPU
+     - A study of decision time against reltol, the charge floor ``chgtol`` and a step limit found the charge
+       floor to be the cause. Every comparator deck and both fixtures run at ``chgtol`` 1e-17, within 5% of the
+       converged decision times from 20 uV at tt and 50 uV at ss_cold.
+     - ``make tolerance`` (``runs/tolerance/convergence.md``); the design-failure note on the charge floor;
+       the comparator curve down to 20 uV and the offset bench's ``band_mv``, both measured again with it.
+   * - T3
+     - The pull-up limiters carry 167 uA at tt and 298 uA at ff_hot against 36 and 44 uA in the pull-down
+       limiters, so they sit in triode behind the switch pfet and the input steers mainly the falling
+       transitions. Their gate area also couples the switching pu nodes to the floating plates.
+     - costs margin: gain per lap and the energy-ratio stretch at ff_hot
+     - Not changed yet. Pull-up limiters that limit at tt while keeping strong inversion at ss_cold, with less
+       gate area on the plates, wait until every part of the specification is built.
+     - the limiter replicas of epc_delay (``limiter_up_ua``, ``limiter_down_ua``) and, once resized, the band and
+       energy ratio at the three corners.
+   * - T4
+     - Every decision of the adc bench's six inputs saw at least 0.88 mV of residue, so the power row and the
+       engine's timeout in conversion were only seen in their cheapest case.
+     - costs margin; a path untested on transistors
+     - The fourth input sits 0.02 LSB above the transition from code 684 to 685 (173.52 LSB), so its last
+       decision races near balance at every corner, and may time out. Either code is right there.
+     - ``dc_conversion``, ``function_tt`` and ``power`` on that input.
    * - L1
      - A layout in which the two edge paths see different wiring gives an offset that no seed moves, which the
        trim then hides.

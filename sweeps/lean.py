@@ -59,7 +59,8 @@ def listing_deck(deck, devices):
     """The run's own deck, parsed only, printing each device's threshold draw."""
     text = Path(deck).read_text()
     end = text.lower().rindex(".end")
-    probes = [f"@m.xepc.{name}.{model}[delvto]" for name, model in devices]
+    # the kit wraps each MOSFET in a subcircuit whose device is named m plus the model
+    probes = [f"@m.xepc.{name}.m{model}[delvto]" for name, model in devices]
     lines = [".control"] + [f"print {probe}" for probe in probes] + [".endc", ".end"]
     return text[:end] + "\n".join(lines) + "\n"
 
@@ -129,7 +130,7 @@ def main():
     rows = []
     for item in args.draws:
         label, _, folder = item.partition("=")
-        samples = sorted(Path(folder).glob("spec/offset/tt_sample_*"), key=lambda path: int(path.name.split("_")[-1]))
+        samples = sorted(Path(folder).glob("spec/offset/*_sample_*"), key=lambda path: int(path.name.split("_")[-1]))
         if not samples:
             raise ListingError(f"{folder} holds no offset samples")
         for sample in samples:
@@ -149,6 +150,10 @@ def main():
             writer.writerow({key: (f"{value:.4f}" if isinstance(value, float) else value) for key, value in row.items()})
 
     intercept, weights, rms = regress(rows)
+    for item in args.draws:
+        label, _, folder = item.partition("=")
+        print(f"{label}: the offset runs in {folder}")
+    print()
     print("| draw | seeds | mean pre-trim offset (mV) | mean nfet limiter difference, inp less inm (mV) |")
     print("|---|---|---|---|")
     for label in dict.fromkeys(row["draw"] for row in rows):

@@ -1,7 +1,0 @@
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| trip point after calibration, comparator with trim array and engine on top-plate loads, 20 fixed-seed mismatch runs | at least -2, at most 2 |  | mV |  |  |  | not measured |
-| trip point after calibration at every corner, nominal devices | at least -2, at most 2 | 0.63468 | mV | ss_cold | -0.5366 | 0.63468 | met on the schematic |
-| final trim code away from both end codes (0 and 31), 20 fixed-seed mismatch runs | at least 1, at most 30 |  | code |  |  |  | not measured |
-| final trim code away from both end codes at every corner, nominal devices | at least 1, at most 30 | 16 | code | ss_cold | 15 | 16 | met on the schematic |
-| comparator offset before the trim, nominal devices, at every corner | at least -3, at most 3 | -0.11846 | mV | ss_cold | -0.11846 | 0.0076644 | met on the schematic |

@@ -105,9 +105,10 @@ stand in ``signoff/pending`` until they are.
      - The adc bench's six inputs all sat in the middle of their codes, so up to half an LSB of offset or gain
        error left every error at 0.
      - a row that can hardly fail
-     - The six inputs (-509.25, -311.75, -0.25, 173.25, 352.75 and 509.25 LSB) span the range, the first and last
-       within 3 LSB of the ends of full scale and one within half an LSB of zero. Each sits a quarter LSB from the
-       middle of its code, so a quarter LSB of error moves a code.
+     - The six inputs (-509.25, -311.75, -0.25, 173.52, 352.75 and 509.25 LSB) span the range, the first and last
+       within 3 LSB of the ends of full scale and one within half an LSB of zero. Five sit a quarter LSB from the
+       middle of their codes, so a quarter LSB of error moves a code, and the fourth sits on a code transition
+       (case T4).
      - ``dc_conversion`` and ``function_tt`` on those inputs. They brought out a wrong bit at ff_hot, which was
        the simulator stepping over a comparison (see the design-failure notes).
    * - V3
@@ -143,10 +144,8 @@ stand in ``signoff/pending`` until they are.
      - figures that name the wrong source
      - Both make targets run again after extraction, and each record names the commit and the core it simulated
        (``sweeps/record.sh`` reads the core from signoff's own list of schematic blocks).
-     - Partly covered: ``runs/mismatch_corners/`` is the extracted core of commit f8f5bf5, with 8 ss_cold seeds
-       lost to the run limit under load. The crossings on the extracted core lost most of their converter runs to the run limit under load, so
-       ``runs/crossings/`` and ``runs/epc_curve/`` still hold schematic records, and ``sweeps_extracted`` stands
-       in ``signoff/pending``.
+     - ``runs/mismatch_corners/`` (commit 208e815), ``runs/crossings/`` and ``runs/epc_curve/``, all on the
+       extracted core with the charge floor of 1e-17, each sweep run alone.
    * - M1
      - The CI cost recorded for the drawn core (439 CPU-minutes, 114 minutes) came from a run with up to 28
        processes on 8 cores. On a quiet machine the same commit took 14 minutes and 96 CPU-minutes, and the

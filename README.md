@@ -95,20 +95,21 @@ and 0.544 mV at ff_hot, and the top plates take 0.960 of a bottom-plate step at 
 
 ### Mismatch at the extreme corners
 
-`make mismatch-corners` ran the same 20 seeds at ss_cold and ff_hot on commit f8f5bf5, with the extracted core
-(`runs/mismatch_corners/`, where `runs.txt` has every seed's figures and `source.txt` the commit and core). It
-ran beside the clean-clone CI run, held back to the lowest priority, and 8 of the 20 ss_cold seeds (1, 7, 9 and
-10 to 14) hit signoff's 60-minute limit a run and gave no figures, so `offset_after_cal` and `trim_in_range` are
-unmeasured there. Every seed that finished met both rows. The sweep must run again with the machine to itself.
+`make mismatch-corners` ran the 20 seeds of the offset bench at ss_cold and ff_hot on commit 208e815, with the
+extracted core and the charge floor of 1e-17, alone on the machine (`runs/mismatch_corners/`, where `runs.txt`
+has every seed's figures and `source.txt` the commit and core). Every seed met both rows.
 
-| corner | offset after calibration | worst seed | pre-trim spread | trim codes | nominal devices |
+| corner | offset after calibration | worst seed | pre-trim spread (mean) | trim codes | nominal devices |
 |---|---|---|---|---|---|
-| ss_cold (12 of 20 seeds) | -0.54 to +0.73 mV | seed 8, +0.73 mV | -7.22 to +2.21 mV | 14 to 20 | +0.63 mV, code 16 |
-| ff_hot (20 seeds) | -0.44 to +0.44 mV | seed 17, -0.44 mV | -8.81 to +4.46 mV | 11 to 24 | -0.54 mV, code 15 |
+| ss_cold | -0.54 to +0.63 mV | seed 11, +0.63 mV | -7.12 to +2.31 mV (-2.36) | 14 to 20 | +0.93 mV, code 16 |
+| ff_hot | -0.44 to +0.54 mV | seed 6, +0.54 mV | -8.60 to +4.46 mV (-2.75) | 11 to 23 | -0.44 mV, code 15 |
 
-The pre-trim offsets lean negative here too (means of -2.15 and -2.78 mV), as at tt. On the schematic core
-(commit e3927e2, with the earlier top-plate switch and no step limit) the same sweep gave -0.63 to +0.83 mV at
-ss_cold and -0.44 to +0.83 mV at ff_hot, with trim codes 14 to 18 and 11 to 20.
+Only two ss_cold seeds had any band of timed-out inputs (at most 0.15 mV) and no ff_hot seed had one, where the
+run of commit f8f5bf5 at the default tolerance had timed out on most seeds. The pre-trim offsets lean negative
+as at tt, for the reason given under the offset bench. An offset run took 644 to 905 CPU-seconds at ss_cold and
+444 to 578 at ff_hot, eight at a time on the 8 cores. The earlier run of commit f8f5bf5 (default tolerance,
+beside CI) lost 8 ss_cold seeds to the run limit, and the schematic run of commit e3927e2 gave -0.63 to +0.83 mV
+at ss_cold and -0.44 to +0.83 mV at ff_hot.
 
 ### Crossings
 

@@ -75,11 +75,12 @@ mismatch-corners: build
 	sweeps/record.sh mismatch_corners signoff/descant.toml offset --corner ss_cold,ff_hot --samples 20
 
 # each block's shortest bench at the crossings of the supply, temperature and process ranges, and the
-# comparator's decision time and energy against input at the three corners, recorded under runs/
+# comparator's decision time and energy against input at the three corners, recorded under runs/.
+# The five converter runs, the longest, start together, and the short comparator runs share the other cores.
 crossings: build
-	sweeps/record.sh crossings sweeps/crossings.toml epc_delay epc_energy offset adc --corner $(CROSSINGS) --samples 0 -j 4 & \
+	sweeps/record.sh crossings sweeps/crossings.toml epc_delay epc_energy offset adc --corner $(CROSSINGS) --samples 0 -j 5 & \
 	sweeps/record.sh epc_curve sweeps/crossings.toml epc_curve --corner tt,ss_cold,ff_hot --at release=$(PLATES) \
-	  --at vdiff=$(CURVE_INPUTS) -j 4; \
+	  --at vdiff=$(CURVE_INPUTS) -j 3; \
 	wait
 	python3 sweeps/curve_table.py build/sweeps/epc_curve --corners tt,ss_cold,ff_hot --at release=$(PLATES) \
 	  --at vdiff=$(CURVE_INPUTS) > runs/epc_curve/curve.csv

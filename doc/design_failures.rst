@@ -170,6 +170,28 @@ took 2056 against 2621 s of CPU for the converter at tt and 2116 against 2718 s 
 and trim codes. The drawn core then added its wiring, and the clean-clone run of commit f8f5bf5 took 113 minutes
 and 439 CPU-minutes with the two sweeps beside it for 75 minutes. The miss stays in ``signoff/pending``.
 
+A correction to the figures above. The CPU minutes of attempts 4 and 5, the 439 CPU-minutes of commit f8f5bf5
+and the 32 to 51 CPU-minutes of its converter runs were all measured with other simulations beside them, at up
+to 28 runnable processes on the 8 cores, and CPU time on this machine grows several times under such load. The
+third design review ran the clean clone of commit 71be7c3 (the drawn core, default tolerance) with nothing else
+running: 14 minutes 15 s of wall time and 96 CPU-minutes for the whole ``.ci/run`` (adc 24.9, offset 69.0,
+epc_delay and epc_energy 1.2, epc.toml 0.6), within the aim. The 60- and 110-minute run limits were hit for
+the same reason. Figures of cost are now taken only from runs with the machine to themselves.
+
+The charge floor of the next note was then lowered for correctness, not for speed, so it is not counted as an
+attempt, and it made every run dearer. Two scratch runs of the first 25 us of the converter deck at tt (nominal,
+side by side with nothing else running, ``rusage``), counted by the time points that its ``wrdata`` file holds:
+
+- at the default floor, 31,947 accepted and 13,449 rejected points, 195,183 Newton iterations, 310 s;
+- at 1e-17 C, 136,924 accepted and 49,336 rejected points, 543,444 iterations, 996 s.
+
+Device evaluation takes two thirds of either run (about 1.2 ms an iteration for the 3,922 equations). A quiet
+microsecond now takes 720 points against 420, but most of the increase is in the races, which are now resolved
+instead of timed out: a resolved race runs at about 200 points a nanosecond (5 ps steps). The first trim trial at
+tt, balanced within the core's own offset, raced for 215 ns and took 40,000 of the 137,000 points; at the default
+floor it had timed out at 15 points a nanosecond for the rest of its cycle. Each conversion's last decisions,
+with about 1 mV of residue, took 16,000 points a microsecond against 3,300.
+
 False timeouts from the simulator's charge floor
 ------------------------------------------------
 
@@ -365,4 +387,6 @@ offset run, 110 for a converter run), so 8 of the 20 ss_cold seeds of ``make mis
 converter runs of ``make crossings`` hit their limits, and several runs of the comparator curve printed no
 figure. The mismatch record is committed with its lost seeds; the crossings record (in the sweep clone) is not,
 and ``runs/crossings/`` and ``runs/epc_curve/`` still hold the schematic records. The fix is to run each sweep
-with the machine to itself. ``sweeps_extracted`` stays in ``signoff/pending`` until then.
+with the machine to itself. Both sweeps ran again that way with the charge floor of 1e-17: ``make
+mismatch-corners`` on commit 208e815 and ``make crossings`` on commit a3ac186, each record naming its commit and
+the extracted core, and every run of both gave its figures.

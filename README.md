@@ -140,22 +140,50 @@ decks did not change, and their figures equal those of the first run.
 ### Comparator resolution within a cycle
 
 `make crossings` also runs the comparator alone (bench `epc_curve`, the epc_delay fixture with start_gen on a 4
-us period) at one input a run, from 20 uV to 20 mV of both signs, at tt, ss_cold and ff_hot. The table is
-`runs/epc_curve/curve.csv` (commit fc685c3, schematic core, the same table as the run of commit e3927e2), and a
-run that never raised ready before the next reset is marked timed out.
+us period) at one input a run, from 20 uV to 20 mV of both signs, at tt, ss_cold and ff_hot, with the top plates
+driven through their switches and again released 50 ns before START as in the converter. The table is
+`runs/epc_curve/curve.csv` (commit a3ac186, extracted core, charge floor 1e-17), and a run that never raised
+ready before the next reset would be marked timed out. None was. Times are + / - input with the plates driven; a
+sign in brackets is a decision against the input's sign.
 
 | input | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| +-20 mV | 9.7 / 9.8 ns, 2.0 pJ | 11.2 / 11.3 ns, 1.3 pJ | 8.3 / 8.3 ns, 2.6 pJ |
-| +-1 mV | 57 / 61 ns | 79 / 81 ns | 43 / 43 ns |
-| +-0.5 mV | 85 / 91 ns, 19.2 / 20.4 pJ | 120 / 128 ns, 15.7 / 16.7 pJ | 59 / 61 ns, 19.9 / 20.4 pJ |
-| +-0.2 mV | 137 / 159 ns | 345 ns / 3.03 us | 90 / 88 ns |
-| +-0.1 mV | 276 / 292 ns | timed out | 104 / 109 ns |
-| +-50 uV | 0.89 / 1.40 us | timed out | 124 / 122 ns |
-| +-20 uV | timed out | timed out | 167 / 151 ns |
+| +-20 mV | 12.1 / 12.1 ns, 3.6 pJ | 14.4 / 14.4 ns, 2.5 pJ | 10.5 / 10.4 ns, 4.8 pJ |
+| +-1 mV | 75 / 72 ns | 97 / 96 ns | 54 / 52 ns |
+| +-0.5 mV | 108 / 100 ns, 38.1 / 35.4 pJ | 149 / 147 ns, 32.2 / 31.8 pJ | 74 / 67 ns, 37.9 / 34.3 pJ |
+| +-0.2 mV | 167 / 144 ns | 259 / 254 ns | 107 / 88 ns |
+| +-0.1 mV | 232 / 177 ns | 384 / 374 ns | 147 / 102 ns |
+| +-50 uV | 351 / 208 ns | 560 / 535 ns | 183 (-) / 113 ns |
+| +-20 uV | 326 (-) / 236 ns | 877 / 821 ns | 143 (-) / 123 ns |
 
-Within the 930 ns that a 1 MHz cycle leaves, the comparator therefore resolves about 0.1 mV at tt and 0.5 mV
-at ss_cold, which is enough at 10 bits (an LSB is 3.52 mV) but not for the fine CDAC of the later mode.
+The core's own offset is a few tens of uV: at tt it decides +20 uV as negative and +50 uV as positive, and at
+ff_hot it trips between +50 and +100 uV, which the trim absorbs. With the plates floating every time lies within
+15% of the driven one (ss_cold +20 uV: 1001 against 877 ns). So within the 930 ns that a 1 MHz cycle leaves, the
+extracted comparator resolves 20 uV at all three corners. The energy ratio of 0.5 to 20 mV is 10.6 / 9.9 at tt,
+12.7 / 12.8 at ss_cold and 7.9 / 7.2 at ff_hot from these runs, where the stretch of 8 is still missed.
+
+### Simulator tolerance
+
+Every comparator deck and both transient fixtures run at ngspice's default reltol (1e-3) with the charge floor
+of the truncation-error test, `chgtol`, lowered from its default 1e-14 C to 1e-17 C. At the default floor the
+extracted comparator timed out at +-20 to +-200 uV for the whole 3.9 us of the epc_curve deck, while tighter
+settings decide the same inputs within 400 ns at tt and about 1 us at ss_cold. `make tolerance` records the
+study (`runs/tolerance/convergence.md`, with each setting's decision times and its verdict against the next
+tighter one; commits 8f33a57, d46dc41 and fe48645, extracted core, epc_curve at tt and ss_cold, plates driven
+and floating, +-20, 50, 100 and 200 uV and +-1 mV). In brief:
+
+| setting | against | largest move of a decision time | within 5% from, tt / ss_cold |
+|---|---|---|---|
+| reltol 1e-3, floor 1e-14 (the default) | reltol 3e-4 | 31 of 32 runs below 1 mV timed out | no input |
+| reltol 3e-5, floor 1e-14 | reltol 1e-5 | 27.7% (ss_cold, floating, +20 uV) | 20 uV / 1 mV |
+| reltol 1e-3, floor 1e-16 | floor 1e-17 | 17.6% (ss_cold, driven, -20 uV) | 100 / 200 uV |
+| reltol 1e-3, floor 1e-17 (chosen) | reltol 1e-4, floor 1e-17 | 9.6% (ss_cold, driven, +20 uV) | 20 / 50 uV |
+| reltol 1e-4, floor 1e-17 | reltol 1e-6, floor 1e-14 | 2.0% (ss_cold, driven, +20 uV) | 20 / 20 uV |
+
+No decided comparison changed sign at any setting. The chosen setting misses the study's rule only at +-20 uV
+at ss_cold, where it decides about 9% early (877 against 970 ns at +20 uV, plates driven). The setting that
+meets the rule everywhere, reltol 1e-4 with the same floor, cost about 2.5 times as much per comparator run.
+The design-failure note on the charge floor gives the cause and the whole study.
 
 ## Drawn core
 

@@ -113,29 +113,30 @@ at ss_cold and -0.44 to +0.83 mV at ff_hot.
 
 ### Crossings
 
-`make crossings` ran each block's shortest bench on commit fc685c3, with the schematic core, at the corners
-where the specification's ranges cross (`runs/crossings/`). Its run on the extracted core (commit f8f5bf5), started
-beside the CI run, lost 4 of its 5 converter runs to the 110-minute limit under load and is not recorded, so this
-section and the next still describe the schematic core. The first three keep the res and cap corner of the
-locked corner they leave, and the last two set passives against transistors. Every row holds at every crossing
-except the energy ratio's stretch of 8, which ss_hot_low and ff_rc_high_hot miss as ff_hot does.
+`make crossings` ran each block's shortest bench on commit a3ac186, with the extracted core and the charge floor
+of 1e-17, alone on the machine, at the corners where the specification's ranges cross (`runs/crossings/`, with
+each run's figures in `runs.txt`). The first three keep the res and cap corner of the locked corner they leave,
+and the last two set passives against transistors. Every row holds at every crossing except the energy ratio's
+stretch of 8, which ff_hot_low (on its - sign) and ff_rc_high_hot miss as ff_hot does.
 
 | figure | ss_hot_low | ff_hot_low | ff_cold_high | ss_rc_low_cold | ff_rc_high_hot |
 |---|---|---|---|---|---|
 | devices, temperature, supply, res and cap | ss, 85 C, 1.71 V, high | ff, 85 C, 1.71 V, low | ff, -40 C, 1.89 V, low | ss, -40 C, 1.71 V, low | ff, 85 C, 1.89 V, high |
-| decision time at +1 / -1 mV | 66.0 / 65.1 ns | 58.8 / 57.3 ns | 57.8 / 54.5 ns | 76.5 / 77.3 ns | 43.6 / 44.8 ns |
-| energy ratio, + / - sign | 7.79 / 7.62 | 8.64 / 8.60 | 13.15 / 14.58 | 12.25 / 12.32 | 7.69 / 7.43 |
-| offset after calibration, nominal devices | +0.83 mV, code 16 | +0.44 mV, code 16 | +0.05 mV, code 16 | +0.34 mV, code 16 | +0.73 mV, code 16 |
-| errors of the six DC inputs (LSB) | 0, 0, 0, 0, 0, 0 | 0, 0, 0, 0, 0, 0 | 0, 0, 0, 0, 0, 0 | 0, 0, 0, 0, 0, 0 | 0, 0, 0, 0, 0, 0 |
-| power at 40 kS/s | 4.13 uW | 6.35 uW | 9.99 uW | 3.62 uW | 6.34 uW |
+| decision time at +1 / -1 mV | 84.5 / 84.6 ns | 66.8 / 64.4 ns | 64.4 / 60.0 ns | 96.9 / 96.8 ns | 54.7 / 51.8 ns |
+| energy ratio, + / - sign | 8.71 / 8.76 | 8.08 / 7.60 | 12.71 / 11.13 | 12.73 / 12.76 | 7.87 / 7.17 |
+| offset after calibration, nominal devices | +0.83 mV, code 16 | -0.54 mV, code 15 | -0.44 mV, code 15 | +0.54 mV, code 16 | -0.73 mV, code 15 |
+| pre-trim offset, nominal devices | +0.08 mV | +0.01 mV | +0.11 mV | -0.01 mV | +0.02 mV |
+| errors of the six DC inputs (LSB) | 0, 0, 0, 0, 0, 0 | 0, 0, 0, 0, 0, 0 | 0, 0, 0, 0, 0, 0 | 0, 0, 0, -1, 0, 0 | 0, 0, 0, 0, 0, 0 |
+| power at 40 kS/s | 6.30 uW | 6.59 uW | 5.85 uW | 5.81 uW | 7.63 uW |
 
-The first run of this sweep, on commit e3927e2, missed the +-2 LSB row at two crossings, on the inputs 2.75 LSB
-from the ends of full scale. At ff_hot_low (+16 and -16 LSB) the MSB trial lifted one top plate to 1.76 V, above
-the 1.71 V supply, where the top-plate switch's short lvt pfet, gated from vdd, leaked 0.4 uA. The switch now
-conducts through its nfet and keeps a long pfet gated from vrefp, which leaks 1.5 nA there. At ff_rc_high_hot
-(+254 LSB) ngspice had stepped over one comparison in a single 2 ns step after a quiet stretch, and the
-converter and offset fixtures now limit the step to 1 ns. The design-failure notes give both. The comparator
-decks did not change, and their figures equal those of the first run.
+The fourth input, 0.02 LSB above the transition from code 684 to 685, converts to 684 at ss_rc_low_cold and to
+685 elsewhere; either is right. Every offset run took six trials with no timed-out trial (`band_mv` 0), and the
+calibration ended in 9 cycles on trim code 15 or 16 at every crossing. A converter run took 2884 to 4030
+CPU-seconds and an offset run 448 to 738, with at most eight runs at a time on the 8 cores (the five
+converter runs beside three of the comparator curve). The schematic run
+of commit fc685c3, at the default tolerance, had met the same rows, with powers of 3.62 to 9.99 uW and
+offsets after calibration of +0.05 to +0.83 mV; the earlier failures at two crossings are in the design-failure
+notes on top-plate leakage and long time steps.
 
 ### Comparator resolution within a cycle
 

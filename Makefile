@@ -29,7 +29,7 @@ CHAIN_BOTH       := reltol 100u chgtol 1e-16,reltol 100u chgtol 1e-17
 
 LAYOUT    := $(wildcard layout/*.py)
 
-.PHONY: all build test unit signoff mismatch-corners crossings tolerance tolerance-table lean plots clean
+.PHONY: all build test unit signoff mismatch-corners crossings tolerance tolerance-table lean lean-table plots clean
 
 # whole converter at typical, default inputs
 all: build
@@ -108,10 +108,15 @@ tolerance-table:
 # the pre-trim lean: another draw of 20 seeds at tt, and the threshold draws of every seed regressed against
 # its pre-trim offset, beside the seeds of the last signoff run (make signoff leaves them in LEAN_BASE)
 LEAN_BASE ?= build/signoff/descant
+LEAN_RUN  ?= the last signoff run
 lean: build
 	sweeps/record.sh lean_seed3 signoff/descant.toml offset --corner tt --samples 20 --seed 3
+	$(MAKE) lean-table
+
+# the listing and regression alone, over the folders that the runs above left
+lean-table:
 	mkdir -p runs/pretrim_lean
-	python3 sweeps/lean.py "seeds 1 to 20=$(LEAN_BASE)" "seeds of --seed 3=build/sweeps/lean_seed3" \
+	python3 sweeps/lean.py "seeds 1 to 20 ($(LEAN_RUN))=$(LEAN_BASE)" "seeds of --seed 3 (runs/lean_seed3)=build/sweeps/lean_seed3" \
 	  --csv runs/pretrim_lean/draws.csv > runs/pretrim_lean/regression.md
 
 clean:

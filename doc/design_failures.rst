@@ -192,6 +192,17 @@ tt, balanced within the core's own offset, raced for 215 ns and took 40,000 of t
 floor it had timed out at 15 points a nanosecond for the rest of its cycle. Each conversion's last decisions,
 with about 1 mV of residue, took 16,000 points a microsecond against 3,300.
 
+The clean-clone run of commit bc0babb with nothing else running took 3388 s (56 minutes) of wall time for the
+whole ``.ci/run`` and 365 CPU-minutes: 144.9 in the three converter runs (2626 to 3319 CPU-seconds each), 212.4 in
+the 23 offset runs (408 to 695 each), 5.4 in the comparator decks of ``descant.toml`` and 2.1 in ``epc.toml``.
+That is 3.8 times the 96 CPU-minutes of commit 71be7c3, and past both the 30 minutes and the 140 CPU-minutes;
+on a 2-core machine the same run would need about three hours, past CI's two. The miss stays in
+``signoff/pending`` with these figures. Not yet tried: a step limit held only while the ring races (START high
+and ready low), in place of the charge floor. The study's one run with a 20 ps step limit at the default floor
+came within 2% of the converged times at tt and within 8% at ss_cold with the plates driven, with 20 ps steps
+where the floor takes about 5 ps in a race, but it has not been run in the fixtures and would need the study's
+chains again.
+
 False timeouts from the simulator's charge floor
 ------------------------------------------------
 
@@ -236,6 +247,27 @@ timed-out inputs at ss_cold may be up to about 0.02 mV wider than measured, whic
 the converter (2508 against 1590 CPU-seconds at tt, each beside other runs) while converging worse at ss_cold.
 Changing reltol in the middle of a transient, to tighten it only around each race, was tried on a small deck and
 has no effect in ngspice, which keeps the options that the transient started with.
+
+Pre-trim offsets that lean negative
+-----------------------------------
+
+No limit was missed, but the 20 tt seeds of the extracted core gave pre-trim offsets averaging about -3 mV
+(-2.98 mV at the default charge floor, commit f8f5bf5; -2.66 mV with the floor at 1e-17, clean-clone run of
+commit bc0babb), while the nominal core sits within 0.2 mV of zero. The cause is the draw. ``make lean`` lists
+the threshold draw (``delvto``) of every ring device of each seed with a parse-only ngspice run of the seed's own
+offset deck and regresses the pre-trim offset on the inp-less-inm mean threshold of four groups of devices
+(``runs/pretrim_lean/``). Over those 20 seeds and 20 others run on transistors with ``--seed 3``
+(``runs/lean_seed3/``, commit 4f4b644, run alone), the pre-trim offset follows the five nfet pull-down limiters
+at 1.01 mV per mV, the pfet switches at 0.20, the nfet switches at 0.06 and the pfet limiters at 0.03, with an
+intercept of 0.00 mV and a residual of 0.17 mV rms. Seeds 1 to 20 draw the inp-side pull-down limiters 2.33 mV
+below the inm side on average and lean to -2.66 mV; the seeds of ``--seed 3`` draw them 0.15 mV above and give
++0.44 mV, within one standard error of the nominal. Nothing was changed. The near-zero weight of the pfet
+limiters is the limiter balance of the design review (case T3): they sit in triode behind the switch pfet and
+barely steer the rising transitions.
+
+Some seeds of the second draw share a pre-trim offset to 0.002 mV (30001 and 30014, 30019 and 30020) while their
+draws differ. The bisection requests its inputs on one grid of 0.1 mV steps, so two seeds with the same trim code
+and the same bracket give nearly the same figure.
 
 Offset run that never ended
 ---------------------------

@@ -96,9 +96,9 @@ stand in ``signoff/pending`` until they are.
      - Both transient fixtures use the KLU solver (same codes, trim code and trip point as Sparse). The offset
        search bisects only the lower edge of the band, where the engine's bit changes, and takes the upper edge
        from the trials it has made anyway. Every bench run prints its own CPU seconds. The fixtures keep their
-       steps short only in a window after each clock edge. The budget is still missed (439 CPU-minutes in the
-       clean-clone run of commit f8f5bf5 with the extracted core, loaded by the sweeps), so ``ci_time`` stands
-       in ``signoff/pending``.
+       steps short only in a window after each clock edge. The budget is still missed: with the charge floor
+       that resolves the races (case T2), the clean-clone run of commit bc0babb took 56 minutes and 365
+       CPU-minutes with nothing else running, so ``ci_time`` stands in ``signoff/pending``.
      - ``make signoff`` prints each bench's CPU minutes, and the README's test section records them from the
        clean-clone run; ``tests/test_benches.py`` checks that the search no longer bisects the upper edge.
    * - V2
@@ -152,10 +152,11 @@ stand in ``signoff/pending`` until they are.
        sweeps that ran beside CI lost runs to their time limits.
      - wrong figures; a budget chased that was already met
      - CI, bench costs and sweeps are measured with nothing else running, and each sweep runs alone.
-     - The README's test section, from the clean-clone run with nothing beside it; the records of
-       ``make mismatch-corners`` and ``make crossings``, each run alone.
+     - The README's test section, from the clean-clone run of commit bc0babb with nothing beside it; the records
+       of ``make mismatch-corners`` (commit 208e815) and ``make crossings`` (commit a3ac186), each run alone.
    * - T1
-     - The 20 pre-trim offsets at tt lean to -3 mV, 4.5 standard errors from the nominal -0.21 mV.
+     - The 20 pre-trim offsets at tt lean to -3 mV, 4.5 standard errors from the nominal -0.21 mV (default
+       charge floor; -2.66 mV against +0.01 mV with the floor at 1e-17).
      - none; an unexplained figure in the datasheet
      - The lean comes from the draw. The pre-trim offset follows the inp-less-inm threshold difference of the
        five nfet pull-down limiters almost one to one, and seeds 1 to 20 happen to draw that difference well
@@ -188,7 +189,9 @@ stand in ``signoff/pending`` until they are.
      - costs margin; a path untested on transistors
      - The fourth input sits 0.02 LSB above the transition from code 684 to 685 (173.52 LSB), so its last
        decision races near balance at every corner, and may time out. Either code is right there.
-     - ``dc_conversion``, ``function_tt`` and ``power`` on that input.
+     - ``dc_conversion``, ``function_tt`` and ``power`` on that input. It converted to 685 at tt and ff_hot and
+       to 684 at ss_cold (clean-clone run of commit bc0babb), and to 684 at ss_rc_low_cold and 685 at the other
+       crossings (``runs/crossings/``). The runs do not record whether that decision timed out or decided late.
    * - L1
      - A layout in which the two edge paths see different wiring gives an offset that no seed moves, which the
        trim then hides.

@@ -23,45 +23,52 @@ that runs the conversions.
 
 The comparator core is drawn, and every bench now simulates its Magic extraction (capacitance only) beside the
 schematics of the other blocks. The first table gives each figure as schematic; extracted. The extracted
-figures come from the whole `signoff run` of `.ci/run` on a clean clone of commit f8f5bf5. The
-schematic ones come from the clean-clone run of commit aa99e35, whose fixtures limited every step to 1 ns, read
-the idle cycle one cycle earlier and started the offset search two cycles later. The model, the logic bench and
-the flow are not built yet, so their rows stand open in `signoff/pending`.
+figures come from the whole `signoff run` of `.ci/run` on a clean clone of commit bc0babb, run with nothing else
+on the machine, where every comparator deck and both fixtures lower the simulator's charge floor to 1e-17 C
+(section "Simulator tolerance"). The schematic ones come from the clean-clone run of commit aa99e35, at the
+default tolerance, whose fixtures limited every step to 1 ns, read the idle cycle one cycle earlier and started
+the offset search two cycles later. The model, the logic bench and the flow are not built yet, so their rows
+stand open in `signoff/pending`.
 
 | figure (specification row) | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| error of six DC inputs after calibration (`function_tt`, `dc_conversion`) | +-2 LSB | all 0; all 0 | 0, 0, -1, 0, 0, 0; all 0 | all 0; all 0 |
+| error of six DC inputs after calibration (`function_tt`, `dc_conversion`) | +-2 LSB | all 0; all 0 | 0, 0, -1, 0, 0, 0; 0, 0, -1, -1, 0, 0 | all 0; all 0 |
 | clock cycles from reset release to cal_done (`cal_cycles`) | at most 16 | 9; 9 | 9; 9 | 9; 9 |
-| power from supply and references at 40 kS/s (`power`) | at most 30 uW, tt | 5.50; 8.33 uW | 4.17 (reads low); 9.31 uW (not bound) | 5.61; 7.11 uW (not bound) |
-| offset after calibration, nominal devices (`offset_after_cal_corners`) | +-2 mV | 0.54; 0.44 mV | 0.73; 0.63 mV | 0.54; -0.54 mV |
-| trim code, nominal devices (`trim_in_range_corners`) | 1 to 30 | 16; 16 | 16; 16 | 16; 15 |
-| pre-trim offset, nominal devices (`pretrim_offset`, the project's own) | +-3 mV | -0.11; -0.21 mV | -0.02; -0.12 mV | -0.01; +0.01 mV |
-| decision time from START to ready at +1 / -1 mV (`decision_time`) | at most 800 ns | 57.2 / 59.5; 78.4 / 73.8 ns | 78.7 / 77.3; 98.2 / 105.2 ns | 42.9 / 42.7; 54.2 / 53.5 ns |
-| comparison energy at 0.5 mV over 20 mV, + / - sign (`energy_ratio`, stretch 8) | at least 4 | 9.39 / 10.70; 11.24 / 10.50 | 11.98 / 13.39; 16.55 / 14.82 | 7.57 / 7.69; 7.88 / 7.41, stretch missed |
+| power from supply and references at 40 kS/s (`power`) | at most 30 uW, tt | 5.50; 5.99 uW | 4.17 (reads low); 6.77 uW (not bound) | 5.61; 7.00 uW (not bound) |
+| offset after calibration, nominal devices (`offset_after_cal_corners`) | +-2 mV | 0.54; -0.63 mV | 0.73; 0.93 mV | 0.54; -0.44 mV |
+| trim code, nominal devices (`trim_in_range_corners`) | 1 to 30 | 16; 15 | 16; 16 | 16; 15 |
+| pre-trim offset, nominal devices (`pretrim_offset`, the project's own) | +-3 mV | -0.11; +0.01 mV | -0.02; +0.17 mV | -0.01; +0.11 mV |
+| decision time from START to ready at +1 / -1 mV (`decision_time`) | at most 800 ns | 57.2 / 59.5; 74.5 / 71.6 ns | 78.7 / 77.3; 97.3 / 97.2 ns | 42.9 / 42.7; 54.5 / 51.6 ns |
+| comparison energy at 0.5 mV over 20 mV, + / - sign (`energy_ratio`, stretch 8) | at least 4 | 9.39 / 10.70; 10.42 / 9.80 | 11.98 / 13.39; 12.76 / 12.76 | 7.57 / 7.69; 7.89 / 7.18, stretch missed |
 | MSB bottom plate settled to a quarter LSB, from vrefp / vrefn (`sample_settling`, the project's own) | at most 1500 ns | 67.8 / 31.8 ns | 381.8 / 210.0 ns | 30.3 / 21.5 ns |
 
-`sample_settling` is new with this commit and has no extracted block in its bench, so it has one figure a corner.
-`signoff/epc.toml` holds the extracted core alone to three rows on the epc_delay bench at the same corners: the
-decision time above, no decision of the wrong sign at +1 and -1 mV (none at any corner), and the difference of
-the two decision times over the shorter within 20% (6.2% at tt, 7.1% at ss_cold, 1.3% at ff_hot).
+`sample_settling` has no extracted block in its bench, so it has one figure a corner. The adc bench's fourth
+input lies 0.02 LSB above the transition from code 684 to 685, so either code is right there: it converts to 685
+at tt and ff_hot and to 684 at ss_cold. `signoff/epc.toml` holds the extracted core alone to three rows on the
+epc_delay bench at the same corners: the decision time above, no decision of the wrong sign at +1 and -1 mV
+(none at any corner), and the difference of the two decision times over the shorter within 20% (4.0% at tt,
+0.1% at ss_cold, 5.5% at ff_hot).
 
-What moved with the drawing, and why:
+What moved with the drawing and with the charge floor, and why:
 
-- The ring is slower, by 24 to 37%. Each ring node now carries 3.1 to 3.8 fF of extracted wiring (its link, the
-  stubs in the two cells and the tap), where the schematic had 1.5 fF of estimate on out.
-- The comparison energy about doubled (41.5 against 19.2 pJ at +0.5 mV and tt, 3.7 against 2.0 pJ at +20 mV), so
-  the power at 40 kS/s rose to 8.33 uW at tt. The largest new load is the detector's: the ten inverter outputs
-  n0 to n9 carry 9.0 to 11.8 fF of wiring each (106 fF in all, against 34 fF on the ten ring nodes, from
-  `build/extracted/epc.spice`), because each runs the whole width of the array and on to the logic block, and
-  every one of them switches at each edge that passes its node. No run has split the energy by net. The energy ratio rose at tt and ss_cold and stayed at 7.4 to 7.9 at ff_hot, where the stretch of 8 is
-  still missed.
-- At ss_cold the power reading is no longer low. The adc bench now reads its idle cycle one cycle later, once
-  the top plates are back on vcm (the design-failure note on the idle cycle), and on the schematic the same
-  bench gives 5.17 uW there (a `signoff sim` of the working tree before commit f8f5bf5).
-- The nominal pre-trim offsets moved by at most 0.1 mV, since row B is row A turned about the centre of the
-  array. At ff_hot, where the pre-trim offset is 0.01 mV, the trim now ends on code 15 instead of 16, so the
-  offset after calibration sits one trim unit lower (-0.54 against +0.54 mV). The input at -0.25 LSB now
-  converts exactly at ss_cold.
+- The ring is slower, by 20 to 30% at +-1 mV. Each ring node now carries 3.1 to 3.8 fF of extracted wiring (its
+  link, the stubs in the two cells and the tap), where the schematic had 1.5 fF of estimate on out.
+- The comparison energy about doubled (38.2 against 19.2 pJ at +0.5 mV and tt, 3.7 against 2.0 pJ at +20 mV).
+  The largest new load is the detector's: the ten inverter outputs n0 to n9 carry 9.0 to 11.8 fF of wiring each
+  (106 fF in all, against 34 fF on the ten ring nodes, from `build/extracted/epc.spice`), because each runs the
+  whole width of the array and on to the logic block, and every one of them switches at each edge that passes
+  its node. No run has split the energy by net. The energy ratio stays at 7.2 to 7.9 at ff_hot, where the stretch
+  of 8 is still missed.
+- The power at tt is 5.99 uW. At the default charge floor the extracted converter read 8.33 uW (clean-clone run
+  of commit f8f5bf5), mostly because near-balance trim trials timed out falsely and kept the ring racing for the rest of
+  their cycle. With the floor at 1e-17 no trial of the nominal runs timed out, and the power rests on resolved
+  races, the long one on the fourth input included.
+- At ss_cold the power reading is no longer low. The adc bench reads its idle cycle once the top plates are back
+  on vcm (the design-failure note on the idle cycle).
+- The nominal pre-trim offsets stay within 0.2 mV of zero, since row B is row A turned about the centre of the
+  array. Calibration ends on code 15 or 16, and the offset after calibration is the pre-trim offset moved by
+  that code, within about one trim unit of zero. At ss_cold it took code 16, which leaves +0.93 mV where code 15
+  would have left about -0.58 mV; the +-2 mV row still holds.
 
 The offset bench calibrates once at reset release and then bisects over the decisions of back-to-back
 conversions. Its fixture is the comparator with start_gen, the trim arrays, the top-plate switches, the control
@@ -74,24 +81,37 @@ of timed-out inputs above it, with its upper edge taken from the trials that the
 
 | seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 | 20 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| offset after calibration (mV) | -0.25 | -0.63 | -0.34 | -0.24 | -0.63 | -0.44 | 0.63 | -0.05 | 0.15 | -0.05 | -0.15 | 0.14 | 0.05 | -0.44 | 0.54 | -0.14 | -0.24 | -0.15 | 0.05 | 0.54 |
-| band of timed-out inputs (mV) | 0.63 | 1.02 | 0.73 | 0.15 | 0.44 | 0.24 | 0.54 | 0.44 | 0.44 | 0.44 | 1.32 | 0.15 | 0.54 | 0.83 | 0.63 | 0.53 | 0.64 | 0.54 | 1.12 | 0.63 |
-| its resolution (mV) | 0.78 | 0.78 | 0.78 | 0.19 | 0.39 | 0.39 | 0.78 | 0.78 | 0.39 | 0.78 | 0.78 | 0.20 | 0.39 | 0.78 | 0.78 | 0.78 | 0.78 | 0.78 | 0.78 | 0.78 |
-| trim code | 19 | 18 | 22 | 16 | 12 | 21 | 17 | 18 | 18 | 19 | 19 | 20 | 18 | 15 | 16 | 17 | 17 | 16 | 19 | 18 |
-| pre-trim offset (mV) | -4.76 | -3.85 | -8.72 | -0.89 | 3.88 | -7.52 | -1.30 | -3.28 | -3.08 | -4.56 | -4.66 | -5.65 | -3.18 | 0.21 | -0.11 | -2.08 | -2.18 | -0.79 | -4.45 | -2.69 |
+| offset after calibration (mV) | -0.05 | -0.24 | 0.05 | -0.05 | -0.54 | -0.15 | -0.15 | 0.15 | 0.63 | 0.05 | 0.63 | 0.34 | 0.44 | -0.05 | -0.54 | 0.05 | -0.15 | 0.15 | 0.63 | -0.34 |
+| trim code | 19 | 18 | 22 | 16 | 12 | 21 | 16 | 18 | 18 | 19 | 19 | 20 | 18 | 15 | 15 | 17 | 17 | 16 | 19 | 17 |
+| pre-trim offset (mV) | -4.57 | -3.47 | -8.33 | -0.69 | 3.98 | -7.23 | -0.79 | -3.08 | -2.59 | -4.47 | -3.88 | -5.46 | -2.79 | 0.60 | 0.11 | -1.89 | -2.08 | -0.50 | -3.87 | -2.28 |
 
-So the offset after calibration lies within -0.63 to +0.63 mV against the +-2 mV limit, and the trim codes stay
-within 12 to 22. The pre-trim offsets spread from -8.72 to +3.88 mV. On the schematic (run of commit aa99e35) the
+So the offset after calibration lies within -0.54 to +0.63 mV against the +-2 mV limit, and the trim codes stay
+within 12 to 22. Every run took six trials, none timed out, and `band_mv` is 0 for every seed, where the run of
+commit f8f5bf5 at the default charge floor had measured bands of 0.15 to 1.32 mV (the design-failure note on the
+charge floor). The pre-trim offsets spread from -8.33 to +3.98 mV. On the schematic (run of commit aa99e35) the
 same seeds gave -0.54 to +0.54 mV after calibration, trim codes 12 to 20 and pre-trim offsets of -5.25 to +4.07
-mV. A seed draws other values for the extracted netlist, whose devices are named and ordered otherwise, so seed
-by seed the two runs do not compare. Their means do: the pre-trim offset of the extracted seeds averages -2.98
-mV against -0.75 mV on the schematic, while the nominal extracted core sits at -0.21 mV. Twenty seeds with a
-spread of 2.8 mV would rarely put the mean that far from the nominal, and the cause has not been found. The
-bare comparator shows no such lean: scratch `signoff sim` runs of epc_delay with 20 seeds at tt decided +1 mV
-wrongly in 8 seeds and -1 mV in 6 on the extracted core (one more seed never decided -1 mV), against 11
-and 6 on the schematic.
-The trim absorbs it, and no row is missed. The input-referred trim unit is 0.645 mV at tt, 0.753 mV at ss_cold
-and 0.544 mV at ff_hot, and the top plates take 0.960 of a bottom-plate step at tt.
+mV; a seed draws other values for the extracted netlist, whose devices are named and ordered otherwise, so seed
+by seed the two runs do not compare.
+
+The pre-trim offsets of these seeds lean negative (mean -2.66 mV, against +0.01 mV for the nominal core), and
+the lean is the draw's. `make lean` ran the offset bench on 20 other seeds (`--seed 3`, `runs/lean_seed3/`,
+commit 4f4b644, extracted core, alone on the machine), and listed the threshold draw of every ring device of
+every seed with a parse-only ngspice run of that seed's own offset deck (`runs/pretrim_lean/`, `draws.csv` and
+`regression.md`, over the seeds above and those 20):
+
+| draw | mean pre-trim offset | mean threshold of the inp-side nfet limiters less the inm side |
+|---|---|---|
+| seeds 1 to 20 (clean-clone run of commit bc0babb) | -2.66 mV | -2.33 mV |
+| seeds of `--seed 3` | +0.44 mV | +0.15 mV |
+
+Regressed over the 40 seeds, the pre-trim offset follows the nfet pull-down limiters' inp-less-inm threshold
+difference at 1.01 mV per mV, the pfet switches' at 0.20, the nfet switches' at 0.06 and the pfet limiters' at
+0.03, with an intercept of 0.00 mV and a residual of 0.17 mV rms. So seeds 1 to 20 happen to draw the inp-side
+pull-down limiters low, and the circuit and the bench add nothing; the other draw's mean lies within one
+standard error (0.70 mV, from a spread of 3.1 mV over 20 seeds) of the nominal. The trim absorbs both, and no row is missed. The
+input-referred trim unit is 0.645 mV at tt, 0.753 mV at ss_cold and 0.544 mV at ff_hot, and the top plates take
+0.960 of a bottom-plate step at tt. The second draw gave offsets after calibration of -0.63 to +0.63 mV and trim
+codes 11 to 19.
 
 ### Mismatch at the extreme corners
 
@@ -229,14 +249,17 @@ table of that run.
 `signoff/`: `descant.toml`, the converter against the specification, and `epc.toml`, the drawn comparator core
 alone. This is the command that CI runs (`.ci/run`). `make plots` redraws `doc/epc_layout.png` from the GDS.
 
-Two longer sweeps run outside CI and keep their records under `runs/`, with the commit that they simulated and
-the command's own output, which names the netlist of each block (schematic or extracted). They commit nothing.
+Longer sweeps run outside CI and keep their records under `runs/`, with the commit that they simulated and
+the command's own output, which names the netlist of each block (schematic or extracted). They commit nothing,
+and each is meant to run with the machine to itself.
 
 | target | runs | record |
 |---|---|---|
 | `make mismatch-corners` | the offset bench's 20 seeds and its nominal run at ss_cold and ff_hot | `runs/mismatch_corners/` |
 | `make crossings` | epc_delay, epc_energy, the nominal offset run and the adc bench at the five crossing corners of `sweeps/crossings.toml` | `runs/crossings/` |
 | `make crossings` | the comparator's decision time and energy from 20 uV to 20 mV, both signs, at tt, ss_cold and ff_hot (bench `epc_curve`) | `runs/epc_curve/curve.csv` |
+| `make tolerance` | the comparator's decision time near balance against reltol, the charge floor and a step limit, at tt and ss_cold, with the verdicts of `make tolerance-table` | `runs/tolerance*/`, `runs/tolerance/convergence.md` |
+| `make lean` | the offset bench on the 20 seeds of `--seed 3` at tt, then `make lean-table`: every seed's threshold draws regressed against its pre-trim offset, beside the seeds of the signoff run in `LEAN_BASE` | `runs/lean_seed3/`, `runs/pretrim_lean/` |
 
 The project needs these tools on the machine: `signoff` (the sign-off command, which runs every bench at every
 corner and holds each figure to the specification), ngspice 45 with its XSPICE code models and `vlnggen`,
@@ -248,28 +271,26 @@ a row each with its reason.
 
 `make signoff` prints the wall time and CPU time of each configuration's run, and then each bench's CPU minutes
 (user plus system), summed from the `cpu_seconds` figure that every bench run prints. The clean-clone run of
-commit f8f5bf5 on 8 cores, with the extracted core, gave the figures below. The two sweeps on the extracted
-core and four scratch converter and offset runs shared the machine with it for its first 75 minutes, at up to
-28 runnable processes on the 8 cores, so its CPU minutes read high: CPU time on this machine grows with the
-load beside a run (see the design-failure notes).
+commit bc0babb on 8 cores, with an empty HOME and nothing else running, gave:
 
 | configuration | bench | runs | CPU minutes |
 |---|---|---|---|
-| descant | adc | 3 | 125.9 |
-| descant | offset | 23 | 307.1 |
-| descant | epc_delay | 3 | 1.8 |
-| descant | epc_energy | 3 | 3.1 |
+| descant | adc | 3 | 144.9 |
+| descant | offset | 23 | 212.4 |
+| descant | epc_delay | 3 | 2.1 |
+| descant | epc_energy | 3 | 3.3 |
 | descant | bp_settle | 3 | 0.0 |
 | epc | epc_delay | 3 | 2.0 |
-| all | | 38 | 439.9 |
+| all | | 38 | 364.7 |
 
-`signoff run signoff/descant.toml` took 6798 s (113 minutes) of wall time and 439 CPU-minutes, the planted
-fault's run included, `signoff run signoff/epc.toml` 61 s and 2.4 CPU-minutes, and the whole of `.ci/run` 114.6
-minutes. That misses both the 30 minutes of wall time and the 140 CPU-minutes that CI is held to with the drawn
-core, so `ci_time` stands open in `signoff/pending`. The fixtures now keep their steps short only in a window
-after each clock edge, which took 22% off a converter run on the schematic (2056 against 2621 s at tt in scratch
-runs side by side). A converter run took 32 to 51 CPU-minutes in CI and an offset run 5.9 to 22.2, most of the
-latter in the trials that time out, each of which keeps the ring racing for the rest of its cycle.
+`signoff run signoff/descant.toml` took 3328 s of wall time and 363 CPU-minutes, the planted fault's run
+included, `signoff run signoff/epc.toml` 45 s and 2.1 CPU-minutes, and the whole of `.ci/run` 3388 s (56
+minutes). A converter run took 2626 to 3319 CPU-seconds and an offset run 408 to 695. That misses both the 30
+minutes of wall time and the 140 CPU-minutes that CI is held to, so `ci_time` stands open in
+`signoff/pending`; a 2-core machine would need about three hours. The charge floor of 1e-17, which resolves the
+comparator's races (section "Simulator tolerance"), costs this: a resolved race near balance takes steps of
+about 5 ps, and the same run at the default floor took 96 CPU-minutes and 14 minutes (commit 71be7c3, measured
+the same way). The design-failure note on CI time gives the profile and what is left to try.
 
 ## Layout of the repository
 

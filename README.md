@@ -285,7 +285,9 @@ commit bc0babb on 8 cores, with an empty HOME and nothing else running, gave:
 
 `signoff run signoff/descant.toml` took 3328 s of wall time and 363 CPU-minutes, the planted fault's run
 included, `signoff run signoff/epc.toml` 45 s and 2.1 CPU-minutes, and the whole of `.ci/run` 3388 s (56
-minutes). A converter run took 2626 to 3319 CPU-seconds and an offset run 408 to 695. That misses both the 30
+minutes). A converter run took 2626 to 3319 CPU-seconds and an offset run 408 to 695. A second clean-clone
+run, of commit 7c48229 (documents and records only beside bc0babb), gave the same figures in 3192 s and 351
+CPU-minutes, so the CPU time of a quiet run moves by about 4% from run to run. That misses both the 30
 minutes of wall time and the 140 CPU-minutes that CI is held to, so `ci_time` stands open in
 `signoff/pending`; a 2-core machine would need about three hours. The charge floor of 1e-17, which resolves the
 comparator's races (section "Simulator tolerance"), costs this: a resolved race near balance takes steps of

@@ -32,7 +32,7 @@ option klu
 option trtol=1
 * chgtol 1e-17: the ring's node charges are a few fC, below the default charge floor of 1e-14 C in the
 * truncation-error test, so that floor set the step. With it the race timed out falsely below 0.2 mV. At 1e-17
-* decision times stay within 5% of the tightest setting from 20 uV (tt) and 50 uV (ss_cold), runs/tolerance.
+* decision times stay within 5% of reltol 1e-4 at the same floor from 20 uV (tt) and 50 uV (ss_cold), runs/tolerance.
 option chgtol=1e-17
 save start ready vdd_ref vepc#branch
 tran 1n 12600n 0 10n

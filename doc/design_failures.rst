@@ -179,8 +179,9 @@ epc_delay and epc_energy 1.2, epc.toml 0.6), within the aim. The 60- and 110-min
 the same reason. Figures of cost are now taken only from runs with the machine to themselves.
 
 The charge floor of the next note was then lowered for correctness, not for speed, so it is not counted as an
-attempt, and it made every run dearer. Two scratch runs of the first 25 us of the converter deck at tt (nominal,
-side by side with nothing else running, ``rusage``), counted by the time points that its ``wrdata`` file holds:
+attempt, and it made every run dearer. Two scratch runs of the first 25 us of the converter deck at tt (commit
+93721d6, extracted core, nominal devices, side by side with nothing else running, ``rusage``), counted by
+the time points that its ``wrdata`` file holds:
 
 - at the default floor, 31,947 accepted and 13,449 rejected points, 195,183 Newton iterations, 310 s;
 - at 1e-17 C, 136,924 accepted and 49,336 rejected points, 543,444 iterations, 996 s.

@@ -4,10 +4,13 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
+
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import cpu_seconds, spice_run
+from benches import model as model_bench
 
 PERIOD = 1e-6
 FIRST_EDGE = 0.5e-6
@@ -151,6 +154,22 @@ def figures(output, vdd, vrefp, vcm):
     return result
 
 
+def model_conversions(folder, values):
+    """The model's trim code and its codes for the six inputs."""
+    runs = model_bench.block_runs(folder, values)
+    model = model_bench.converter(runs.parameters, values)
+    code = int(model.calibrate()[0])
+    inputs = np.array(INPUTS_LSB) * LSB
+    return code, model.convert(values["vcm"] + inputs / 2, values["vcm"] - inputs / 2, code).tolist()
+
+
+def model_errors(model_codes, codes):
+    """Model code less the transistors' code, input by input."""
+    if len(model_codes) != len(codes):
+        raise spice_run.SimulationError(f"{len(model_codes)} model codes for {len(codes)} conversions")
+    return [int(model) - int(transistors) for model, transistors in zip(model_codes, codes)]
+
+
 def main():
     header, netlist, folder = spice_run.signoff_files()
     vdd = float(spice_run.environ("SIGNOFF_VDD"))
@@ -170,6 +189,14 @@ def main():
     spice_run.figure("start_earliest_ns", earliest * 1e9)
     spice_run.figure("start_latest_ns", latest * 1e9)
     print("codes: " + " ".join(str(code) for code in result["codes"]))
+
+    # the model on the same inputs, with its own block runs at this corner and sample
+    values = {"vdd": vdd, "vrefp": vrefp, "vcm": vcm, "temp": float(spice_run.environ("SIGNOFF_TEMP"))}
+    model_code, codes = model_conversions(folder / "model", values)
+    for error in model_errors(codes, result["codes"]):
+        spice_run.figure("model_error_lsb", error)
+    spice_run.figure("model_trim_code", model_code)
+    print("model codes: " + " ".join(str(code) for code in codes))
     spice_run.figure("cpu_seconds", cpu_seconds.process_seconds())
 
 

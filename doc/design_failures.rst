@@ -423,3 +423,30 @@ and ``runs/crossings/`` and ``runs/epc_curve/`` still hold the schematic records
 with the machine to itself. Both sweeps ran again that way with the charge floor of 1e-17: ``make
 mismatch-corners`` on commit 208e815 and ``make crossings`` on commit a3ac186, each record naming its commit and
 the extracted core, and every run of both gave its figures.
+
+Sampled charge read from an altered source
+------------------------------------------
+
+The model's CDAC run reads each half's capacitance from the charge that flows through its top switch when both
+halves' bottom plates step by 10 mV with the top plates on vcm. The first version stepped the bottom plates with
+``alter`` on a DC source in an interactive session, and read 85.8 fC at tt (8.58 pF), where the 1024 units of
+7.22 fF that the kit's model gives make 7.39 pF. The top plate settled back to vcm as expected (9.6 mV of jump,
+14 ns time constant), and a scratch deck of one half with a PWL step through the same top switch gave 73.9 fC.
+The bottom-plate source's own integral read 980 fC, so the readings around the altered step were wrong, not the
+circuit. The cause inside ngspice was not traced. The step is now part of a PWL source with 2 ns edges, the
+CDAC run is a batch deck, and the same reading gives 73.8 fC. The comparator run still sets its inputs with
+``alter``, but it takes each input from the top plates' own voltages, not from a current.
+
+Comparator noise from a stage biased in triode
+----------------------------------------------
+
+The first ``.noise`` fixture of the model tied a ring stage's input to its output, the usual way to hold an
+inverter at its switching point. The starved stage then settles at 4.2 uA (tt), with 17 mV across the nfet
+limiter and 8 mV across the pfet limiter, both in triode, against 35 and 69 uA in a race. The limiter gate
+hardly controls the current there, so the noise referred to it came out at 14.2 uV/sqrt(Hz) at 1 kHz and
+1.39 mV rms over a 75 ns race at tt, 15 to 25 times what a stage in a race gives. The fixture now holds one stage
+for each edge direction with its input on a rail and its output at mid-supply, where the edge crosses the next
+stage's threshold, reads the branch current through a noiseless current-controlled source, and refers that
+current's noise to the limiter gate. The model takes the mean of the two spectra. At tt this gives 0.80
+uV/sqrt(Hz) at 1 kHz, 18 nV/sqrt(Hz) at 100 MHz and 75 uV rms over a 75 ns race. Both figures are estimates from
+``.noise``: ngspice's devices are silent in transient, and the stage's bias in a race changes along the edge.

@@ -119,6 +119,19 @@ stand in ``signoff/pending`` until they are.
      - The comparator's decision time and energy are recorded against input from 20 uV to 20 mV, both signs, at
        tt, ss_cold and ff_hot.
      - ``make crossings`` (the epc_curve bench), with its record under ``runs/epc_curve/``.
+   * - F1
+     - The model bench runs 23 times. A trip-point search of the bare comparator waits out timed-out trials of a
+       whole cycle each, about 3 CPU-minutes a run, which alone breaks the CI budget.
+     - breaks the CI budget
+     - The model's comparator run makes decided comparisons on both sides of the offset, a bracket at +-8 mV
+       and a pair 3 mV either side of the bracket's estimate. It takes the offset from the asymmetry of their
+       decision times and the band from the decision time's growth toward the cycle's length, both from a fit
+       of t = t0 + c / sqrt(abs(v - offset)). A bracket end could time out only by landing in the band, a few
+       tens of uV wide; it then becomes the estimate. A comparison is given 440 ns from its clock edge, not the
+       whole cycle.
+     - the model bench's CPU minutes in the README's test section; ``tests/test_model.py`` checks that the
+       search finds offsets from -38 to +25 mV with no comparison within 0.5 mV of the offset, that a timed-out
+       bracket end becomes the estimate, and that decisions beyond 20 mV stay out of the fit.
    * - F2
      - Once epc is drawn, every bench simulates its extraction, so a fault patched into ``cells/epc.spice`` (the
        regular-Vt limiter) changes nothing that runs and is no longer caught.

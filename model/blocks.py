@@ -36,11 +36,12 @@ CMP_HIGH = 0.45e-6
 MAX_COMPARISONS = 12
 PLATE_GAIN = 0.96
 
-# inputs (top-plate differential, mV): a pair about a centre that brackets the offset, then a pair about
-# the bracket's estimate
-BRACKET_MV = 6.0
-BRACKET_SHIFTS = 3
+# inputs (top-plate differential, mV): a pair that brackets the offset, then a pair about the bracket's estimate
+BRACKET_MV = 8.0
+BRACKET_SHIFTS = 2
 CLOSE_MV = 3.0
+# the decision-time law was fitted to the comparator's curve up to 20 mV
+FIT_RANGE_MV = 20.0
 
 
 @dataclass
@@ -233,35 +234,49 @@ class Comparator:
 def search_offset(compare):
     """Decided comparisons on both sides of the offset, outside the band of timed-out inputs.
 
-    compare(v) returns a Comparison. A pair about a centre brackets the offset, and the centre moves while both
-    decide alike. A second pair sits CLOSE_MV either side of the bracket's estimate, and a side with fewer than
-    two decisions gets another comparison further out. Returns the decided comparisons.
+    compare(v) returns a Comparison. A pair at +-BRACKET_MV brackets the offset, or the bracket steps out on
+    the side that both decided against, keeping its inner end, until it holds the offset or one of its ends
+    times out. A second pair sits CLOSE_MV either side of the
+    bracket's estimate, and a side with fewer than two decisions within FIT_RANGE_MV of the estimate gets
+    another comparison further out. Returns those decisions.
     """
-    centre = 0.0
+    made = []
+
+    def record(value):
+        found = compare(value)
+        made.append(found)
+        return found
+
+    # a comparison that times out lies within the band, so its input is the estimate
+    low, high = record(-BRACKET_MV), record(BRACKET_MV)
     for _ in range(BRACKET_SHIFTS + 1):
-        low, high = compare(centre - BRACKET_MV), compare(centre + BRACKET_MV)
         if low.decision is None or high.decision is None:
-            raise spice_run.SimulationError(f"no decision at {centre:+.1f} +- {BRACKET_MV} mV")
+            estimate = (low if low.decision is None else high).input_mv
+            break
         if (low.decision, high.decision) == (0, 1):
+            estimate = measure.pair_estimate(low.input_mv, low.time_ns, high.input_mv, high.time_ns)
             break
         if low.decision != high.decision:
-            raise spice_run.SimulationError(f"decisions at {centre:+.1f} +- {BRACKET_MV} mV are reversed")
-        centre += 2 * BRACKET_MV if low.decision == 0 else -2 * BRACKET_MV
+            raise spice_run.SimulationError(
+                f"decisions at {low.input_mv:+.1f} and {high.input_mv:+.1f} mV are reversed")
+        if low.decision == 1:
+            low, high = record(low.input_mv - 2 * BRACKET_MV), low
+        else:
+            low, high = high, record(high.input_mv + 2 * BRACKET_MV)
     else:
-        raise spice_run.SimulationError(f"no offset found within {centre:+.1f} mV")
+        raise spice_run.SimulationError(f"no offset between {low.input_mv:+.1f} and {high.input_mv:+.1f} mV")
 
-    estimate = measure.pair_estimate(low.input_mv, low.time_ns, high.input_mv, high.time_ns)
-    used = [low, high] + [found for found in (compare(estimate - CLOSE_MV), compare(estimate + CLOSE_MV))
-                          if found.decision is not None]
-    for side in (0, 1):
-        while sum(found.decision == side for found in used) < 2:
-            if side == 0:
-                found = compare(min(f.input_mv for f in used if f.decision == 0) - CLOSE_MV)
-            else:
-                found = compare(max(f.input_mv for f in used if f.decision == 1) + CLOSE_MV)
-            if found.decision is not None:
-                used.append(found)
-    return used
+    record(estimate - CLOSE_MV)
+    record(estimate + CLOSE_MV)
+
+    def near(side):
+        return [f for f in made if f.decision == side and abs(f.input_mv - estimate) <= FIT_RANGE_MV]
+
+    for side, sign in ((0, -1), (1, 1)):
+        while len(near(side)) < 2:
+            outermost = max(abs(f.input_mv - estimate) for f in near(side)) if near(side) else CLOSE_MV
+            record(estimate + sign * (outermost + CLOSE_MV))
+    return near(0) + near(1)
 
 
 def comparator_run(header, netlist, folder, vdd, vcm):

@@ -168,7 +168,7 @@ def law_comparator(offset_mv, t0=-7.0, c=80.0, band=0.01, shuffle=False):
     return compare, made
 
 
-@pytest.mark.parametrize("offset_mv", [0.7, -0.04, -9.5, 13.2, 25.0])
+@pytest.mark.parametrize("offset_mv", [0.7, -0.04, -9.5, 13.2, 25.0, -38.0])
 def test_offset_search_finds_the_law(offset_mv):
     compare, made = law_comparator(offset_mv)
     used = blocks.search_offset(compare)
@@ -178,11 +178,11 @@ def test_offset_search_finds_the_law(offset_mv):
     assert fit["vos_mv"] == pytest.approx(offset_mv, abs=1e-6)
     assert len(made) <= blocks.MAX_COMPARISONS
     # no comparison falls near the band
-    assert min(abs(f.input_mv - offset_mv) for f in made) > 1.0
+    assert min(abs(f.input_mv - offset_mv) for f in made) > 0.5
 
 
 def test_offset_beyond_the_search_raises():
-    compare, _ = law_comparator(50.0)
+    compare, _ = law_comparator(60.0)
     with pytest.raises(spice_run.SimulationError):
         blocks.search_offset(compare)
 
@@ -194,10 +194,21 @@ def test_reversed_comparator_raises():
         blocks.search_offset(compare)
 
 
-def test_timeout_in_the_bracket_raises():
-    compare, _ = law_comparator(6.0, band=0.5)
-    with pytest.raises(spice_run.SimulationError):
-        blocks.search_offset(compare)
+@pytest.mark.parametrize("offset_mv", [8.0, -24.0])
+def test_timeout_in_the_bracket_becomes_the_estimate(offset_mv):
+    compare, made = law_comparator(offset_mv, band=0.5)
+    used = blocks.search_offset(compare)
+    assert any(f.decision is None for f in made)
+    fit = measure.fit_decision_times([f.input_mv for f in used], [f.time_ns for f in used],
+                                     [f.decision for f in used])
+    assert fit["vos_mv"] == pytest.approx(offset_mv, abs=1e-6)
+
+
+def test_far_decisions_are_left_out_of_the_fit():
+    compare, made = law_comparator(-21.0)
+    used = blocks.search_offset(compare)
+    assert any(abs(f.input_mv + 21.0) > blocks.FIT_RANGE_MV for f in made)
+    assert all(abs(f.input_mv + 21.0) <= blocks.FIT_RANGE_MV + 1.0 for f in used)
 
 
 # agreement

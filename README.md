@@ -27,8 +27,8 @@ figures come from the whole `signoff run` of `.ci/run` on a clean clone of commi
 on the machine, where every comparator deck and both fixtures lower the simulator's charge floor to 1e-17 C
 (section "Simulator tolerance"). The schematic ones come from the clean-clone run of commit aa99e35, at the
 default tolerance, whose fixtures limited every step to 1 ns, read the idle cycle one cycle earlier and started
-the offset search two cycles later. The model, the logic bench and the flow are not built yet, so their rows
-stand open in `signoff/pending`.
+the offset search two cycles later. The model's figures are in section "Model". The logic bench and the flow
+are not built yet, so their rows stand open in `signoff/pending`.
 
 | figure (specification row) | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -41,8 +41,13 @@ stand open in `signoff/pending`.
 | decision time from START to ready at +1 / -1 mV (`decision_time`) | at most 800 ns | 57.2 / 59.5; 74.5 / 71.6 ns | 78.7 / 77.3; 97.3 / 97.2 ns | 42.9 / 42.7; 54.5 / 51.6 ns |
 | comparison energy at 0.5 mV over 20 mV, + / - sign (`energy_ratio`, stretch 8) | at least 4 | 9.39 / 10.70; 10.42 / 9.80 | 11.98 / 13.39; 12.76 / 12.76 | 7.57 / 7.69; 7.89 / 7.18, stretch missed |
 | MSB bottom plate settled to a quarter LSB, from vrefp / vrefn (`sample_settling`, the project's own) | at most 1500 ns | 67.8 / 31.8 ns | 381.8 / 210.0 ns | 30.3 / 21.5 ns |
+| model SNDR, 19 kHz full-scale sine, nominal devices (`model_sndr_corners`, stretch 59) | at least 56 dB | 61.95 dB | 61.84 dB | 61.95 dB |
+| model code less transistor code on the six DC inputs (`model_agreement`) | +-1 LSB | all 0 | 0, 0, +1, 0, 0, 0 | all 0 |
+| comparator input noise, race of a 1 mV decision (estimate from `.noise`, not bound) | | 78 uV rms | 61 uV rms | 100 uV rms |
 
-`sample_settling` has no extracted block in its bench, so it has one figure a corner. The adc bench's fourth
+`sample_settling` has no extracted block in its bench, so it has one figure a corner. The model's rows come from
+the model with its parameters from block runs on the extracted core and the other blocks' schematics, so they
+too have one figure a corner (section "Model"). The adc bench's fourth
 input lies 0.02 LSB above the transition from code 684 to 685, so either code is right there: it converts to 685
 at tt and ff_hot and to 684 at ss_cold. `signoff/epc.toml` holds the extracted core alone to three rows on the
 epc_delay bench at the same corners: the decision time above, no decision of the wrong sign at +1 and -1 mV
@@ -206,6 +211,97 @@ at ss_cold, where it decides about 9% early (877 against 970 ns at +20 uV, plate
 meets the rule everywhere, reltol 1e-4 with the same floor, cost about 2.5 times as much per comparator run.
 The design-failure note on the charge floor gives the cause and the whole study.
 
+## Model
+
+`model/descant_model.py` is the converter in equations, in numpy. Each top plate holds its sampled charge, so a
+conversion's trial code moves it by
+
+    top_p - vcm = sum_i w_i^P (V_i - vinp) + vrefp sum_j t_j^P trim_p,j
+    top_n - vcm = sum_i w_i^N (vrefp - V_i - vinm) + vrefp sum_j t_j^N trim_n,j
+
+where w_i is the top plate's share of a step on the bottom plate of bit i (the dummy included, always on vrefn),
+V_i is vrefp for a one and vrefn for a zero, and t_j is the share of trim bit j. Each plate also carries the
+kT/C of its own capacitance, drawn when the top switch opens. The comparator keeps the bit when top_n - top_p
+lies above its offset, or when the input lies inside its band of timed-out inputs, and its noise is added to
+the input first. The engine is modelled as the RTL runs it: the trim search tries trim_p = t and trim_n = 32 - t
+with both halves holding the first trial, conversions apply trim_p = code and trim_n = 31 - code, and a timeout
+keeps the bit.
+
+Every parameter comes from block runs that `model/blocks.py` makes through signoff's header and netlist at the
+corner and mismatch seed of the run, with the same cells that the converter uses (the extracted comparator core
+and the schematics of the others):
+
+| parameter | block run |
+|---|---|
+| bit weights w_i of each half, with the seed's capacitor mismatch | CDAC run (`benches/model_cdac.sp`): both CDAC halves with their top switches, trim arrays, drivers and the comparator held in reset; each bit's bottom plate steps to +0.45 V and then to -0.45 V about vcm with the top plates floating, and the weight is the top plate's change over the bottom plate's |
+| trim weights t_j | the same run; each trim bit's driver steps its plate from vrefn to vrefp |
+| top-plate capacitance, for kT/C | the same run; the charge through each top switch while both halves' bottom plates step by 10 mV |
+| comparator offset and decision-time law | comparator run (`benches/model_comparator.sp`, the offset fixture's top plates with start_gen and no engine): four or more decided comparisons on both sides of the offset, fitted to t = t0 + c / sqrt(abs(v - offset)) |
+| band of timed-out inputs | the fitted law, where it reaches the time from START to the next clock edge |
+| comparator noise (estimate) | `.noise` of a ring stage at its switching point (`benches/model_noise.sp`, Sparse solver), one branch for each edge direction with its input on a rail and its output at mid-supply; the ring averages the stages' noise over its own race |
+
+The comparator run never waits out a timed-out comparison. It first compares +-8 mV. Where both decide alike,
+the bracket steps 16 mV further out on that side and keeps its inner end. It estimates the offset from the
+bracket's two decision times, or takes the input of a bracket end that timed out, and then compares 3 mV either
+side of the estimate. Decisions further than 20 mV from the estimate stay out of the fit. The offset follows from the asymmetry of the decision times. The law's form comes from the
+comparator's curve (`runs/epc_curve/curve.csv`): fitted to the curve's times from 0.5 to 20 mV with its exponent
+held at one half, it leaves residuals of at most 1.3 ns at tt and 3.9 ns at ss_cold (a fit made while designing,
+not kept). A comparison takes about 20 CPU-seconds, most of it the race, and a nominal model run 74 to 77
+CPU-seconds (`signoff sim` runs of commit 9b79a83 at tt, ss_cold and ff_hot, one at a time with nothing else
+running).
+
+The model bench (`benches/model.py`) calibrates the model and converts a coherent sine of 1945 cycles in 4096
+samples at 40 kS/s (18.994 kHz) with an amplitude of 511 LSB, full scale less one LSB so that no sample clips,
+and prints `sndr_db` from an FFT without a window. The adc bench runs the same block runs and model on its own
+six inputs at its corner, and prints `model_error_lsb`, the model's code less the transistors'. The figures
+below come from the model with its parameters from the extracted comparator core and the schematics of the
+other blocks:
+
+| figure (specification row) | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| SNDR, 19 kHz full-scale sine, nominal devices (`model_sndr_corners`, stretch 59) | at least 56 dB | 61.95 dB | 61.84 dB | 61.95 dB |
+| SNDR over 20 mismatch seeds (`model_sndr`, `model_sndr_stretch`) | at least 56 dB, stretch 59 | 61.81 to 61.96 dB | | |
+| model code less transistor code, six DC inputs (`model_agreement`) | +-1 LSB | all 0 | 0, 0, +1, 0, 0, 0 | all 0 |
+| trim code found by the model | 1 to 30 | 15 | 16 | 15 |
+| comparator input noise over the race of a 1 mV decision (estimate from `.noise`) | not bound | 78 uV rms | 61 uV rms | 100 uV rms |
+
+An ideal 10-bit quantiser gives 61.97 dB on the same record, so the model's SNDR is set by quantisation, and
+the comparator's noise estimate is about 0.02 LSB.
+The one model error, +1 at ss_cold on the input 0.25 LSB below zero, comes from the offset that calibration
+leaves: the transistors left +0.93 mV on code 16 (offset bench) and the model +0.68 mV on the same code, so
+the converter reads 510 and the model 511 where the input lies 0.25 LSB (0.88 mV) below the middle of 511.
+
+The model's planted fault, `tests/faults/cdac_bit3_on_bit2_driver.patch`, wires the eight units of CDAC bit 3
+to the bottom plate of bit 2 in `cells/cdac_half.spice`, which the CDAC run reads. The model's SNDR then falls
+to 40.8 dB at tt, and `model_sndr_corners` must fail (a `signoff run --only faults` of commit 9b79a83's tree
+read 40.82 to 40.83 dB at the three corners).
+
+### Model against the transistors
+
+The model's comparator parameters are checked against the offset bench, which measures them on the calibrated
+transistors:
+
+| figure | model | offset bench |
+|---|---|---|
+| pre-trim offset, 20 seeds at tt | -8.51 to +4.07 mV, mean -2.80, sigma 2.82 mV | -8.33 to +3.98 mV, mean -2.66, sigma 2.78 mV |
+| trim codes, 20 seeds at tt | 12 to 22 | 12 to 22 |
+| pre-trim offset, nominal devices, tt / ss_cold / ff_hot | +0.04 / +0.00 / +0.07 mV | +0.01 / +0.17 / +0.11 mV |
+| band of timed-out inputs, nominal devices, tt / ss_cold | 0.016 / 0.027 mV | 0 / 0 mV, bracketed to 0.097 mV |
+| trim unit at the input, tt / ss_cold / ff_hot | 0.644 / 0.684 / 0.601 mV | 0.645 / 0.753 / 0.544 mV |
+
+The model's figures come from `signoff sim signoff/descant.toml model` on commit 9b79a83 (20 seeds and the
+nominal run at tt, nominal runs at ss_cold and ff_hot), the offset bench's from the clean-clone run of commit
+bc0babb, both on the extracted core. The spreads of the pre-trim offset agree within 2%. The band cannot be
+compared by ratio: the offset bench bisects only the band's lower edge and brackets its upper edge within
+0.097 mV, and it found no band wider than that at any corner. The comparator's curve bounds it further: with the
+plates floating the bare core decided +-20 uV within 300 ns at tt and within 1.0 us at ss_cold, against the
+880 to 920 ns that a cycle leaves after START, so the band reaches about 20 uV either side of the trip point at
+ss_cold and less at tt, as the model has it. The trim unit agrees at tt and differs by about 10% at ss_cold and
+ff_hot, in opposite directions. The model reads it from the CDAC run's trim steps with the comparator held in
+reset, and the offset bench from the top plates 20 ns before and 30 ns after the edge of the first trim trial,
+when the ring's start also moves the plates. The cause has not been traced yet. The offset bench's pre-trim
+offsets at tt, where both units agree, are the ones compared above.
+
 ## Drawn core
 
 The comparator core (`epc`) is drawn by `layout/epc.py`, a klayout.db script that `make` runs into
@@ -302,8 +398,9 @@ the same way). The design-failure note on CI time gives the profile and what is 
 | `layout/` | the klayout.db script of the drawn comparator core (`epc.py`) with its stage, logic and kit modules, and the script of its picture (`plot.py`) |
 | `rtl/` | the SAR engine and its d_cosim wrapper |
 | `benches/` | ngspice benches and the scripts that step them and compute their figures |
+| `model/` | the converter model, its block runs, the comparator noise estimate and the measurement code (SNDR, decision-time fit, records) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | unit tests of the measurement code, and planted faults under `tests/faults/` |
+| `tests/` | unit tests of the measurement code and the model, their inputs under `tests/cases/`, and planted faults under `tests/faults/` |
 | `doc/` | the design review table, the design-failure notes and the layout picture |
 | `scripts/` | generators of committed files, and the CPU-time summary of a signoff run |
 | `sweeps/` | the crossings configuration and the recorder of the sweeps outside CI |

@@ -204,6 +204,17 @@ came within 2% of the converged times at tt and within 8% at ss_cold with the pl
 where the floor takes about 5 ps in a race, but it has not been run in the fixtures and would need the study's
 chains again.
 
+The model then added its bench's 23 runs and a model run inside each converter run. This is not counted as an
+attempt either. The clean-clone run of commit 9b79a83 with nothing else running took 61 minutes and 421
+CPU-minutes (adc 150.1, offset 219.9, model 39.7, comparator decks 5.3, ``epc.toml`` 2.2). The run of commit
+b598eed, whose converter and offset decks were the same, took 90 minutes and 528 CPU-minutes (adc 212.1, offset
+256.0, model 46.9): every converter run took 29 to 49% more CPU (ss_cold 5219 against 3495 CPU-seconds) and the
+offset runs 16% more, with nothing else on the machine in either run. So the cost of a quiet run here moves by
+up to half from one run to the next, not by the 4% seen between the runs of bc0babb and 7c48229, and a figure of
+cost needs two runs before it is trusted. The slow ss_cold converter run took 87 minutes of wall time against its
+110-minute limit, and on 2 cores the whole run would need 3.5 to 4.5 hours. The miss stays in
+``signoff/pending``, and the step limit held only while the ring races is still the next thing to try.
+
 False timeouts from the simulator's charge floor
 ------------------------------------------------
 

@@ -98,7 +98,8 @@ stand in ``signoff/pending`` until they are.
        from the trials it has made anyway. Every bench run prints its own CPU seconds. The fixtures keep their
        steps short only in a window after each clock edge. The budget is still missed: with the charge floor
        that resolves the races (case T2), the clean-clone run of commit bc0babb took 56 minutes and 365
-       CPU-minutes with nothing else running, so ``ci_time`` stands in ``signoff/pending``.
+       CPU-minutes with nothing else running, and with the model those of commits 9b79a83 and b598eed took 61
+       and 90 minutes and 421 and 528 CPU-minutes, so ``ci_time`` stands in ``signoff/pending``.
      - ``make signoff`` prints each bench's CPU minutes, and the README's test section records them from the
        clean-clone run; ``tests/test_benches.py`` checks that the search no longer bisects the upper edge.
    * - V2

@@ -25,7 +25,8 @@ The comparator core is drawn, and every bench now simulates its Magic extraction
 schematics of the other blocks. The first table gives each figure as schematic; extracted. The extracted
 figures come from the whole `signoff run` of `.ci/run` on a clean clone of commit bc0babb, run with nothing else
 on the machine, where every comparator deck and both fixtures lower the simulator's charge floor to 1e-17 C
-(section "Simulator tolerance"). The schematic ones come from the clean-clone run of commit aa99e35, at the
+(section "Simulator tolerance"). The clean-clone runs of commits 9b79a83 and b598eed, which add the model, gave
+the same transistor figures. The schematic ones come from the clean-clone run of commit aa99e35, at the
 default tolerance, whose fixtures limited every step to 1 ns, read the idle cycle one cycle earlier and started
 the offset search two cycles later. The model's figures are in section "Model". The logic bench and the flow
 are not built yet, so their rows stand open in `signoff/pending`.
@@ -41,7 +42,7 @@ are not built yet, so their rows stand open in `signoff/pending`.
 | decision time from START to ready at +1 / -1 mV (`decision_time`) | at most 800 ns | 57.2 / 59.5; 74.5 / 71.6 ns | 78.7 / 77.3; 97.3 / 97.2 ns | 42.9 / 42.7; 54.5 / 51.6 ns |
 | comparison energy at 0.5 mV over 20 mV, + / - sign (`energy_ratio`, stretch 8) | at least 4 | 9.39 / 10.70; 10.42 / 9.80 | 11.98 / 13.39; 12.76 / 12.76 | 7.57 / 7.69; 7.89 / 7.18, stretch missed |
 | MSB bottom plate settled to a quarter LSB, from vrefp / vrefn (`sample_settling`, the project's own) | at most 1500 ns | 67.8 / 31.8 ns | 381.8 / 210.0 ns | 30.3 / 21.5 ns |
-| model SNDR, 19 kHz full-scale sine, nominal devices (`model_sndr_corners`, stretch 59) | at least 56 dB | 61.95 dB | 61.84 dB | 61.95 dB |
+| model SNDR, 19 kHz full-scale sine, nominal devices (`model_sndr_corners`, stretch 59) | at least 56 dB | 61.948 dB | 61.840 dB | 61.945 dB |
 | model code less transistor code on the six DC inputs (`model_agreement`) | +-1 LSB | all 0 | 0, 0, +1, 0, 0, 0 | all 0 |
 | comparator input noise, race of a 1 mV decision (estimate from `.noise`, not bound) | | 78 uV rms | 61 uV rms | 100 uV rms |
 
@@ -243,24 +244,28 @@ and the schematics of the others):
 The comparator run never waits out a timed-out comparison. It first compares +-8 mV. Where both decide alike,
 the bracket steps 16 mV further out on that side and keeps its inner end. It estimates the offset from the
 bracket's two decision times, or takes the input of a bracket end that timed out, and then compares 3 mV either
-side of the estimate. Decisions further than 20 mV from the estimate stay out of the fit. The offset follows from the asymmetry of the decision times. The law's form comes from the
-comparator's curve (`runs/epc_curve/curve.csv`): fitted to the curve's times from 0.5 to 20 mV with its exponent
-held at one half, it leaves residuals of at most 1.3 ns at tt and 3.9 ns at ss_cold (a fit made while designing,
-not kept). A comparison takes about 20 CPU-seconds, most of it the race, and a nominal model run 74 to 77
-CPU-seconds (`signoff sim` runs of commit 9b79a83 at tt, ss_cold and ff_hot, one at a time with nothing else
-running).
+side of the estimate. Decisions further than 20 mV from the estimate stay out of the fit. The offset follows
+from the asymmetry of the decision times. The law's form comes from the comparator's curve
+(`runs/epc_curve/curve.csv`): fitted to the curve's times from 0.5 to 20 mV with its exponent held at one half, it
+leaves residuals of at most 1.3 ns at tt and 3.9 ns at ss_cold (a fit made while designing, not kept). In the
+model runs below it left at most 0.41 ns on the comparisons of each run.
+
+A decided comparison takes 12 to 21 CPU-seconds with the idle cycle after it, most of it the race, and a model run with four comparisons 82
+CPU-seconds at tt when it runs alone (`signoff sim` of commit b598eed with nothing else running). A comparison is
+given 360 ns after START, and one that lands within about 0.2 mV of the offset runs out that time. That happened
+to the -8 mV bracket end of seed 3 (offset -8.2 mV at the plates), whose run took 339 CPU-seconds in CI.
 
 The model bench (`benches/model.py`) calibrates the model and converts a coherent sine of 1945 cycles in 4096
 samples at 40 kS/s (18.994 kHz) with an amplitude of 511 LSB, full scale less one LSB so that no sample clips,
 and prints `sndr_db` from an FFT without a window. The adc bench runs the same block runs and model on its own
 six inputs at its corner, and prints `model_error_lsb`, the model's code less the transistors'. The figures
 below come from the model with its parameters from the extracted comparator core and the schematics of the
-other blocks:
+other blocks, in the clean-clone run of commit b598eed (`.ci/run` with an empty HOME and nothing else running):
 
 | figure (specification row) | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| SNDR, 19 kHz full-scale sine, nominal devices (`model_sndr_corners`, stretch 59) | at least 56 dB | 61.95 dB | 61.84 dB | 61.95 dB |
-| SNDR over 20 mismatch seeds (`model_sndr`, `model_sndr_stretch`) | at least 56 dB, stretch 59 | 61.81 to 61.96 dB | | |
+| SNDR, 19 kHz full-scale sine, nominal devices (`model_sndr_corners`, stretch 59) | at least 56 dB | 61.948 dB | 61.840 dB | 61.945 dB |
+| SNDR over 20 mismatch seeds (`model_sndr`, `model_sndr_stretch`) | at least 56 dB, stretch 59 | 61.81 to 61.95 dB | | |
 | model code less transistor code, six DC inputs (`model_agreement`) | +-1 LSB | all 0 | 0, 0, +1, 0, 0, 0 | all 0 |
 | trim code found by the model | 1 to 30 | 15 | 16 | 15 |
 | comparator input noise over the race of a 1 mV decision (estimate from `.noise`) | not bound | 78 uV rms | 61 uV rms | 100 uV rms |
@@ -273,8 +278,8 @@ the converter reads 510 and the model 511 where the input lies 0.25 LSB (0.88 mV
 
 The model's planted fault, `tests/faults/cdac_bit3_on_bit2_driver.patch`, wires the eight units of CDAC bit 3
 to the bottom plate of bit 2 in `cells/cdac_half.spice`, which the CDAC run reads. The model's SNDR then falls
-to 40.8 dB at tt, and `model_sndr_corners` must fail (a `signoff run --only faults` of commit 9b79a83's tree
-read 40.82 to 40.83 dB at the three corners).
+to 40.8 dB at tt, and `model_sndr_corners` must fail. It did in the faults check of the same clean-clone run, and a
+faults run of the tree before commit 9b79a83 read 40.82 to 40.83 dB at the three corners.
 
 ### Model against the transistors
 
@@ -283,15 +288,17 @@ transistors:
 
 | figure | model | offset bench |
 |---|---|---|
-| pre-trim offset, 20 seeds at tt | -8.51 to +4.07 mV, mean -2.80, sigma 2.82 mV | -8.33 to +3.98 mV, mean -2.66, sigma 2.78 mV |
+| pre-trim offset, 20 seeds at tt | -8.55 to +4.02 mV, mean -2.65, sigma 2.81 mV | -8.33 to +3.98 mV, mean -2.66, sigma 2.78 mV |
 | trim codes, 20 seeds at tt | 12 to 22 | 12 to 22 |
-| pre-trim offset, nominal devices, tt / ss_cold / ff_hot | +0.04 / +0.00 / +0.07 mV | +0.01 / +0.17 / +0.11 mV |
-| band of timed-out inputs, nominal devices, tt / ss_cold | 0.016 / 0.027 mV | 0 / 0 mV, bracketed to 0.097 mV |
+| pre-trim offset, nominal devices, tt / ss_cold / ff_hot | +0.04 / +0.00 / +0.08 mV | +0.01 / +0.17 / +0.11 mV |
+| band of timed-out inputs, nominal devices, tt / ss_cold | 0.015 / 0.026 mV | 0 / 0 mV, bracketed to 0.097 mV |
 | trim unit at the input, tt / ss_cold / ff_hot | 0.644 / 0.684 / 0.601 mV | 0.645 / 0.753 / 0.544 mV |
 
-The model's figures come from `signoff sim signoff/descant.toml model` on commit 9b79a83 (20 seeds and the
-nominal run at tt, nominal runs at ss_cold and ff_hot), the offset bench's from the clean-clone run of commit
-bc0babb, both on the extracted core. The spreads of the pre-trim offset agree within 2%. The band cannot be
+Both columns come from the clean-clone run of commit b598eed, on the extracted core. The spreads of the pre-trim
+offset agree within 2%, and so do the seeds one by one: the comparator is the first block of both fixtures, so a
+seed draws the same comparator devices in both, and the model's pre-trim offset lies within -0.22 to +0.36 mV of
+the offset bench's on every seed (mean +0.02 mV, sigma 0.15 mV). The two find the same trim code on 19 of the 20
+seeds, and seed 9 ends on 17 in the model and 18 on transistors. The band cannot be
 compared by ratio: the offset bench bisects only the band's lower edge and brackets its upper edge within
 0.097 mV, and it found no band wider than that at any corner. The comparator's curve bounds it further: with the
 plates floating the bare core decided +-20 uV within 300 ns at tt and within 1.0 us at ss_cold, against the
@@ -366,29 +373,34 @@ a row each with its reason.
 ### Test time
 
 `make signoff` prints the wall time and CPU time of each configuration's run, and then each bench's CPU minutes
-(user plus system), summed from the `cpu_seconds` figure that every bench run prints. The clean-clone run of
-commit bc0babb on 8 cores, with an empty HOME and nothing else running, gave:
+(user plus system), summed from the `cpu_seconds` figure that every bench run prints. Two clean-clone runs on 8
+cores, with an empty HOME and nothing else running, gave:
 
-| configuration | bench | runs | CPU minutes |
-|---|---|---|---|
-| descant | adc | 3 | 144.9 |
-| descant | offset | 23 | 212.4 |
-| descant | epc_delay | 3 | 2.1 |
-| descant | epc_energy | 3 | 3.3 |
-| descant | bp_settle | 3 | 0.0 |
-| epc | epc_delay | 3 | 2.0 |
-| all | | 38 | 364.7 |
+| configuration | bench | runs | CPU minutes, commit 9b79a83 | CPU minutes, commit b598eed |
+|---|---|---|---|---|
+| descant | adc | 3 | 150.1 | 212.1 |
+| descant | offset | 23 | 219.9 | 256.0 |
+| descant | model | 23 | 39.7 | 46.9 |
+| descant | epc_delay | 3 | 2.1 | 2.4 |
+| descant | epc_energy | 3 | 3.2 | 3.9 |
+| descant | bp_settle | 3 | 0.0 | 0.0 |
+| epc | epc_delay | 3 | 2.2 | 2.5 |
+| all | | 61 | 417.2 | 523.8 |
 
-`signoff run signoff/descant.toml` took 3328 s of wall time and 363 CPU-minutes, the planted fault's run
-included, `signoff run signoff/epc.toml` 45 s and 2.1 CPU-minutes, and the whole of `.ci/run` 3388 s (56
-minutes). A converter run took 2626 to 3319 CPU-seconds and an offset run 408 to 695. A second clean-clone
-run, of commit 7c48229 (documents and records only beside bc0babb), gave the same figures in 3192 s and 351
-CPU-minutes, so the CPU time of a quiet run moves by about 4% from run to run. That misses both the 30
-minutes of wall time and the 140 CPU-minutes that CI is held to, so `ci_time` stands open in
-`signoff/pending`; a 2-core machine would need about three hours. The charge floor of 1e-17, which resolves the
-comparator's races (section "Simulator tolerance"), costs this: a resolved race near balance takes steps of
-about 5 ps, and the same run at the default floor took 96 CPU-minutes and 14 minutes (commit 71be7c3, measured
-the same way). The design-failure note on CI time gives the profile and what is left to try.
+The whole of `.ci/run` took 61 minutes and 421 CPU-minutes for commit 9b79a83 and 90 minutes and 528 CPU-minutes
+for commit b598eed. Between the two only the model's offset search changed, so the converter and offset decks
+were the same, and yet the converter runs took 29 to 49% more CPU in the second (at ss_cold 5219 against 3495
+CPU-seconds) and the offset runs 16% more in all (487 to 961 CPU-seconds a run, against 435 to 755). The machine itself ran slower during the
+second run, and a quiet run's cost here can move by that much. A converter run took 2497 to 3495 and 3605 to
+5219 CPU-seconds in the two runs, and a model run 77 to 168 and 89 to 339. The ss_cold converter run, 87 minutes
+of wall time in the second run, sets the wall time of CI.
+
+CI misses both the 30 minutes of wall time and the 160 CPU-minutes that it is held to with the model, so
+`ci_time` stands open in `signoff/pending`. A 2-core machine would need three and a half to four and a half hours,
+past CI's two. The charge floor of 1e-17, which resolves the comparator's races (section "Simulator
+tolerance"), costs most of this: a resolved race near balance takes steps of about 5 ps, and the same run at the
+default floor took 96 CPU-minutes and 14 minutes (commit 71be7c3, measured the same way). The model adds about a
+tenth. The design-failure note on CI time gives the profile and what is left to try.
 
 ## Layout of the repository
 

@@ -440,7 +440,8 @@ Sampled charge read from an altered source
 
 The model's CDAC run reads each half's capacitance from the charge that flows through its top switch when both
 halves' bottom plates step by 10 mV with the top plates on vcm. The first version stepped the bottom plates with
-``alter`` on a DC source in an interactive session, and read 85.8 fC at tt (8.58 pF), where the 1024 units of
+``alter`` on a DC source in an interactive session, and read 85.8 fC at tt (8.58 pF; scratch sessions of the
+fixture with the extracted comparator core and the other blocks' schematics, nominal devices, not kept), where the 1024 units of
 7.22 fF that the kit's model gives make 7.39 pF. The top plate settled back to vcm as expected (9.6 mV of jump,
 14 ns time constant), and a scratch deck of one half with a PWL step through the same top switch gave 73.9 fC.
 The bottom-plate source's own integral read 980 fC, so the readings around the altered step were wrong, not the
@@ -452,7 +453,8 @@ Comparator noise from a stage biased in triode
 ----------------------------------------------
 
 The first ``.noise`` fixture of the model tied a ring stage's input to its output, the usual way to hold an
-inverter at its switching point. The starved stage then settles at 4.2 uA (tt), with 17 mV across the nfet
+inverter at its switching point. The stage is the schematic ring cell in both fixtures, and every figure of this
+note comes from scratch runs of them at tt, not kept. Tied so, the starved stage settles at 4.2 uA (tt), with 17 mV across the nfet
 limiter and 8 mV across the pfet limiter, both in triode, against 35 and 69 uA in a race. The limiter gate
 hardly controls the current there, so the noise referred to it came out at 14.2 uV/sqrt(Hz) at 1 kHz and
 1.39 mV rms over a 75 ns race at tt, 15 to 25 times what a stage in a race gives. The fixture now holds one stage

@@ -44,7 +44,7 @@ are not built yet, so their rows stand open in `signoff/pending`.
 | MSB bottom plate settled to a quarter LSB, from vrefp / vrefn (`sample_settling`, the project's own) | at most 1500 ns | 67.8 / 31.8 ns | 381.8 / 210.0 ns | 30.3 / 21.5 ns |
 | model SNDR, 19 kHz full-scale sine, nominal devices (`model_sndr_corners`, stretch 59) | at least 56 dB | 61.948 dB | 61.840 dB | 61.945 dB |
 | model code less transistor code on the six DC inputs (`model_agreement`) | +-1 LSB | all 0 | 0, 0, +1, 0, 0, 0 | all 0 |
-| comparator input noise, race of a 1 mV decision (estimate from `.noise`, not bound) | | 78 uV rms | 61 uV rms | 100 uV rms |
+| comparator input noise, race of a 1 mV decision (estimate from `.noise` of the schematic ring cell, not bound) | | 78 uV rms | 61 uV rms | 100 uV rms |
 
 `sample_settling` has no extracted block in its bench, so it has one figure a corner. The model's rows come from
 the model with its parameters from block runs on the extracted core and the other blocks' schematics, so they
@@ -239,7 +239,7 @@ and the schematics of the others):
 | top-plate capacitance, for kT/C | the same run; the charge through each top switch while both halves' bottom plates step by 10 mV |
 | comparator offset and decision-time law | comparator run (`benches/model_comparator.sp`, the offset fixture's top plates with start_gen and no engine): four or more decided comparisons on both sides of the offset, fitted to t = t0 + c / sqrt(abs(v - offset)) |
 | band of timed-out inputs | the fitted law, where it reaches the time from START to the next clock edge |
-| comparator noise (estimate) | `.noise` of a ring stage at its switching point (`benches/model_noise.sp`, Sparse solver), one branch for each edge direction with its input on a rail and its output at mid-supply; the ring averages the stages' noise over its own race |
+| comparator noise (estimate) | `.noise` of a ring stage at its switching point (`benches/model_noise.sp`, Sparse solver), the `epc_cell` of the schematic `cells/epc.spice` with the ring node's 1.7 fF of extracted wiring, because the extracted core is flat (LVS matches its devices to the drawn ones), one branch for each edge direction with its input on a rail and its output at mid-supply; the ring averages the stages' noise over its own race |
 
 The comparator run never waits out a timed-out comparison. It first compares +-8 mV. Where both decide alike,
 the bracket steps 16 mV further out on that side and keeps its inner end. It estimates the offset from the
@@ -268,7 +268,7 @@ other blocks, in the clean-clone run of commit b598eed (`.ci/run` with an empty 
 | SNDR over 20 mismatch seeds (`model_sndr`, `model_sndr_stretch`) | at least 56 dB, stretch 59 | 61.81 to 61.95 dB | | |
 | model code less transistor code, six DC inputs (`model_agreement`) | +-1 LSB | all 0 | 0, 0, +1, 0, 0, 0 | all 0 |
 | trim code found by the model | 1 to 30 | 15 | 16 | 15 |
-| comparator input noise over the race of a 1 mV decision (estimate from `.noise`) | not bound | 78 uV rms | 61 uV rms | 100 uV rms |
+| comparator input noise over the race of a 1 mV decision (estimate from `.noise` of the schematic ring cell) | not bound | 78 uV rms | 61 uV rms | 100 uV rms |
 
 An ideal 10-bit quantiser gives 61.97 dB on the same record, so the model's SNDR is set by quantisation, and
 the comparator's noise estimate is about 0.02 LSB.

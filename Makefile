@@ -26,10 +26,16 @@ CHAIN_RELTOL     := reltol 1m chgtol 1e-14,reltol 300u chgtol 1e-14,reltol 100u 
 CHAIN_CHGTOL     := reltol 1m chgtol 1e-14,reltol 1m chgtol 1e-15,reltol 1m chgtol 1e-16,reltol 1m chgtol 1e-17,$\
                     reltol 100u chgtol 1e-17,reltol 1u chgtol 1e-14
 CHAIN_BOTH       := reltol 100u chgtol 1e-16,reltol 100u chgtol 1e-17
+# the race gate (a sine only while START is high and ready low) at the default floor, beside the charge floor,
+# both against the converged reference; run with the CDAC-half loads of 1024 units
+RACE_PERIODS     := 300p,100p
+CHAIN_RACE       := reltol 1m chgtol 1e-14 race 300p,reltol 1m chgtol 1e-14 race 100p,reltol 100u chgtol 1e-17
+CHAIN_FLOOR      := reltol 1m chgtol 1e-17,reltol 100u chgtol 1e-17
+RACE_JOBS        ?= $(shell echo $$(( $$(nproc) / 2 > 1 ? $$(nproc) / 2 : 1 )))
 
 LAYOUT    := $(wildcard layout/*.py)
 
-.PHONY: all build test unit signoff mismatch-corners crossings tolerance tolerance-table lean lean-table plots clean
+.PHONY: all build test unit signoff mismatch-corners crossings tolerance tolerance-table tolerance-race tolerance-race-table lean lean-table plots clean
 
 # whole converter at typical, default inputs
 all: build
@@ -98,6 +104,20 @@ tolerance: build
 	sweeps/record.sh tolerance_chgtol_fine sweeps/crossings.toml epc_curve --corner tt,ss_cold --at release=1 \
 	  --at reltol=100u --at chgtol=$(FINE_CHGTOLS) --at vdiff=$(TOLERANCE_INPUTS) -j $(SWEEP_JOBS)
 	$(MAKE) tolerance-table
+	$(MAKE) tolerance-race
+
+# the race gate's chain and the charge floor's, side by side at half the cores each, against the reference
+tolerance-race: build
+	sweeps/record.sh tolerance_race sweeps/crossings.toml epc_curve --corner tt,ss_cold --at release=$(PLATES) \
+	  --at reltol=1m --at chgtol=1e-14 --at race=$(RACE_PERIODS) --at vdiff=$(TOLERANCE_INPUTS) -j $(RACE_JOBS) & \
+	sweeps/record.sh tolerance_floor sweeps/crossings.toml epc_curve --corner tt,ss_cold --at release=$(PLATES) \
+	  --at reltol=1m,100u --at chgtol=1e-17 --at vdiff=$(TOLERANCE_INPUTS) -j $(RACE_JOBS) & \
+	wait
+	$(MAKE) tolerance-race-table
+
+tolerance-race-table:
+	python3 sweeps/tolerance_table.py build/sweeps/tolerance_race build/sweeps/tolerance_floor \
+	  --order "$(CHAIN_RACE);$(CHAIN_FLOOR)" --csv runs/tolerance_race/study.csv > runs/tolerance_race/convergence.md
 
 # the study's table and convergence verdicts from the records' run folders
 tolerance-table:

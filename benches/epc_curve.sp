@@ -7,6 +7,8 @@
 .param reltol = 1e-3
 .param tmax = 10n
 .param chgtol = 1e-17
+* period of the race gate's sine, 0 for none (below)
+.param race = 0
 
 * supplies
 vepc vdd_epc 0 {vdd}
@@ -23,8 +25,10 @@ vsmp smp_src 0 pwl(0 {vdd} {release} {vdd} {release+2n} 0)
 rsmp smp_src smp_top 50
 xswp inp inp_sw smp_top vrefp 0 top_switch
 xswm inm inm_sw smp_top vrefp 0 top_switch
-xcp inp 0 sky130_fd_pr__cap_mim_m3_1 w=60.6 l=60.6
-xcm inm 0 sky130_fd_pr__cap_mim_m3_1 w=60.6 l=60.6
+* A CDAC half's 1024 units of 1.75 um: the kit's MIM with m for the capacitance at every cap corner (area and
+* perimeter both scale) and mf for the mismatch of 1024 units
+xcp inp 0 sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 m=1024 mf=1024
+xcm inm 0 sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 m=1024 mf=1024
 
 * clock and cmp
 vclk clk_src 0 pulse(0 {vdd} 100n 2n 2n 1998n 4000n)
@@ -36,6 +40,11 @@ xgen clk cmp start vdd_gen 0 start_gen
 xepc inp inm start ready comp vdd_epc 0 epc
 cready ready 0 5f
 ccomp comp 0 5f
+
+* Race gate: a sine on a node of its own while START is high and ready low, so that the truncation-error test
+* keeps the steps short in the race only. Its period is swept by the tolerance study; with race = 0 it stays 0.
+Brace race_gate 0 V = ({race} > 0 && v(start) > {vdd/2} && v(ready) < {vdd/2}) ? sin(6.283185307*time/{max(race,1e-12)}) : 0
+Crace race_gate 0 1p
 
 .option reltol={reltol} chgtol={chgtol}
 .tran 1n 4150n 0 {tmax}

@@ -12,7 +12,7 @@ if __package__ in (None, ""):
 from sweeps import curve_table
 
 CORNERS = ("tt", "ss_cold")
-SWEPT = ("chgtol", "release", "reltol", "tmax", "vdiff")
+SWEPT = ("chgtol", "race", "release", "reltol", "tmax", "vdiff")
 # the deck's own values where a run does not set them
 DEFAULTS = {"reltol": "1m", "chgtol": "1e-14"}
 PLATES = {"1.0": "driven", "50n": "floating"}
@@ -93,10 +93,11 @@ def parse(name):
 
 
 def label(swept):
-    """The simulator setting of a run: reltol and chgtol, and the step limit where one was set."""
+    """The simulator setting of a run: reltol and chgtol, and the step limit or race gate where one was set."""
     values = {**DEFAULTS, **swept}
     text = f"reltol {values['reltol']} chgtol {values['chgtol']}"
-    return text + (f" tmax {values['tmax']}" if "tmax" in values else "")
+    text += f" tmax {values['tmax']}" if "tmax" in values else ""
+    return text + (f" race {values['race']}" if "race" in values else "")
 
 
 def collect(folders):
@@ -165,7 +166,26 @@ def main():
     for case, runs in sorted(cases.items()):
         cells = [shown_time(runs[setting]) if setting in runs else "" for setting in columns]
         print(f"| {' | '.join(case)} | " + " | ".join(cells) + " |")
+
+    # CPU seconds of each setting, summed over the cases of each corner and plates
+    print()
+    groups = sorted({case[:2] for case in cases})
+    print("| setting | " + " | ".join(f"CPU s, {corner} {plates}" for corner, plates in groups) + " | CPU s, all |")
+    print("|---|" + "---|" * (len(groups) + 1))
+    for setting in columns:
+        sums = [cpu_sum(cases, setting, group) for group in groups]
+        total = "" if None in sums else f"{sum(sums):.0f}"
+        print(f"| {setting} | " + " | ".join("" if value is None else f"{value:.0f}" for value in sums)
+              + f" | {total} |")
     return 0
+
+
+def cpu_sum(cases, setting, group):
+    """CPU seconds of the setting's runs over the cases of one corner and plates, None if one is missing."""
+    runs = [runs.get(setting) for case, runs in cases.items() if case[:2] == group]
+    if any(run is None for run in runs):
+        return None
+    return sum(float(run["cpu_seconds"]) for run in runs)
 
 
 def shown_time(entry):

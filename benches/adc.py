@@ -24,6 +24,7 @@ SAMPLE_CYCLES = 25     # 40 kS/s
 LSB = 1.8 / 512
 SUPPLIES = ("Vdd", "Vrefp", "Vrefn", "Vcm")
 START_FILE = "start.txt"
+READY_FILE = "ready.txt"
 
 # Differential inputs in LSB. Five sit a quarter LSB from the middle of their codes, so that an offset or gain
 # error of a quarter LSB moves a code, while each of their decisions sees at least 0.88 mV of residue. The first
@@ -79,9 +80,11 @@ def control(plan, vdd):
     lines = [".control",
              "save v(rst_n) v(cal_done) v(cal_fail) v(done) " + " ".join(f"i({s})" for s in SUPPLIES) + " "
              + " ".join(f"v(data{b})" for b in range(10)) + " " + " ".join(f"v(trim{b})" for b in range(5))
-             + " v(xadc.ring_start)",
+             + " v(xadc.ring_start) v(xadc.ready) v(race_on)",
              f"tran 20n {plan['stop']:.9g}",
              f"wrdata {START_FILE} v(xadc.ring_start)",
+             f"wrdata {READY_FILE} v(xadc.ready)",
+             *spice_run.RACE_POINTS,
              f"meas tran t_reset when v(rst_n)={half} rise=1",
              f"meas tran t_cal when v(cal_done)={half} rise=1",
              f"meas tran fail find v(cal_fail) at={plan['reads'][0]:.9g}"]
@@ -100,6 +103,29 @@ def control(plan, vdd):
                      + " ".join(f"b{b} $&bit{k}_{b}" for b in range(10)) + '"')
     lines.append(".endc")
     return "\n".join(lines) + "\n"
+
+
+def races(start_rises, start_falls, ready_rises, windows):
+    """Longest race from START to ready (s), timed-out decisions and decisions, for each window (begin, end).
+
+    A decision is a rise of START inside the window. It timed out if ready did not rise before START fell, at
+    the ring's reset on the next clock edge.
+    """
+    found = []
+    for begin, end in windows:
+        longest, timeouts, count = 0.0, 0, 0
+        for rise in (r for r in start_rises if begin <= r < end):
+            fall = next((f for f in start_falls if f > rise), None)
+            if fall is None:
+                raise spice_run.SimulationError(f"START rose at {rise:.9g} s and never fell")
+            ready = next((r for r in ready_rises if rise < r < fall), None)
+            count += 1
+            if ready is None:
+                timeouts += 1
+            else:
+                longest = max(longest, ready - rise)
+        found.append((longest, timeouts, count))
+    return found
 
 
 def code_of(entry, vdd, prefix, width):
@@ -177,17 +203,33 @@ def main():
     vcm = float(spice_run.environ("SIGNOFF_VCM"))
     plan = schedule()
     body = (Path(__file__).with_name("adc_fixture.sp").read_text() + spice_run.step_control(FIRST_EDGE, PERIOD)
-            + stimulus(plan, vcm) + control(plan, vdd))
+            + spice_run.race_gate("xadc.ring_start", "xadc.ready") + stimulus(plan, vcm) + control(plan, vdd))
     text = spice_run.deck("adc whole converter", header, netlist,
                           ["cells/sar_engine_io.spice", "cells/descant_adc.spice"], body, {})
-    result = figures(spice_run.run(text, folder, "adc"), vdd, vrefp, vcm)
-    earliest, latest = spice_run.check_starts(spice_run.rises(folder / START_FILE, vdd / 2), FIRST_EDGE, PERIOD)
+    output = spice_run.run(text, folder, "adc")
+    result = figures(output, vdd, vrefp, vcm)
+    start_rises = spice_run.rises(folder / START_FILE, vdd / 2)
+    earliest, latest = spice_run.check_starts(start_rises, FIRST_EDGE, PERIOD)
+    windows = [(edge(first), edge(first + CONVERSION_CYCLES)) for first in plan["starts"]]
+    found = races(start_rises, spice_run.rises(folder / START_FILE, vdd / 2, falling=True),
+                  spice_run.rises(folder / READY_FILE, vdd / 2), windows)
+    points = spice_run.records(output, "points")
+    if len(points) != 1:
+        raise spice_run.SimulationError(f"expected 1 points record, got {len(points)}")
     for error in result["dc_error_lsb"]:
         spice_run.figure("dc_error_lsb", error)
     for name in ("cal_cycles", "cal_trim_code", "cal_fail", "power_uw", "power_back_to_back_uw"):
         spice_run.figure(name, result[name])
     spice_run.figure("start_earliest_ns", earliest * 1e9)
     spice_run.figure("start_latest_ns", latest * 1e9)
+    # each conversion's longest race and its timed-out decisions, in the order of the inputs
+    for longest, timeouts, count in found:
+        if count != 10:
+            raise spice_run.SimulationError(f"a conversion made {count} decisions, not 10")
+        spice_run.figure("race_longest_ns", longest * 1e9)
+        spice_run.figure("timeouts", timeouts)
+    spice_run.figure("race_points", points[0]["race"])
+    spice_run.figure("time_points", points[0]["all"])
     print("codes: " + " ".join(str(code) for code in result["codes"]))
 
     # the model on the same inputs, with its own block runs at this corner and sample

@@ -10,8 +10,10 @@ vinp inp_src 0 pwl(0 {vcm+0.5m} 4101n {vcm+0.5m} 4102n {vcm-0.5m})
 vinm inm_src 0 pwl(0 {vcm-0.5m} 4101n {vcm-0.5m} 4102n {vcm+0.5m})
 rinp inp_src inp 1k
 rinm inm_src inm 1k
-xcp inp 0 sky130_fd_pr__cap_mim_m3_1 w=60.6 l=60.6
-xcm inm 0 sky130_fd_pr__cap_mim_m3_1 w=60.6 l=60.6
+* A CDAC half's 1024 units of 1.75 um: the kit's MIM with m for the capacitance at every cap corner (area and
+* perimeter both scale) and mf for the mismatch of 1024 units
+xcp inp 0 sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 m=1024 mf=1024
+xcm inm 0 sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 m=1024 mf=1024
 
 * clock and cmp
 vclk clk_src 0 pulse(0 {vdd} 100n 2n 2n 1998n 4000n)
@@ -32,16 +34,19 @@ vdown down_d mid 0
 xup up_d bias vdd_ref vdd_ref sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xdown down_d bias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* Race gate: at the default charge floor the truncation-error test lets the steps grow past the picoseconds that
+* the input adds to each lap of the ring, and a race near balance timed out falsely. A sine on a node of its own
+* while START is high and ready low keeps the steps short in the race only. Its period is RACE_PERIOD of
+* benches/spice_run.py, the loosest that the tolerance study found converged (runs/tolerance_race).
+Brace race_gate 0 V = (v(start) > {vdd/2} && v(ready) < {vdd/2}) ? sin(6.283185307e10*time) : 0
+Crace race_gate 0 1p
+
 .control
 set num_threads=1
 option klu
 * Keep trtol at 1. With the default of 7 and a 1 ns step limit the ring's
 * timing is lost, and a -1 mV decision came out with the wrong sign.
 option trtol=1
-* chgtol 1e-17: the ring's node charges are a few fC, below the default charge floor of 1e-14 C in the
-* truncation-error test, so that floor set the step. With it the race timed out falsely below 0.2 mV. At 1e-17
-* decision times stay within 5% of reltol 1e-4 at the same floor from 20 uV (tt) and 50 uV (ss_cold), runs/tolerance.
-option chgtol=1e-17
 save start ready comp vdd_ref vup#branch vdown#branch
 tran 1n 8100n 0 10n
 let half = v(vdd_ref)[0]/2

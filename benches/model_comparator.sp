@@ -17,10 +17,12 @@ Rbp bp_src bp 10
 Vbn bn_src 0 dc {vcm}
 Rbn bn_src bn 10
 
-* top plates as in the offset fixture: the 1024 units of a CDAC half as one MIM of the same area, with the
-* half's top routing and bottom-plate parasitics, and the top switches and trim arrays of the converter
-xload_p top_p bp sky130_fd_pr__cap_mim_m3_1 w=60.65 l=60.65
-xload_n top_n bn sky130_fd_pr__cap_mim_m3_1 w=60.65 l=60.65
+* top plates as in the offset fixture, with the top switches and trim arrays of the converter
+* The 1024 units of a CDAC half (1.75 um): the kit's MIM with m for the capacitance at every cap corner (area
+* and perimeter both scale, as in the half) and mf for the mismatch of 1024 units, with the half's top routing
+* and bottom-plate parasitics (cdac_half estimates)
+xload_p top_p bp sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 m=1024 mf=1024
+xload_n top_n bn sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 m=1024 mf=1024
 Ctop_p top_p 0 80f
 Ctop_n top_n 0 80f
 Cbot_p bp 0 520f
@@ -46,7 +48,6 @@ Cw_ring_start ring_start 0 3f
 Cw_ready ready 0 2f
 Cw_comp comp 0 2f
 
-* KLU, and the charge floor and trtol of the comparator benches, whose decision times were shown to converge
-* at these settings (runs/tolerance)
+* KLU, and the trtol of the comparator benches; the race gate is added by model/blocks.py (benches/spice_run.py)
 .option klu
-.option chgtol=1e-17 trtol=1
+.option trtol=1

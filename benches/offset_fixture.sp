@@ -26,11 +26,11 @@ Xengine clk rst_n start ready comp smp_i smp_top_i cmp_i d9_i d8_i d7_i d6_i d5_
 Xdrivers smp_i smp_top_i cmp_i tp4_i tp3_i tp2_i tp1_i tp0_i tn4_i tn3_i tn2_i tn1_i tn0_i smp smp_top cmp tp4 tp3 tp2 tp1 tp0 tn4 tn3 tn2 tn1 tn0 vdd 0 drivers
 
 * top plates: load caps, top switches, trim arrays
-* The 1024 units of a CDAC half as one MIM of the same area, 1024 (1.75 + 0.15)^2 um^2,
-* with the half's top routing and bottom-plate parasitics (cdac_half estimates).
-* Its mismatch draw on the total, 0.008%, equals that of the 1024 units.
-xload_p top_p bp sky130_fd_pr__cap_mim_m3_1 w=60.65 l=60.65
-xload_n top_n bn sky130_fd_pr__cap_mim_m3_1 w=60.65 l=60.65
+* The 1024 units of a CDAC half (1.75 um): the kit's MIM with m for the capacitance at every cap corner (area
+* and perimeter both scale, as in the half) and mf for the mismatch of 1024 units, with the half's top routing
+* and bottom-plate parasitics (cdac_half estimates)
+xload_p top_p bp sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 m=1024 mf=1024
+xload_n top_n bn sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 m=1024 mf=1024
 Ctop_p top_p 0 80f
 Ctop_n top_n 0 80f
 Cbot_p bp 0 520f
@@ -51,6 +51,4 @@ Xepc top_n top_p ring_start ready comp vdd 0 epc
 * from 1.0 to 1.3 times in runs side by side, depending on the load beside them.
 .option klu
 
-* Charge floor of the truncation-error test, as in the comparator benches: at the default 1e-14 C the
-* ring's race timed out falsely within about 0.2 mV of balance (runs/tolerance)
-.option chgtol=1e-17
+* The default charge floor: the race gate (benches/spice_run.py) keeps the steps short while the ring races

@@ -33,6 +33,14 @@ STEP_PERIOD = 10e-9
 # START must rise this far inside the window
 START_MARGIN = 20e-9
 
+# Race gate of the comparator benches and both fixtures
+# Inside a race the truncation-error test must resolve the picoseconds that the input adds to each lap of the
+# ring, whose node charges (a few fC) lie below ngspice's default charge floor of 1e-14 C. A floor of 1e-17 C
+# did that, but it also shortened every step outside the races. The gate instead holds a sine on a node of its
+# own while START is high and ready is low, so the steps stay short in the race only. Its period is the loosest
+# that the tolerance study found converged (runs/tolerance_race).
+RACE_PERIOD = 100e-12
+
 ERROR = re.compile(r"\berror\b|failed|singular|timestep too small|no such vector", re.IGNORECASE)
 
 
@@ -84,8 +92,23 @@ def step_control(first_edge, period):
             "Cstep step_control 0 1p\n")
 
 
-def rises(path, threshold):
-    """Times at which the value column of a wrdata file rises through threshold, interpolated."""
+def race_gate(start, ready):
+    """Deck lines of the race gate on the given START and ready nodes, and race_on, 1 while the gate is open."""
+    gate = f"v({start}) > {{vdd/2}} && v({ready}) < {{vdd/2}}"
+    return ("* race gate\n"
+            f"Brace race_gate 0 V = ({gate}) ? sin({2 * math.pi / RACE_PERIOD:.10g}*time) : 0\n"
+            "Crace race_gate 0 1p\n"
+            f"Brace_on race_on 0 V = ({gate}) ? 1 : 0\n")
+
+
+# control lines that print the time points taken, and those inside the race gate (v(race_on) must be saved)
+RACE_POINTS = ("let race_points = mean(v(race_on))*length(v(race_on))",
+               "let time_points = length(time)",
+               'echo "record points race $&race_points all $&time_points"')
+
+
+def rises(path, threshold, falling=False):
+    """Times at which the value column of a wrdata file rises (or falls) through threshold, interpolated."""
     found, last = [], None
     for line in Path(path).read_text().splitlines():
         words = line.split()
@@ -95,7 +118,7 @@ def rises(path, threshold):
             point = float(words[0]), float(words[1])
         except ValueError:
             raise SimulationError(f"garbled line in {path}: {line.strip()}") from None
-        if last is not None and last[1] < threshold <= point[1]:
+        if last is not None and ((last[1] >= threshold > point[1]) if falling else (last[1] < threshold <= point[1])):
             found.append(last[0] + (threshold - last[1]) / (point[1] - last[1]) * (point[0] - last[0]))
         last = point
     return found

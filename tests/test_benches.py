@@ -237,6 +237,50 @@ def test_step_control_window(tmp_path):
     assert found["after"] == pytest.approx(0.0, abs=1e-9)
 
 
+def test_race_gate_opens_only_while_racing(tmp_path):
+    # START rises at 100 ns, ready at 300 ns; the gate is a sine between them and zero elsewhere
+    period = spice_run.RACE_PERIOD
+    probes = {"before": 50e-9, "inside": (round(200e-9 / period) + 0.25) * period, "after": 400e-9}
+    lines = [f"meas tran g_{name} find v(race_gate) at={time:.12g}" for name, time in probes.items()]
+    lines += [f"meas tran on_{name} find v(race_on) at={time:.12g}" for name, time in probes.items()]
+    text = ("* race gate\n.param vdd=1.8\nVs start 0 pwl(0 0 100n 0 101n 1.8)\nVr ready 0 pwl(0 0 300n 0 301n 1.8)\n"
+            + spice_run.race_gate("start", "ready") + ".control\nsave v(race_gate) v(race_on)\ntran 1n 500n\n"
+            + "\n".join(lines + list(spice_run.RACE_POINTS))
+            + '\necho "record gate ' + " ".join(f"{k}_{n} $&{k}_{n}" for k in ("g", "on") for n in probes)
+            + '"\n.endc\n.end\n')
+    output = spice_run.run(text, tmp_path, "gate")
+    found = spice_run.records(output, "gate")[0]
+    assert found["g_before"] == 0 and found["g_after"] == 0 and found["g_inside"] == pytest.approx(1.0, abs=0.15)
+    assert (found["on_before"], found["on_inside"], found["on_after"]) == (0, 1, 0)
+    points = spice_run.records(output, "points")[0]
+    # about 200 ns of the 500 ns inside the gate, at several points a period
+    assert 200e-9 / period < points["race"] < points["all"]
+
+
+def test_falls_of_a_wrdata_file(tmp_path):
+    points = [(0, 0), (1e-6, 0), (1.002e-6, 1.8), (2e-6, 1.8), (2.002e-6, 0)]
+    path = tmp_path / "start.txt"
+    path.write_text("".join(f" {t:.10e}  {v:.10e} \n" for t, v in points))
+    assert spice_run.rises(path, 0.9) == pytest.approx([1.001e-6])
+    assert spice_run.rises(path, 0.9, falling=True) == pytest.approx([2.001e-6])
+
+
+def test_races_longest_and_timeouts():
+    # two windows: decided races of 100 and 250 ns and one timeout, then one race of 40 ns
+    rises = [1.1e-6, 2.1e-6, 3.1e-6, 11.1e-6]
+    falls = [2.01e-6, 3.01e-6, 4.01e-6, 12.01e-6]
+    ready = [1.2e-6, 2.35e-6, 11.14e-6]
+    found = adc.races(rises, falls, ready, [(1e-6, 10e-6), (10e-6, 20e-6)])
+    assert [count for _, _, count in found] == [3, 1]
+    assert [timeouts for _, timeouts, _ in found] == [1, 0]
+    assert [longest for longest, _, _ in found] == pytest.approx([250e-9, 40e-9])
+
+
+def test_race_that_never_ends_fails():
+    with pytest.raises(spice_run.SimulationError):
+        adc.races([1.1e-6], [], [1.2e-6], [(1e-6, 2e-6)])
+
+
 def test_start_rises_inside_the_window(tmp_path):
     # START low, rising through 0.9 V 80 ns after the edge at 1.5 us and 120 ns after the one at 2.5 us
     points = [(0, 0), (1.579e-6, 0), (1.581e-6, 1.8), (1.6e-6, 0), (2.619e-6, 0), (2.621e-6, 1.8)]
@@ -475,6 +519,8 @@ def test_tolerance_run_names_parse():
     assert tolerance_table.label(swept) == "reltol 100u chgtol 1e-16"
     corner, swept = tolerance_table.parse("tt_release_50n_tmax_20p_vdiff_1m")
     assert tolerance_table.label(swept) == "reltol 1m chgtol 1e-14 tmax 20p"
+    corner, swept = tolerance_table.parse("tt_chgtol_1e-14_race_100p_release_50n_reltol_1m_vdiff_20u")
+    assert tolerance_table.label(swept) == "reltol 1m chgtol 1e-14 race 100p"
     assert tolerance_table.parse("ff_hot_release_1.0_vdiff_1m") is None
     assert tolerance_table.parse("tt_release_1.0_gain_3_vdiff_1m") is None
 

@@ -29,7 +29,11 @@ CHAIN_BOTH       := reltol 100u chgtol 1e-16,reltol 100u chgtol 1e-17
 # the race gate (a sine only while START is high and ready low) at the default floor, beside the charge floor,
 # both against the converged reference; run with the CDAC-half loads of 1024 units
 RACE_PERIODS     := 300p,100p
-CHAIN_RACE       := reltol 1m chgtol 1e-14 race 300p,reltol 1m chgtol 1e-14 race 100p,reltol 100u chgtol 1e-17
+# the next period down, at the inputs nearest balance only
+RACE_FINE        := 30p
+RACE_FINE_INPUTS := 20u,-20u
+CHAIN_RACE       := reltol 1m chgtol 1e-14 race 300p,reltol 1m chgtol 1e-14 race 100p,$\
+                    reltol 1m chgtol 1e-14 race 30p,reltol 100u chgtol 1e-17
 CHAIN_FLOOR      := reltol 1m chgtol 1e-17,reltol 100u chgtol 1e-17
 RACE_JOBS        ?= $(shell echo $$(( $$(nproc) / 2 > 1 ? $$(nproc) / 2 : 1 )))
 
@@ -113,10 +117,12 @@ tolerance-race: build
 	sweeps/record.sh tolerance_floor sweeps/crossings.toml epc_curve --corner tt,ss_cold --at release=$(PLATES) \
 	  --at reltol=1m,100u --at chgtol=1e-17 --at vdiff=$(TOLERANCE_INPUTS) -j $(RACE_JOBS) & \
 	wait
+	sweeps/record.sh tolerance_race_fine sweeps/crossings.toml epc_curve --corner tt,ss_cold --at release=$(PLATES) \
+	  --at reltol=1m --at chgtol=1e-14 --at race=$(RACE_FINE) --at vdiff=$(RACE_FINE_INPUTS) -j $(SWEEP_JOBS)
 	$(MAKE) tolerance-race-table
 
 tolerance-race-table:
-	python3 sweeps/tolerance_table.py build/sweeps/tolerance_race build/sweeps/tolerance_floor \
+	python3 sweeps/tolerance_table.py build/sweeps/tolerance_race build/sweeps/tolerance_race_fine build/sweeps/tolerance_floor \
 	  --order "$(CHAIN_RACE);$(CHAIN_FLOOR)" --csv runs/tolerance_race/study.csv > runs/tolerance_race/convergence.md
 
 # the study's table and convergence verdicts from the records' run folders

@@ -123,7 +123,9 @@ tolerance-race: build
 
 tolerance-race-table:
 	python3 sweeps/tolerance_table.py build/sweeps/tolerance_race build/sweeps/tolerance_race_fine build/sweeps/tolerance_floor \
-	  --order "$(CHAIN_RACE);$(CHAIN_FLOOR)" --csv runs/tolerance_race/study.csv > runs/tolerance_race/convergence.md
+	  --order "$(CHAIN_RACE);$(CHAIN_FLOOR)" --csv runs/tolerance_race/study.csv \
+	  --limit-logs runs/tolerance_race/sim.log runs/tolerance_race_fine/sim.log runs/tolerance_floor/sim.log \
+	  > runs/tolerance_race/convergence.md
 
 # the study's table and convergence verdicts from the records' run folders
 tolerance-table:

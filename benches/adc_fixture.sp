@@ -26,4 +26,7 @@ Xadc vinp vinm vrefp vrefn vcm clk rst_n start data9 data8 data7 data6 data5 dat
 * KLU solver: same codes and trim code as Sparse, power within 0.4% (tt), 1.29 times less CPU in one pair of runs
 .option klu
 
-* The default charge floor: the race gate (benches/spice_run.py) keeps the steps short while the ring races
+* Charge floor of the truncation-error test, as in the comparator benches: at the default 1e-14 C the
+* ring's race timed out falsely within about 0.2 mV of balance (runs/tolerance). A sine gated on the race in
+* its place was not kept (runs/tolerance_race, and the design-failure note on the charge floor).
+.option chgtol=1e-17

@@ -34,19 +34,18 @@ vdown down_d mid 0
 xup up_d bias vdd_ref vdd_ref sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xdown down_d bias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Race gate: at the default charge floor the truncation-error test lets the steps grow past the picoseconds that
-* the input adds to each lap of the ring, and a race near balance timed out falsely. A sine on a node of its own
-* while START is high and ready low keeps the steps short in the race only. Its period is RACE_PERIOD of
-* benches/spice_run.py, the loosest that the tolerance study found converged (runs/tolerance_race).
-Brace race_gate 0 V = (v(start) > {vdd/2} && v(ready) < {vdd/2}) ? sin(6.283185307e10*time) : 0
-Crace race_gate 0 1p
-
 .control
 set num_threads=1
 option klu
 * Keep trtol at 1. With the default of 7 and a 1 ns step limit the ring's
 * timing is lost, and a -1 mV decision came out with the wrong sign.
 option trtol=1
+* chgtol 1e-17: the ring's node charges are a few fC, below the default charge floor of 1e-14 C in the
+* truncation-error test, so that floor set the step. With it the race timed out falsely below 0.2 mV. At 1e-17
+* decision times stay within 5% of reltol 1e-4 at the same floor from 20 uV (tt) and 50 uV (ss_cold), runs/tolerance.
+* A sine gated on the race in its place (runs/tolerance_race) was not kept: at a 300 or 100 ps period it moved
+* the ss_cold decisions at +-20 uV by more than 5%, and at 100 ps it cost more than this floor at ss_cold.
+option chgtol=1e-17
 save start ready comp vdd_ref vup#branch vdown#branch
 tran 1n 8100n 0 10n
 let half = v(vdd_ref)[0]/2

@@ -26,19 +26,18 @@ xepc inp inm start ready comp vdd_epc 0 epc
 cready ready 0 5f
 ccomp comp 0 5f
 
-* Race gate: at the default charge floor the truncation-error test lets the steps grow past the picoseconds that
-* the input adds to each lap of the ring, and a race near balance timed out falsely. A sine on a node of its own
-* while START is high and ready low keeps the steps short in the race only. Its period is RACE_PERIOD of
-* benches/spice_run.py, the loosest that the tolerance study found converged (runs/tolerance_race).
-Brace race_gate 0 V = (v(start) > {vdd/2} && v(ready) < {vdd/2}) ? sin(6.283185307e10*time) : 0
-Crace race_gate 0 1p
-
 .control
 set num_threads=1
 option klu
 * Keep trtol at 1. With the default of 7 and a 1 ns step limit the ring's
 * timing is lost, and a -1 mV decision came out with the wrong sign.
 option trtol=1
+* chgtol 1e-17: the ring's node charges are a few fC, below the default charge floor of 1e-14 C in the
+* truncation-error test, so that floor set the step. With it the race timed out falsely below 0.2 mV. At 1e-17
+* decision times stay within 5% of reltol 1e-4 at the same floor from 20 uV (tt) and 50 uV (ss_cold), runs/tolerance.
+* A sine gated on the race in its place (runs/tolerance_race) was not kept: at a 300 or 100 ps period it moved
+* the ss_cold decisions at +-20 uV by more than 5%, and at 100 ps it cost more than this floor at ss_cold.
+option chgtol=1e-17
 save start ready vdd_ref vepc#branch
 tran 1n 12600n 0 10n
 let half = v(vdd_ref)[0]/2

@@ -48,6 +48,7 @@ Cw_ring_start ring_start 0 3f
 Cw_ready ready 0 2f
 Cw_comp comp 0 2f
 
-* KLU, and the trtol of the comparator benches; the race gate is added by model/blocks.py (benches/spice_run.py)
+* KLU, and the charge floor and trtol of the comparator benches, whose decision times were shown to converge
+* at these settings (runs/tolerance)
 .option klu
-.option trtol=1
+.option chgtol=1e-17 trtol=1

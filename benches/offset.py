@@ -41,7 +41,7 @@ class Fixture:
     def __init__(self, session, vdd, vcm):
         self.session, self.vdd, self.vcm, self.half = session, vdd, vcm, vdd / 2
         self.trials, self.slot, self.conversion, self.bottom_mv = [], 0, -1, 0.0
-        session.command("save v(top_p) v(top_n) v(ready) v(comp) v(cmp) v(ring_start) v(cal_done) v(race_on) "
+        session.command("save v(top_p) v(top_n) v(ready) v(comp) v(cmp) v(ring_start) v(cal_done) "
                         + " ".join(f"v(d{b}_i)" for b in range(10)) + " " + " ".join(f"v(trim{b})" for b in range(5)))
         last = edge(FIRST_CONVERSION + (MAX_TRIALS // TRIALS_PER_CONVERSION + 2) * CONVERSION_CYCLES)
         first = edge(FIRST_CONVERSION) + 0.2 * PERIOD
@@ -196,7 +196,7 @@ def main():
     vdd = float(spice_run.environ("SIGNOFF_VDD"))
     vcm = float(spice_run.environ("SIGNOFF_VCM"))
     body = (Path(__file__).with_name("offset_fixture.sp").read_text() + spice_run.step_control(FIRST_EDGE, PERIOD)
-            + spice_run.race_gate("ring_start", "ready"))
+           )
     text = spice_run.deck("offset calibrated trip point", header, netlist, ["cells/sar_engine_io.spice"], body,
                           {"t_start": edge(FIRST_CONVERSION) - 0.3 * PERIOD})
     session = spice_run.Session(text, folder, "offset")
@@ -204,7 +204,8 @@ def main():
         fixture = Fixture(session, vdd, vcm)
         lower, upper, trials = find_edges(fixture.decide)
         session.command(f"wrdata {START_FILE} v(ring_start)")
-        printed = [line for command in spice_run.RACE_POINTS for line in session.command(command)]
+        printed = [line for command in spice_run.race_points("ring_start", "ready", vdd / 2)
+                   for line in session.command(command)]
         points = spice_run.records("\n".join(printed), "points")
         if len(points) != 1:
             raise spice_run.SimulationError(f"expected 1 points record, got {len(points)}")

@@ -51,4 +51,7 @@ Xepc top_n top_p ring_start ready comp vdd 0 epc
 * from 1.0 to 1.3 times in runs side by side, depending on the load beside them.
 .option klu
 
-* The default charge floor: the race gate (benches/spice_run.py) keeps the steps short while the ring races
+* Charge floor of the truncation-error test, as in the comparator benches: at the default 1e-14 C the
+* ring's race timed out falsely within about 0.2 mV of balance (runs/tolerance). A sine gated on the race in
+* its place was not kept (runs/tolerance_race, and the design-failure note on the charge floor).
+.option chgtol=1e-17

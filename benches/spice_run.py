@@ -33,14 +33,6 @@ STEP_PERIOD = 10e-9
 # START must rise this far inside the window
 START_MARGIN = 20e-9
 
-# Race gate of the comparator benches and both fixtures
-# Inside a race the truncation-error test must resolve the picoseconds that the input adds to each lap of the
-# ring, whose node charges (a few fC) lie below ngspice's default charge floor of 1e-14 C. A floor of 1e-17 C
-# did that, but it also shortened every step outside the races. The gate instead holds a sine on a node of its
-# own while START is high and ready is low, so the steps stay short in the race only. Its period is the loosest
-# that the tolerance study found converged (runs/tolerance_race).
-RACE_PERIOD = 100e-12
-
 ERROR = re.compile(r"\berror\b|failed|singular|timestep too small|no such vector", re.IGNORECASE)
 
 
@@ -92,19 +84,16 @@ def step_control(first_edge, period):
             "Cstep step_control 0 1p\n")
 
 
-def race_gate(start, ready):
-    """Deck lines of the race gate on the given START and ready nodes, and race_on, 1 while the gate is open."""
-    gate = f"v({start}) > {{vdd/2}} && v({ready}) < {{vdd/2}}"
-    return ("* race gate\n"
-            f"Brace race_gate 0 V = ({gate}) ? sin({2 * math.pi / RACE_PERIOD:.10g}*time) : 0\n"
-            "Crace race_gate 0 1p\n"
-            f"Brace_on race_on 0 V = ({gate}) ? 1 : 0\n")
+def race_points(start, ready, half):
+    """Control lines that print the time points taken in all and those inside the race (START high, ready low).
 
-
-# control lines that print the time points taken, and those inside the race gate (v(race_on) must be saved)
-RACE_POINTS = ("let race_points = mean(v(race_on))*length(v(race_on))",
-               "let time_points = length(time)",
-               'echo "record points race $&race_points all $&time_points"')
+    Both vectors must be saved. The count is taken from them after the run, so the circuit is not changed.
+    """
+    inside = f"(v({start}) gt {half:.6g}) * (v({ready}) lt {half:.6g})"
+    return [f"let race_on = {inside}",
+            "let race_points = mean(race_on)*length(race_on)",
+            "let time_points = length(time)",
+            'echo "record points race $&race_points all $&time_points"']
 
 
 def rises(path, threshold, falling=False):

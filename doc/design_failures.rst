@@ -215,6 +215,11 @@ cost needs two runs before it is trusted. The slow ss_cold converter run took 87
 110-minute limit, and on 2 cores the whole run would need 3.5 to 4.5 hours. The miss stays in
 ``signoff/pending``, and the step limit held only while the ring races is still the next thing to try.
 
+The sixth attempt was that step control, a sine gated on the race in place of the floor. The study in the note
+on the charge floor found no gated period that converges at ss_cold, and the 100 ps period, nearest to the
+reference, cost more than the floor over the study's cases, so it was not applied. The cost of the races
+themselves is what remains: in the offset bench 96% of the time points lie inside them.
+
 False timeouts from the simulator's charge floor
 ------------------------------------------------
 
@@ -259,6 +264,66 @@ timed-out inputs at ss_cold may be up to about 0.02 mV wider than measured, whic
 the converter (2508 against 1590 CPU-seconds at tt, each beside other runs) while converging worse at ss_cold.
 Changing reltol in the middle of a transient, to tighten it only around each race, was tried on a small deck and
 has no effect in ngspice, which keeps the options that the transient started with.
+
+A step control gated on the race was then studied in place of the floor (``make tolerance-race``, records in
+``runs/tolerance_race/``, ``runs/tolerance_race_fine/`` and ``runs/tolerance_floor/``, table and verdicts in
+``runs/tolerance_race/convergence.md``; commit fbee2ef, extracted core, the CDAC-half loads of 1024 kit units,
+the same 40 cases, and every run made with nothing else on the machine but the study's own runs, at most eight
+at a time on the 8 cores). A behavioural source on a node of its own (1 pF to ground) is a sine only while
+START is high and ready is low, and zero otherwise, so ngspice keeps its steps short in the race alone and the
+default charge floor holds everywhere else. Its chain of periods, 300 ps, 100 ps and 30 ps (the last only at
++-20 uV), ran at reltol 1e-3 and the default floor, beside the floor of 1e-17 at reltol 1e-3, and both against
+the reference, reltol 1e-4 with the floor of 1e-17. What it showed:
+
+- No decision changed sign or timed out at any setting.
+- At tt the gate converges: at 100 ps every decision time lies within 0.5% of the reference's, and at 300 ps
+  within 2.6%.
+- At ss_cold it does not. The gate makes decisions late where the floor makes them early, and the error grows
+  with the period: at +20 uV with the plates floating, 1275 ns at 300 ps, 1222 ns at 100 ps, 1078 ns at the
+  reference and 998 ns at the floor. 300 ps moved up to 6.3% against 100 ps (ss_cold, floating, -20 uV), and
+  100 ps up to 13.3% against the reference (ss_cold, floating, +20 uV), against 9.5% for the floor of 1e-17
+  (ss_cold, driven, -20 uV).
+- At 30 ps the error did not shrink: ss_cold with the plates driven decided -20 uV in 1064 ns and +20 uV in
+  1111 ns (978 and 1032 ns at 100 ps, 909 and 976 ns at the reference), 8.1% against 100 ps and 17.1% against
+  the reference, for 1261 and 1293 CPU-seconds against 199 and 224 at the floor. With the plates floating both
+  ss_cold runs passed signoff's 30-minute run limit and are recorded as stopped. At tt the 30 ps runs lay within
+  1.7% of the reference and cost 282 to 389 CPU-seconds, three to four times the floor. A tighter gate thus
+  moves the ss_cold decisions away from the reference, not towards it, so at reltol 1e-3 the steps alone are
+  not what limits those races, and a period short enough to matter costs several times the floor.
+- Cost, CPU seconds summed over the 40 cases: 1836 at 300 ps, 4838 at 100 ps and 3683 at the floor of 1e-17
+  (9778 at the reference). At tt the 100 ps gate cost 0.86 of the floor, but at ss_cold 1.6 to 1.7 times, since
+  its steps follow the sine's fixed period while the floor's follow the ring, whose laps are slower at ss_cold.
+- In the fixtures the races hold nearly all of the work. The offset bench with the 100 ps gate (scratch runs at
+  tt, seeds 1 to 3) took 96% of its time points inside the race (202,612 of 210,379 for seed 1), and 401 to 666
+  CPU-seconds a run (eight simulations on the machine), within the 405 to 709 that the floor took in the
+  clean-clone run of commit 834315f. So a setting that
+  is cheap only outside the races gains little.
+
+No gated period meets the rule on every case, the period that comes nearest costs more than the floor, and the
+one that costs less is farther from the reference at ss_cold than the floor is. So the floor of 1e-17 stays in
+every comparator deck and both fixtures, with its known miss at +-20 uV at ss_cold. Both fixtures now print
+``race_points`` and ``time_points``, the time points taken inside the race (START high, ready low) and in all,
+counted after the run from the saved START and ready vectors, so the circuit is not changed.
+
+Comparator loads that did not follow the CDAC half
+--------------------------------------------------
+
+Every comparator bench, the offset fixture and the model's comparator session stood in for a CDAC half with
+one MIM of about 60.6 um square, sized to the half's capacitance at the typical corner. The kit's cap corners
+scale the MIM's area capacitance by +11.6 and -11.1% (2.231 and 1.778 against 2.00 fF/um2) but its perimeter
+capacitance by +84 and -84% (0.35 and 0.03 against 0.19 fF/um). A 1.75 um unit has 18% of its capacitance in
+its perimeter and the large square 0.6%, so the square was 0.97 of the half at tt, about 0.87 at cap high
+(ss_cold) and 1.13 at cap low (ff_hot). That was the untraced difference of the trim unit between the model's
+CDAC run, which has the real halves, and the offset bench: 0.684 against 0.753 mV at ss_cold and 0.601 against
+0.544 mV at ff_hot, equal at tt (clean-clone run of commit b598eed). The comparator's decision time, kickback,
+trim unit and offset at ss_cold and ff_hot were so measured on a load about 10% light or 16% heavy.
+
+Fix: each such load is now the kit's MIM subcircuit at the unit's own size, ``w=1.75 l=1.75 m=1024 mf=1024``.
+``m`` repeats the unit's capacitor and resistors 1024 times, so area and perimeter both follow the cap corner,
+and ``mf`` divides the kit's mismatch draw by the square root of 1024, as for 1024 units drawn independently (a
+single draw shared by 1024 copies would keep the relative spread of one unit). An AC scratch run at tt (one
+ngspice deck with the kit's tt library) gave 7.4365 pF for the ``m=1024`` instance, equal to 1024 single units,
+against 7.3969 pF for the old square.
 
 Pre-trim offsets that lean negative
 -----------------------------------

@@ -280,8 +280,7 @@ def search_offset(compare):
 
 
 def comparator_run(header, netlist, folder, vdd, vcm):
-    body = (Path(spice_run.ROOT / "benches" / "model_comparator.sp").read_text() + comparator_sources(vdd)
-            + spice_run.race_gate("ring_start", "ready"))
+    body = Path(spice_run.ROOT / "benches" / "model_comparator.sp").read_text() + comparator_sources(vdd)
     text = spice_run.deck("model comparator decisions", header, netlist, [], body, {})
     session = spice_run.Session(text, folder, "comparator")
     try:

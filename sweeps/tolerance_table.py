@@ -22,10 +22,11 @@ COLUMNS = ["corner", "plates", "vdiff", "setting", "vdiff_mv", "status", "t_deci
 
 
 def outcome(entry):
-    """+1 or -1 for a decided comparison, 0 for a timeout, None for a run that printed too little."""
+    """+1 or -1 for a decided comparison, 0 for a timeout or a run stopped at signoff's run limit, None for a run
+    that printed too little."""
     if entry["status"] == "decided":
         return int(float(entry["decision"]))
-    return 0 if entry["status"] == "timed out" else None
+    return 0 if entry["status"] in ("timed out", "run limit") else None
 
 
 def compare(cases, setting, reference):
@@ -100,9 +101,29 @@ def label(swept):
     return text + (f" race {values['race']}" if "race" in values else "")
 
 
-def collect(folders):
-    """Every epc_curve run of the study folders: cases, CSV rows and the runs that printed too little."""
+def stopped(logs):
+    """Runs that signoff stopped at its run limit, as 'corner key=value ...', from the sweeps' own logs."""
+    found = set()
+    for log in logs:
+        for line in Path(log).read_text().splitlines():
+            match = re.match(r"epc_curve (\S+(?: \S+=\S+)+): ngspice had not finished after \d+ minutes", line)
+            if match:
+                found.add(match.group(1))
+    return found
+
+
+def describe(corner, swept):
+    return corner + "".join(f" {key}={swept[key]}" for key in sorted(swept))
+
+
+def collect(folders, limit_logs=()):
+    """Every epc_curve run of the study folders: cases, CSV rows and the runs that printed too little.
+
+    A run that signoff's own log says it stopped at its run limit is kept as 'run limit', which differs from
+    every decision; any other run that printed too little is an error.
+    """
     cases, rows, errors = {}, [], []
+    limited = stopped(limit_logs)
     for folder in folders:
         runs = sorted((Path(folder) / "spec" / "epc_curve").glob("*"))
         if not runs:
@@ -114,6 +135,8 @@ def collect(folders):
                 continue
             corner, swept = parsed
             entry, error = curve_table.row(folder, corner, swept)
+            if error and describe(corner, swept) in limited:
+                entry, error = {"corner": corner, **swept, "status": "run limit"}, None
             plates, setting = PLATES[swept["release"]], label(swept)
             entry.update(plates=plates, setting=setting)
             rows.append(entry)
@@ -129,9 +152,11 @@ def main():
     parser.add_argument("--order", required=True, help="chains of settings, loosest first, as 'reltol 1m chgtol 1e-14,reltol 300u chgtol 1e-14'; "
                         "chains are separated by ';', and other settings are only tabled")
     parser.add_argument("--csv", type=Path, required=True)
+    parser.add_argument("--limit-logs", nargs="*", default=[], type=Path,
+                        help="signoff sim logs of the sweeps, which name the runs stopped at the run limit")
     args = parser.parse_args()
 
-    cases, rows, errors = collect(args.folders)
+    cases, rows, errors = collect(args.folders, args.limit_logs)
     with args.csv.open("w", newline="") as file:
         writer = csv.DictWriter(file, COLUMNS, extrasaction="ignore")
         writer.writeheader()
@@ -183,12 +208,14 @@ def main():
 def cpu_sum(cases, setting, group):
     """CPU seconds of the setting's runs over the cases of one corner and plates, None if one is missing."""
     runs = [runs.get(setting) for case, runs in cases.items() if case[:2] == group]
-    if any(run is None for run in runs):
+    if any(run is None or "cpu_seconds" not in run for run in runs):
         return None
     return sum(float(run["cpu_seconds"]) for run in runs)
 
 
 def shown_time(entry):
+    if entry["status"] == "run limit":
+        return "past the run limit"
     if outcome(entry) == 0:
         return "timed out"
     return f"{float(entry['t_decide_ns']):.0f} ({'+' if outcome(entry) > 0 else '-'})"

@@ -237,24 +237,13 @@ def test_step_control_window(tmp_path):
     assert found["after"] == pytest.approx(0.0, abs=1e-9)
 
 
-def test_race_gate_opens_only_while_racing(tmp_path):
-    # START rises at 100 ns, ready at 300 ns; the gate is a sine between them and zero elsewhere
-    period = spice_run.RACE_PERIOD
-    probes = {"before": 50e-9, "inside": (round(200e-9 / period) + 0.25) * period, "after": 400e-9}
-    lines = [f"meas tran g_{name} find v(race_gate) at={time:.12g}" for name, time in probes.items()]
-    lines += [f"meas tran on_{name} find v(race_on) at={time:.12g}" for name, time in probes.items()]
-    text = ("* race gate\n.param vdd=1.8\nVs start 0 pwl(0 0 100n 0 101n 1.8)\nVr ready 0 pwl(0 0 300n 0 301n 1.8)\n"
-            + spice_run.race_gate("start", "ready") + ".control\nsave v(race_gate) v(race_on)\ntran 1n 500n\n"
-            + "\n".join(lines + list(spice_run.RACE_POINTS))
-            + '\necho "record gate ' + " ".join(f"{k}_{n} $&{k}_{n}" for k in ("g", "on") for n in probes)
-            + '"\n.endc\n.end\n')
-    output = spice_run.run(text, tmp_path, "gate")
-    found = spice_run.records(output, "gate")[0]
-    assert found["g_before"] == 0 and found["g_after"] == 0 and found["g_inside"] == pytest.approx(1.0, abs=0.15)
-    assert (found["on_before"], found["on_inside"], found["on_after"]) == (0, 1, 0)
-    points = spice_run.records(output, "points")[0]
-    # about 200 ns of the 500 ns inside the gate, at several points a period
-    assert 200e-9 / period < points["race"] < points["all"]
+def test_race_points_count_only_the_race(tmp_path):
+    # START rises at 100 ns, ready at 300 ns: with 1 ns steps about 200 of the 500 or so points lie between
+    text = ("* race points\nVs start 0 pwl(0 0 100n 0 101n 1.8)\nVr ready 0 pwl(0 0 300n 0 301n 1.8)\n"
+            "Rs start 0 1k\nRr ready 0 1k\n.control\nsave v(start) v(ready)\ntran 1n 500n 0 1n\n"
+            + "\n".join(spice_run.race_points("start", "ready", 0.9)) + "\n.endc\n.end\n")
+    points = spice_run.records(spice_run.run(text, tmp_path, "points"), "points")[0]
+    assert 190 <= points["race"] <= 210 and 490 <= points["all"] <= 560
 
 
 def test_falls_of_a_wrdata_file(tmp_path):
@@ -533,3 +522,15 @@ def test_tolerance_converged_down_to_an_input():
     assert tolerance_table.converged_down_to(cases, "a", "b", "ss_cold") == pytest.approx(50e-6)
     assert tolerance_table.converged_down_to(cases, "a", "b", "tt") is None
     assert tolerance_table.magnitude("-50u") == pytest.approx(50e-6) and tolerance_table.magnitude("1m") == 1e-3
+
+
+def test_tolerance_runs_stopped_at_the_run_limit(tmp_path):
+    log = tmp_path / "sim.log"
+    log.write_text("epc_curve ss_cold chgtol=1e-14 race=30p release=50n reltol=1m vdiff=20u: ngspice had not "
+                   "finished after 30 minutes (patience = 3 triples every time-out); see run.log\n"
+                   "epc_curve tt chgtol=1e-14 release=1.0 vdiff=1m: t_decide_ns=74\n")
+    found = tolerance_table.stopped([log])
+    assert found == {"ss_cold chgtol=1e-14 race=30p release=50n reltol=1m vdiff=20u"}
+    swept = {"vdiff": "20u", "reltol": "1m", "release": "50n", "race": "30p", "chgtol": "1e-14"}
+    assert tolerance_table.describe("ss_cold", swept) in found
+    assert tolerance_table.outcome({"status": "run limit"}) == 0

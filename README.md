@@ -212,6 +212,23 @@ at ss_cold, where it decides about 9% early (877 against 970 ns at +20 uV, plate
 meets the rule everywhere, reltol 1e-4 with the same floor, cost about 2.5 times as much per comparator run.
 The design-failure note on the charge floor gives the cause and the whole study.
 
+`make tolerance-race` then tried a step control gated on the race in place of the floor: a sine on a node of
+its own while START is high and ready is low, at the default floor (`runs/tolerance_race/convergence.md`,
+commit fbee2ef, extracted core with the CDAC-half loads of 1024 kit units, the same cases, nothing else on the
+machine but the study's runs). Against the reference, reltol 1e-4 with the floor of 1e-17:
+
+| setting | largest move against the next tighter | CPU seconds, 40 cases |
+|---|---|---|
+| gate, 300 ps period | 6.3% against 100 ps (ss_cold, floating, -20 uV) | 1836 |
+| gate, 100 ps period | 13.3% against the reference (ss_cold, floating, +20 uV) | 4838 |
+| gate, 30 ps period, +-20 uV only | 8.1% against 100 ps and 17.1% against the reference (ss_cold, driven, -20 uV); both floating ss_cold runs passed the 30-minute run limit | 1261 to 1293 a run at ss_cold, driven (the floor: 199 to 224) |
+| reltol 1e-3, floor 1e-17 (kept) | 9.5% against the reference (ss_cold, driven, -20 uV) | 3683 |
+| reltol 1e-4, floor 1e-17 (reference) | | 9778 |
+
+At tt the 100 ps gate lies within 0.5% of the reference everywhere, but at ss_cold the gate makes decisions late,
+by more than the floor makes them early, and a shorter period moves them further from the reference at several
+times the floor's cost. No gated setting meets the rule, so the floor stays.
+
 ## Model
 
 `model/descant_model.py` is the converter in equations, in numpy. Each top plate holds its sampled charge, so a
@@ -362,6 +379,7 @@ and each is meant to run with the machine to itself.
 | `make crossings` | epc_delay, epc_energy, the nominal offset run and the adc bench at the five crossing corners of `sweeps/crossings.toml` | `runs/crossings/` |
 | `make crossings` | the comparator's decision time and energy from 20 uV to 20 mV, both signs, at tt, ss_cold and ff_hot (bench `epc_curve`) | `runs/epc_curve/curve.csv` |
 | `make tolerance` | the comparator's decision time near balance against reltol, the charge floor and a step limit, at tt and ss_cold, with the verdicts of `make tolerance-table` | `runs/tolerance*/`, `runs/tolerance/convergence.md` |
+| `make tolerance-race` | the same cases with a sine gated on the race at 300, 100 and 30 ps, beside the floor of 1e-17 and the reference, with the verdicts and CPU seconds of `make tolerance-race-table` | `runs/tolerance_race*/`, `runs/tolerance_floor/`, `runs/tolerance_race/convergence.md` |
 | `make lean` | the offset bench on the 20 seeds of `--seed 3` at tt, then `make lean-table`: every seed's threshold draws regressed against its pre-trim offset, beside the seeds of the signoff run in `LEAN_BASE` | `runs/lean_seed3/`, `runs/pretrim_lean/` |
 
 The project needs these tools on the machine: `signoff` (the sign-off command, which runs every bench at every

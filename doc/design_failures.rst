@@ -220,6 +220,18 @@ on the charge floor found no gated period that converges at ss_cold, and the 100
 reference, cost more than the floor over the study's cases, so it was not applied. The cost of the races
 themselves is what remains: in the offset bench 96% of the time points lie inside them.
 
+The clean-clone run of commit 0b6694b, which keeps the floor and changes the comparator benches' loads to 1024
+kit units, then failed on time, with an empty HOME and nothing else on the machine. Its ss_cold converter run
+passed the bench's 110-minute limit, and CI stopped after ``descant.toml`` at 112 minutes of wall time and 572
+CPU-minutes by ``time``, which leaves out the stopped run (565.8 CPU-minutes in the runs that printed: offset
+308.4, converter at tt and ff_hot 185.1, model 63.9, comparator decks 8.4). Every bench took 1.4 to 1.9 times its
+CPU of the clean-clone run of commit 834315f, the converter runs too (tt 5953 against 3114, ff_hot 5154 against
+2746 CPU-seconds), whose deck and circuit did not change, so the run's speed, not the loads, moved the cost. The
+ss_cold converter run, one ngspice process of about 108 minutes on this day, is the critical path of CI's wall
+time: the other runs had ended by about 80 minutes. Not yet tried: splitting the converter bench into parallel
+runs, each calibrating and converting part of the six inputs, which would take that run off the critical path
+at the cost of repeating the calibration, and would not lower the CPU-minutes.
+
 False timeouts from the simulator's charge floor
 ------------------------------------------------
 

@@ -5,7 +5,7 @@ The plan of descant-edge was reviewed before any circuit was drawn. Each finding
 worked through the plan, the fix that went into the design, and the run or test in this project that covers it.
 A second review of the plan added case C1, and a review of the plan for corners, the drawn core, the model and
 the logic added the measured cases V1 to V3 and the findings F1 to F5, and a review of the converter with its
-core drawn added M1 and T1 to T4. Cases L1 to L3 are the layout choices that protect a row. Parts that are not built yet are named as such, and their cases
+core drawn added M1 and T1 to T4, and a review of the verification's cost and loads added T5 and T6. Cases L1 to L3 are the layout choices that protect a row. Parts that are not built yet are named as such, and their cases
 stand in ``signoff/pending`` until they are.
 
 .. list-table::
@@ -205,7 +205,32 @@ stand in ``signoff/pending`` until they are.
        decision races near balance at every corner, and may time out. Either code is right there.
      - ``dc_conversion``, ``function_tt`` and ``power`` on that input. It converted to 685 at tt and ff_hot and
        to 684 at ss_cold (clean-clone run of commit bc0babb), and to 684 at ss_rc_low_cold and 685 at the other
-       crossings (``runs/crossings/``). The runs do not record whether that decision timed out or decided late.
+       crossings (``runs/crossings/``). The adc bench now prints each conversion's longest race from START to
+       ready and its timed-out decisions: in the clean-clone run of commit 0b6694b the fourth input converted to
+       685 at tt and ff_hot with its longest race 87 and 84 ns and no timeout (ss_cold did not finish there).
+   * - T5
+     - Every bench that stood in for a CDAC half used one MIM of about 60.6 um square, sized to the half at tt.
+       The kit's cap corners move the MIM's perimeter capacitance by +-84% and its area capacitance by about
+       +-11%, and a 1.75 um unit holds 18% of its capacitance in its perimeter, so the square was about 0.87 of
+       the half at ss_cold and 1.13 at ff_hot. The comparator's decision time, kickback, trim unit and offset
+       at those corners were measured on a load 10% light or 16% heavy, and the trim unit of the offset bench
+       differed from the model's CDAC run by about 10%.
+     - skews the comparator's figures at ss_cold and ff_hot
+     - Every such load is the kit's MIM at the unit's size with ``m=1024 mf=1024``: area and perimeter follow
+       the cap corner as in the half, and the mismatch draw is that of 1024 units.
+     - ``trim_unit_mv`` of the offset bench against that of the model's CDAC run at tt, ss_cold and ff_hot
+       (README, section "Loads of 1024 units"; clean-clone run of commit 0b6694b, where they agree within
+       0.2% at all three corners; that run's ss_cold converter run passed its time limit).
+   * - T6
+     - The charge floor of 1e-17 C that resolves the comparator's races near balance shortens every step, and
+       CI took an hour or more on 8 cores, past its aim and past two hours on 2 cores.
+     - CI past its budget; no circuit row
+     - A sine gated on the race (START high, ready low) at the default floor was studied at 300, 100 and 30 ps
+       against the floor and the converged reference. It did not converge at ss_cold, and the period nearest
+       the reference cost more than the floor, so the floor stays and ``ci_time`` stays open.
+     - ``make tolerance-race`` (``runs/tolerance_race/convergence.md``, commit fbee2ef, extracted core); the
+       CI time of the clean-clone runs in the README's section "Test time", and ``ci_time`` in
+       ``signoff/pending``.
    * - L1
      - A layout in which the two edge paths see different wiring gives an offset that no seed moves, which the
        trim then hides.

@@ -29,7 +29,10 @@ on the machine, where every comparator deck and both fixtures lower the simulato
 the same transistor figures. The schematic ones come from the clean-clone run of commit aa99e35, at the
 default tolerance, whose fixtures limited every step to 1 ns, read the idle cycle one cycle earlier and started
 the offset search two cycles later. The model's figures are in section "Model". The logic bench and the flow
-are not built yet, so their rows stand open in `signoff/pending`.
+are not built yet, so their rows stand open in `signoff/pending`. The benches that stand in for a CDAC half have
+since had their loads changed to 1024 kit units; the figures that this moved, from the clean-clone run of commit
+0b6694b, are in section "Loads of 1024 units". That run's ss_cold converter run passed its time limit, so CI
+is not green on that commit (section "Test time").
 
 | figure (specification row) | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -118,6 +121,47 @@ standard error (0.70 mV, from a spread of 3.1 mV over 20 seeds) of the nominal. 
 input-referred trim unit is 0.645 mV at tt, 0.753 mV at ss_cold and 0.544 mV at ff_hot, and the top plates take
 0.960 of a bottom-plate step at tt. The second draw gave offsets after calibration of -0.63 to +0.63 mV and trim
 codes 11 to 19.
+
+### Loads of 1024 units
+
+Every bench that stands in for a CDAC half (the comparator decks, the offset fixture and the model's comparator
+session) now loads each top plate with the kit's MIM at the unit's size, `w=1.75 l=1.75 m=1024 mf=1024`, in place
+of one 60.6 um square. Its area and perimeter, and so its capacitance at every cap corner, are those of the
+half's 1024 units, and `mf` gives the mismatch of 1024 units (design-failure note "Comparator loads that did not
+follow the CDAC half"). The square had been 0.87 of the half at ss_cold and 1.13 at ff_hot. The clean-clone run
+of commit 0b6694b, which made this change, did not finish: its ss_cold converter run passed the bench's
+110-minute limit (section "Test time"), so it has no converter figures at ss_cold, and CI did not reach
+`epc.toml` or the faults. Every other run of `descant.toml` finished, on the extracted core, and gave:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| offset after calibration, nominal devices | -0.63 mV (code 15) | +0.83 mV (code 16) | -0.54 mV (code 15) |
+| pre-trim offset, nominal devices | +0.01 mV | +0.14 mV | +0.07 mV |
+| trim unit at the input, offset bench / model's CDAC run | 0.6447 / 0.6440 mV | 0.6852 / 0.6844 mV | 0.6013 / 0.6005 mV |
+| top plates' share of a bottom-plate step (offset bench) | 0.960 | 0.966 | 0.953 |
+| decision time at +1 / -1 mV | 74.7 / 71.6 ns | 97.3 / 97.2 ns | 54.5 / 51.6 ns |
+| energy ratio, + / - sign | 10.43 / 9.78 | 12.78 / 12.79 | 7.90 / 7.19, stretch missed |
+| model SNDR, nominal devices | 61.948 dB | 61.849 dB | 61.948 dB |
+| converter: errors on the six inputs, codes | all 0; 2 199 511 685 864 1020 | run not finished | all 0; 2 199 511 685 864 1020 |
+| converter: cycles to cal_done, trim code, power at 40 kS/s | 9, 15, 5.99 uW | run not finished | 9, 15, 7.00 uW |
+| converter: longest race from START to ready, per input | 59, 123, 64, 87, 61, 101 ns | run not finished | 43, 77, 49, 84, 48, 55 ns |
+| converter: timed-out decisions, per input (of 10 each) | 0, 0, 0, 0, 0, 0 | run not finished | 0, 0, 0, 0, 0, 0 |
+| model code less converter code, model trim code | all 0, 15 | run not finished | all 0, 15 |
+
+The two trim units now agree within 0.2% at every corner, where they differed by about 10% at ss_cold and
+ff_hot with the square. The offset after calibration moved with the unit at the outer corners (+0.93 to +0.83
+mV at ss_cold, -0.44 to -0.54 mV at ff_hot), and the decision times at +-1 mV moved by less than 0.3%. At ss_cold
+the nominal part still ends on code 16: its pre-trim offset (+0.14 mV) lies near the midpoint between codes 15
+and 16, since one code moves trim_p and trim_n in opposite directions, two trim units, and a calibrated part sits
+within about one trim unit of zero.
+
+The 20 tt seeds gave offsets after calibration of -0.63 to +0.63 mV, trim codes 12 to 22 and pre-trim offsets of
+-8.45 to +3.98 mV (mean -2.67, sigma 2.79 mV); the seeds' figures moved by at most 0.12 mV, except seed 9, whose
+pre-trim offset (-2.57 mV) lies near a code midpoint and which now ends on code 17 at -0.63 mV (18 and +0.63 mV
+before). The model's pre-trim offsets lie within -0.32 to +0.35 mV of the offset bench's seed by seed (mean
++0.02, sigma 0.15 mV), and the two find the same trim code on all 20 seeds. The model's SNDR over the seeds is
+61.81 to 61.95 dB. The fixtures' time points lie 91 to 93% inside the races (START high, ready low) in the offset
+runs and 71 to 73% in the converter runs.
 
 ### Mismatch at the extreme corners
 
@@ -320,11 +364,12 @@ compared by ratio: the offset bench bisects only the band's lower edge and brack
 0.097 mV, and it found no band wider than that at any corner. The comparator's curve bounds it further: with the
 plates floating the bare core decided +-20 uV within 300 ns at tt and within 1.0 us at ss_cold, against the
 880 to 920 ns that a cycle leaves after START, so the band reaches about 20 uV either side of the trip point at
-ss_cold and less at tt, as the model has it. The trim unit agrees at tt and differs by about 10% at ss_cold and
-ff_hot, in opposite directions. The model reads it from the CDAC run's trim steps with the comparator held in
-reset, and the offset bench from the top plates 20 ns before and 30 ns after the edge of the first trim trial,
-when the ring's start also moves the plates. The cause has not been traced yet. The offset bench's pre-trim
-offsets at tt, where both units agree, are the ones compared above.
+ss_cold and less at tt, as the model has it. In this run the trim unit agreed at tt and differed by about 10% at
+ss_cold and ff_hot, in opposite directions. The cause was the offset bench's load, one MIM square sized to the
+half at tt, whose capacitance did not follow the cap corners as the half's 1024 units do. With loads of 1024 kit
+units (clean-clone run of commit 0b6694b, section "Loads of 1024 units") the two units agree within 0.2% at all
+three corners: 0.6447 / 0.6440 mV at tt, 0.6852 / 0.6844 mV at ss_cold and 0.6013 / 0.6005 mV at ff_hot (offset
+bench / model).
 
 ## Drawn core
 
@@ -394,16 +439,16 @@ a row each with its reason.
 (user plus system), summed from the `cpu_seconds` figure that every bench run prints. Two clean-clone runs on 8
 cores, with an empty HOME and nothing else running, gave:
 
-| configuration | bench | runs | CPU minutes, commit 9b79a83 | CPU minutes, commit b598eed |
-|---|---|---|---|---|
-| descant | adc | 3 | 150.1 | 212.1 |
-| descant | offset | 23 | 219.9 | 256.0 |
-| descant | model | 23 | 39.7 | 46.9 |
-| descant | epc_delay | 3 | 2.1 | 2.4 |
-| descant | epc_energy | 3 | 3.2 | 3.9 |
-| descant | bp_settle | 3 | 0.0 | 0.0 |
-| epc | epc_delay | 3 | 2.2 | 2.5 |
-| all | | 61 | 417.2 | 523.8 |
+| configuration | bench | runs | CPU minutes, commit 9b79a83 | CPU minutes, commit b598eed | CPU minutes, commit 0b6694b |
+|---|---|---|---|---|---|
+| descant | adc | 3 | 150.1 | 212.1 | 185.1 in tt and ff_hot; ss_cold stopped at its 110-minute limit |
+| descant | offset | 23 | 219.9 | 256.0 | 308.4 |
+| descant | model | 23 | 39.7 | 46.9 | 63.9 |
+| descant | epc_delay | 3 | 2.1 | 2.4 | 3.1 |
+| descant | epc_energy | 3 | 3.2 | 3.9 | 5.3 |
+| descant | bp_settle | 3 | 0.0 | 0.0 | 0.0 |
+| epc | epc_delay | 3 | 2.2 | 2.5 | not reached |
+| all | | 61 | 417.2 | 523.8 | 565.8 in the runs that printed, and the stopped ss_cold converter run |
 
 The whole of `.ci/run` took 61 minutes and 421 CPU-minutes for commit 9b79a83 and 90 minutes and 528 CPU-minutes
 for commit b598eed. Between the two only the model's offset search changed, so the converter and offset decks
@@ -413,10 +458,18 @@ second run, and a quiet run's cost here can move by that much. A converter run t
 5219 CPU-seconds in the two runs, and a model run 77 to 168 and 89 to 339. The ss_cold converter run, 87 minutes
 of wall time in the second run, sets the wall time of CI.
 
-CI misses both the 30 minutes of wall time and the 160 CPU-minutes that it is held to with the model, so
+The clean-clone run of commit 0b6694b (CDAC-half loads of 1024 kit units, and the converter's race figures),
+again with an empty HOME and nothing else on the machine, failed: its ss_cold converter run passed the bench's
+110-minute limit, and CI stopped after `descant.toml` at 112 minutes of wall time (6730 s) and 572 CPU-minutes as
+`time` counts them, which leaves out the stopped run. Every bench ran slower than in the earlier runs, by 1.4 to
+1.9 times, the converter runs too (tt 5953 and ff_hot 5154 CPU-seconds, against 3114 and 2746 in the clean-clone
+run of commit 834315f), although nothing in the converter's deck or circuit changed; the comparator decks,
+whose cost the loads could change, took 1.6 times as long as well. No cause on the machine was found.
+
+CI misses both the 30 minutes of wall time and the 140 CPU-minutes that it is held to with the model, so
 `ci_time` stands open in `signoff/pending`. A 2-core machine would need three and a half to four and a half hours,
-past CI's two. The charge floor of 1e-17, which resolves the comparator's races (section "Simulator
-tolerance"), costs most of this: a resolved race near balance takes steps of about 5 ps, and the same run at the
+past CI's two, and at the speed of the run of commit 0b6694b the ss_cold converter run alone passes its limit. The
+charge floor of 1e-17, which resolves the comparator's races (section "Simulator tolerance"), costs most of this: a resolved race near balance takes steps of about 5 ps, and the same run at the
 default floor took 96 CPU-minutes and 14 minutes (commit 71be7c3, measured the same way). The model adds about a
 tenth. The design-failure note on CI time gives the profile and what is left to try.
 

@@ -226,7 +226,9 @@ passed the bench's 110-minute limit, and CI stopped after ``descant.toml`` at 11
 CPU-minutes by ``time``, which leaves out the stopped run (565.8 CPU-minutes in the runs that printed: offset
 308.4, converter at tt and ff_hot 185.1, model 63.9, comparator decks 8.4). Every bench took 1.4 to 1.9 times its
 CPU of the clean-clone run of commit 834315f, the converter runs too (tt 5953 against 3114, ff_hot 5154 against
-2746 CPU-seconds), whose deck and circuit did not change, so the run's speed, not the loads, moved the cost. The
+2746 CPU-seconds), whose deck and circuit did not change, so most of the increase was the run's speed. The
+loads add part of it in the benches that have them: 1.22 to 1.33 times the CPU of the old square in the offset
+bench at tt (note on the comparator loads). The
 ss_cold converter run, one ngspice process of about 108 minutes on this day, is the critical path of CI's wall
 time: the other runs had ended by about 80 minutes. Not yet tried: splitting the converter bench into parallel
 runs, each calibrating and converting part of the six inputs, which would take that run off the critical path
@@ -336,6 +338,14 @@ and ``mf`` divides the kit's mismatch draw by the square root of 1024, as for 10
 single draw shared by 1024 copies would keep the relative spread of one unit). An AC scratch run at tt (one
 ngspice deck with the kit's tt library) gave 7.4365 pF for the ``m=1024`` instance, equal to 1024 single units,
 against 7.3969 pF for the old square.
+
+The new loads cost CPU. The offset bench at tt (nominal devices and seeds 1 and 2, three runs side by side and
+nothing else on the machine) took 786, 826 and 793 CPU-seconds on commit a84cb05 against 613, 677 and 598 on
+commit 834315f, run the same way right after it: 1.22 to 1.33 times as much, with the same trim codes and
+offsets within 0.1 uV. The cause has not been traced. The ``m=1024`` instance keeps the kit's series resistors
+of one unit divided by 1024 (a few tens of micro-ohms in series with 7.4 pF), which may make the top-plate
+nodes harder for the solver than the square's resistors did; a strip of the same area and perimeter would
+instead put about 190 ohm of plate resistance in series, which the real array of parallel units does not have.
 
 Pre-trim offsets that lean negative
 -----------------------------------

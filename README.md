@@ -464,7 +464,10 @@ again with an empty HOME and nothing else on the machine, failed: its ss_cold co
 `time` counts them, which leaves out the stopped run. Every bench ran slower than in the earlier runs, by 1.4 to
 1.9 times, the converter runs too (tt 5953 and ff_hot 5154 CPU-seconds, against 3114 and 2746 in the clean-clone
 run of commit 834315f), although nothing in the converter's deck or circuit changed; the comparator decks,
-whose cost the loads could change, took 1.6 times as long as well. No cause on the machine was found.
+whose cost the loads could change, took 1.6 times as long as well. No cause on the machine was found. The loads
+do add cost: the offset bench at tt (nominal devices and seeds 1 and 2, three runs side by side, nothing else
+running) took 786 to 826 CPU-seconds a run on commit a84cb05 against 598 to 677 on commit 834315f right after
+it, with the same codes (design-failure note on the comparator loads).
 
 CI misses both the 30 minutes of wall time and the 140 CPU-minutes that it is held to with the model, so
 `ci_time` stands open in `signoff/pending`. A 2-core machine would need three and a half to four and a half hours,

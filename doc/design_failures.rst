@@ -307,7 +307,7 @@ the reference, reltol 1e-4 with the floor of 1e-17. What it showed:
 - Cost, CPU seconds summed over the 40 cases: 1836 at 300 ps, 4838 at 100 ps and 3683 at the floor of 1e-17
   (9778 at the reference). At tt the 100 ps gate cost 0.86 of the floor, but at ss_cold 1.6 to 1.7 times, since
   its steps follow the sine's fixed period while the floor's follow the ring, whose laps are slower at ss_cold.
-- In the fixtures the races hold nearly all of the work. The offset bench with the 100 ps gate (scratch runs at
+- In the fixtures the races hold nearly all of the work. The offset bench with the 100 ps gate (scratch runs of commit b49f133, extracted core, at
   tt, seeds 1 to 3) took 96% of its time points inside the race (202,612 of 210,379 for seed 1), and 401 to 666
   CPU-seconds a run (eight simulations on the machine), within the 405 to 709 that the floor took in the
   clean-clone run of commit 834315f. So a setting that
@@ -339,7 +339,8 @@ single draw shared by 1024 copies would keep the relative spread of one unit). A
 ngspice deck with the kit's tt library) gave 7.4365 pF for the ``m=1024`` instance, equal to 1024 single units,
 against 7.3969 pF for the old square.
 
-The new loads cost CPU. The offset bench at tt (nominal devices and seeds 1 and 2, three runs side by side and
+The new loads cost CPU. The offset bench at tt on the extracted core (nominal devices and seeds 1 and 2, three
+runs side by side and
 nothing else on the machine) took 786, 826 and 793 CPU-seconds on commit a84cb05 against 613, 677 and 598 on
 commit 834315f, run the same way right after it: 1.22 to 1.33 times as much, with the same trim codes and
 offsets within 0.1 uV. The cause has not been traced. The ``m=1024`` instance keeps the kit's series resistors

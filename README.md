@@ -137,11 +137,11 @@ of commit 0b6694b, which made this change, did not finish: its ss_cold converter
 |---|---|---|---|
 | offset after calibration, nominal devices | -0.63 mV (code 15) | +0.83 mV (code 16) | -0.54 mV (code 15) |
 | pre-trim offset, nominal devices | +0.01 mV | +0.14 mV | +0.07 mV |
-| trim unit at the input, offset bench / model's CDAC run | 0.6447 / 0.6440 mV | 0.6852 / 0.6844 mV | 0.6013 / 0.6005 mV |
+| trim unit at the input, offset bench (extracted core) / model's CDAC run (schematic CDAC, comparator in reset) | 0.6447 / 0.6440 mV | 0.6852 / 0.6844 mV | 0.6013 / 0.6005 mV |
 | top plates' share of a bottom-plate step (offset bench) | 0.960 | 0.966 | 0.953 |
 | decision time at +1 / -1 mV | 74.7 / 71.6 ns | 97.3 / 97.2 ns | 54.5 / 51.6 ns |
 | energy ratio, + / - sign | 10.43 / 9.78 | 12.78 / 12.79 | 7.90 / 7.19, stretch missed |
-| model SNDR, nominal devices | 61.948 dB | 61.849 dB | 61.948 dB |
+| model SNDR, nominal devices (model, parameters from block runs on the extracted core) | 61.948 dB | 61.849 dB | 61.948 dB |
 | converter: errors on the six inputs, codes | all 0; 2 199 511 685 864 1020 | run not finished | all 0; 2 199 511 685 864 1020 |
 | converter: cycles to cal_done, trim code, power at 40 kS/s | 9, 15, 5.99 uW | run not finished | 9, 15, 7.00 uW |
 | converter: longest race from START to ready, per input | 59, 123, 64, 87, 61, 101 ns | run not finished | 43, 77, 49, 84, 48, 55 ns |
@@ -465,7 +465,7 @@ again with an empty HOME and nothing else on the machine, failed: its ss_cold co
 1.9 times, the converter runs too (tt 5953 and ff_hot 5154 CPU-seconds, against 3114 and 2746 in the clean-clone
 run of commit 834315f), although nothing in the converter's deck or circuit changed; the comparator decks,
 whose cost the loads could change, took 1.6 times as long as well. No cause on the machine was found. The loads
-do add cost: the offset bench at tt (nominal devices and seeds 1 and 2, three runs side by side, nothing else
+do add cost: the offset bench at tt on the extracted core (nominal devices and seeds 1 and 2, three runs side by side, nothing else
 running) took 786 to 826 CPU-seconds a run on commit a84cb05 against 598 to 677 on commit 834315f right after
 it, with the same codes (design-failure note on the comparator loads).
 

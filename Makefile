@@ -86,11 +86,12 @@ mismatch-corners: build
 
 # each block's shortest bench at the crossings of the supply, temperature and process ranges, and the
 # comparator's decision time and energy against input at the three corners, recorded under runs/.
-# The five converter runs, the longest, start together, and the short comparator runs share the other cores.
+# Each converter run is two ngspice runs and the model's block runs side by side, so three of them take about
+# seven cores at once; the short comparator runs share the rest.
 crossings: build
-	sweeps/record.sh crossings sweeps/crossings.toml epc_delay epc_energy offset adc --corner $(CROSSINGS) --samples 0 -j 5 & \
+	sweeps/record.sh crossings sweeps/crossings.toml epc_delay epc_energy offset adc --corner $(CROSSINGS) --samples 0 -j 3 & \
 	sweeps/record.sh epc_curve sweeps/crossings.toml epc_curve --corner tt,ss_cold,ff_hot --at release=$(PLATES) \
-	  --at vdiff=$(CURVE_INPUTS) -j 3; \
+	  --at vdiff=$(CURVE_INPUTS) -j 1; \
 	wait
 	python3 sweeps/curve_table.py build/sweeps/epc_curve --corners tt,ss_cold,ff_hot --at release=$(PLATES) \
 	  --at vdiff=$(CURVE_INPUTS) > runs/epc_curve/curve.csv

@@ -1,7 +1,8 @@
-"""Whole converter at one corner: calibration at reset release, then six DC conversions at 40 kS/s."""
+"""Whole converter at one corner: calibration at reset release, then six DC conversions at 40 kS/s, in two runs."""
 
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -33,6 +34,14 @@ READY_FILE = "ready.txt"
 # corner and may time out. Either code is right there, an error of 0 or -1 LSB.
 INPUTS_LSB = (-509.25, -311.75, -0.25, 173.52, 352.75, 509.25)
 
+# The six conversions run as two ngspice runs side by side, each calibrating and then converting three inputs,
+# so that no single run holds all six (a run at ss_cold took over 100 minutes). Both runs hold the first input
+# through calibration, so their calibrations are the same simulation and must end on the same trim code; the
+# second run's first input comes in mid-cycle after the edge that ends calibration. The power counts the
+# calibration and the idle cycle once, from the first run, and every conversion from the run that made it.
+PARTS = ((0, 1, 2), (3, 4, 5))
+LATE_INPUT_EDGE = FIRST_START_EDGE - 1 - 0.25
+
 
 def ideal_code(vd):
     """data = 511 + round(vd / LSB), clipped to the 10-bit range."""
@@ -43,19 +52,30 @@ def edge(index):
     return FIRST_EDGE + index * PERIOD
 
 
-def schedule(inputs_lsb=INPUTS_LSB):
-    """Back-to-back conversions after calibration; the idle cycles of 40 kS/s are added from the idle energy."""
+def schedule(inputs_lsb=INPUTS_LSB, first=True):
+    """Back-to-back conversions after calibration; the idle cycles of 40 kS/s are added from the idle energy.
+
+    The first run's window holds calibration, the idle cycle and its conversions; a later run's only its
+    conversions, from the same point of the cycle, so that the windows of all runs add up to one run's.
+    """
     starts = [FIRST_START_EDGE + k * CONVERSION_CYCLES for k in range(len(inputs_lsb))]
     end = starts[-1] + CONVERSION_CYCLES
+    begin = RESET_RELEASE if first else edge(FIRST_START_EDGE) + 0.3 * PERIOD
     return {
         "starts": starts,
         "inputs": [n * LSB for n in inputs_lsb],
+        "calibration_input": INPUTS_LSB[0] * LSB,
         "reads": [edge(s + CONVERSION_CYCLES) + 0.5 * PERIOD for s in starts],
         "idle": (edge(IDLE_EDGE) + 0.3 * PERIOD, edge(IDLE_EDGE + 1) + 0.3 * PERIOD),
-        "run": (RESET_RELEASE, edge(end) + 0.3 * PERIOD),
+        "run": (begin, edge(end) + 0.3 * PERIOD),
         "missing_idle_cycles": len(starts) * (SAMPLE_CYCLES - CONVERSION_CYCLES),
         "stop": edge(end) + 0.6 * PERIOD,
     }
+
+
+def part_schedules():
+    """One schedule a run: its inputs, in the order of INPUTS_LSB."""
+    return [schedule([INPUTS_LSB[k] for k in part], first=index == 0) for index, part in enumerate(PARTS)]
 
 
 def source(points):
@@ -63,10 +83,17 @@ def source(points):
 
 
 def stimulus(plan, vcm):
-    """Each input is applied during the conversion before its own; start is held over the six start edges."""
-    vinp, vinm = [(0, f"{vcm + plan['inputs'][0] / 2:.9g}")], [(0, f"{vcm - plan['inputs'][0] / 2:.9g}")]
-    for first, vd in zip(plan["starts"][1:], plan["inputs"][1:]):
-        t = edge(first) - 2 * PERIOD
+    """Each input is applied during the conversion before its own; start is held over the run's start edges.
+
+    Calibration sees the first input of INPUTS_LSB in every run. A run that converts another input first
+    applies it a quarter cycle before the idle cycle's edge, after the edge that ends calibration.
+    """
+    held = plan.get("calibration_input", plan["inputs"][0])
+    vinp, vinm = [(0, f"{vcm + held / 2:.9g}")], [(0, f"{vcm - held / 2:.9g}")]
+    changes = [(edge(first) - 2 * PERIOD, vd) for first, vd in zip(plan["starts"][1:], plan["inputs"][1:])]
+    if plan["inputs"][0] != held:
+        changes.insert(0, (edge(LATE_INPUT_EDGE), plan["inputs"][0]))
+    for t, vd in changes:
         vinp += [(t, vinp[-1][1]), (t + 2e-9, f"{vcm + vd / 2:.9g}")]
         vinm += [(t, vinm[-1][1]), (t + 2e-9, f"{vcm - vd / 2:.9g}")]
     rise = edge(plan["starts"][0]) - 0.3 * PERIOD
@@ -152,26 +179,45 @@ def power_uw(run, idle, missing_idle_cycles, volts):
     return energy / seconds * 1e6
 
 
-def figures(output, vdd, vrefp, vcm):
-    calibration = spice_run.records(output, "calibration")
-    charge = spice_run.records(output, "charge")
-    conversions = spice_run.records(output, "conversion")
-    if len(calibration) != 1 or len(charge) != 2 or len(conversions) != len(INPUTS_LSB):
-        raise spice_run.SimulationError(
-            f"expected 1 calibration, 2 charge and {len(INPUTS_LSB)} conversion records, "
-            f"got {len(calibration)}, {len(charge)}, {len(conversions)}")
-    calibration = calibration[0]
-    run, idle = sorted(charge, key=lambda entry: entry["window"])
-    result = {"cal_cycles": cal_cycles(calibration["t_reset"], calibration["t_cal"]),
-              "cal_trim_code": code_of(calibration, vdd, "code", 5),
-              "cal_fail": int(calibration["fail"] > vdd / 2)}
+def figures(outputs, vdd, vrefp, vcm):
+    """Figures of the runs of PARTS, one log each, in the order of PARTS."""
+    if len(outputs) != len(PARTS):
+        raise spice_run.SimulationError(f"expected {len(PARTS)} run logs, got {len(outputs)}")
+    calibrations, runs, idle, conversions = [], [], None, [None] * len(INPUTS_LSB)
+    for index, (part, output) in enumerate(zip(PARTS, outputs)):
+        calibration = spice_run.records(output, "calibration")
+        charge = spice_run.records(output, "charge")
+        converted = spice_run.records(output, "conversion")
+        if len(calibration) != 1 or len(charge) != 2 or len(converted) != len(part):
+            raise spice_run.SimulationError(
+                f"run {index}: expected 1 calibration, 2 charge and {len(part)} conversion records, "
+                f"got {len(calibration)}, {len(charge)}, {len(converted)}")
+        calibrations.append(calibration[0])
+        run, idle_entry = sorted(charge, key=lambda entry: entry["window"])
+        runs.append(run)
+        if index == 0:
+            idle = idle_entry
+        for entry in converted:
+            conversions[part[int(entry["index"])]] = entry
+    first = calibrations[0]
+    for index, other in enumerate(calibrations[1:], start=1):
+        if (code_of(other, vdd, "code", 5) != code_of(first, vdd, "code", 5)
+                or (other["fail"] > vdd / 2) != (first["fail"] > vdd / 2) or abs(other["t_cal"] - first["t_cal"]) > 1e-9):
+            raise spice_run.SimulationError(
+                f"run {index} calibrated differently from run 0 (trim code {code_of(other, vdd, 'code', 5)} against "
+                f"{code_of(first, vdd, 'code', 5)}, end {other['t_cal']:.9g} against {first['t_cal']:.9g} s)")
+    run = {key: sum(entry[key] for entry in runs) for key in runs[0] if key != "window"}
+    result = {"cal_cycles": cal_cycles(first["t_reset"], first["t_cal"]),
+              "cal_trim_code": code_of(first, vdd, "code", 5),
+              "cal_fail": int(first["fail"] > vdd / 2)}
     volts = {"q_vdd": vdd, "q_vrefp": vrefp, "q_vrefn": 0.0, "q_vcm": vcm}
-    result["power_uw"] = power_uw(run, idle, schedule()["missing_idle_cycles"], volts)
+    missing = len(INPUTS_LSB) * (SAMPLE_CYCLES - CONVERSION_CYCLES)
+    result["power_uw"] = power_uw(run, idle, missing, volts)
     result["power_back_to_back_uw"] = power_uw(run, idle, 0, volts)
     errors, codes = [], []
     for entry in conversions:
         if entry["done"] < vdd / 2:
-            raise spice_run.SimulationError(f"conversion {int(entry['index'])} has no done at its read time")
+            raise spice_run.SimulationError(f"conversion of {entry['vd']:.6g} V has no done at its read time")
         code = code_of(entry, vdd, "b", 10)
         codes.append(code)
         errors.append(code - ideal_code(entry["vd"]))
@@ -196,26 +242,46 @@ def model_errors(model_codes, codes):
     return [int(model) - int(transistors) for model, transistors in zip(model_codes, codes)]
 
 
+def run_part(index, text, folder):
+    return spice_run.run(text, folder / f"part{index}", "adc")
+
+
 def main():
     header, netlist, folder = spice_run.signoff_files()
     vdd = float(spice_run.environ("SIGNOFF_VDD"))
     vrefp = float(spice_run.environ("SIGNOFF_VREFP"))
     vcm = float(spice_run.environ("SIGNOFF_VCM"))
-    plan = schedule()
-    body = (Path(__file__).with_name("adc_fixture.sp").read_text() + spice_run.step_control(FIRST_EDGE, PERIOD)
-            + stimulus(plan, vcm) + control(plan, vdd))
-    text = spice_run.deck("adc whole converter", header, netlist,
-                          ["cells/sar_engine_io.spice", "cells/descant_adc.spice"], body, {})
-    output = spice_run.run(text, folder, "adc")
-    result = figures(output, vdd, vrefp, vcm)
-    start_rises = spice_run.rises(folder / START_FILE, vdd / 2)
-    earliest, latest = spice_run.check_starts(start_rises, FIRST_EDGE, PERIOD)
-    windows = [(edge(first), edge(first + CONVERSION_CYCLES)) for first in plan["starts"]]
-    found = races(start_rises, spice_run.rises(folder / START_FILE, vdd / 2, falling=True),
-                  spice_run.rises(folder / READY_FILE, vdd / 2), windows)
-    points = spice_run.records(output, "points")
-    if len(points) != 1:
-        raise spice_run.SimulationError(f"expected 1 points record, got {len(points)}")
+    plans = part_schedules()
+    texts = [spice_run.deck("adc whole converter", header, netlist,
+                            ["cells/sar_engine_io.spice", "cells/descant_adc.spice"],
+                            Path(__file__).with_name("adc_fixture.sp").read_text()
+                            + spice_run.step_control(FIRST_EDGE, PERIOD) + stimulus(plan, vcm) + control(plan, vdd), {})
+             for plan in plans]
+    # the model on the same inputs, with its own block runs at this corner and sample, beside the two runs
+    values = {"vdd": vdd, "vrefp": vrefp, "vcm": vcm, "temp": float(spice_run.environ("SIGNOFF_TEMP"))}
+    with ThreadPoolExecutor(max_workers=len(plans) + 1) as pool:
+        model = pool.submit(model_conversions, folder / "model", values)
+        outputs = list(pool.map(run_part, range(len(plans)), texts, [folder] * len(plans)))
+        model_code, codes = model.result()
+    result = figures(outputs, vdd, vrefp, vcm)
+    found, earliest, latest, race_total, points_total = [None] * len(INPUTS_LSB), [], [], 0, 0
+    for index, (part, plan, output) in enumerate(zip(PARTS, plans, outputs)):
+        part_folder = folder / f"part{index}"
+        start_rises = spice_run.rises(part_folder / START_FILE, vdd / 2)
+        first, last = spice_run.check_starts(start_rises, FIRST_EDGE, PERIOD)
+        earliest.append(first)
+        latest.append(last)
+        windows = [(edge(start), edge(start + CONVERSION_CYCLES)) for start in plan["starts"]]
+        part_races = races(start_rises, spice_run.rises(part_folder / START_FILE, vdd / 2, falling=True),
+                           spice_run.rises(part_folder / READY_FILE, vdd / 2), windows)
+        for k, entry in zip(part, part_races):
+            found[k] = entry
+        points = spice_run.records(output, "points")
+        if len(points) != 1:
+            raise spice_run.SimulationError(f"run {index}: expected 1 points record, got {len(points)}")
+        race_total += points[0]["race"]
+        points_total += points[0]["all"]
+    earliest, latest = min(earliest), max(latest)
     for error in result["dc_error_lsb"]:
         spice_run.figure("dc_error_lsb", error)
     for name in ("cal_cycles", "cal_trim_code", "cal_fail", "power_uw", "power_back_to_back_uw"):
@@ -229,13 +295,11 @@ def main():
         spice_run.figure("race_longest_ns", longest * 1e9)
         spice_run.figure("timeouts", timeouts)
         spice_run.figure("decisions", count)
-    spice_run.figure("race_points", points[0]["race"])
-    spice_run.figure("time_points", points[0]["all"])
+    # time points of both runs together, and those inside the race
+    spice_run.figure("race_points", race_total)
+    spice_run.figure("time_points", points_total)
     print("codes: " + " ".join(str(code) for code in result["codes"]))
 
-    # the model on the same inputs, with its own block runs at this corner and sample
-    values = {"vdd": vdd, "vrefp": vrefp, "vcm": vcm, "temp": float(spice_run.environ("SIGNOFF_TEMP"))}
-    model_code, codes = model_conversions(folder / "model", values)
     for error in model_errors(codes, result["codes"]):
         spice_run.figure("model_error_lsb", error)
     spice_run.figure("model_trim_code", model_code)

@@ -25,10 +25,11 @@ vsmp smp_src 0 pwl(0 {vdd} {release} {vdd} {release+2n} 0)
 rsmp smp_src smp_top 50
 xswp inp inp_sw smp_top vrefp 0 top_switch
 xswm inm inm_sw smp_top vrefp 0 top_switch
-* A CDAC half's 1024 units of 1.75 um: the kit's MIM with m for the capacitance at every cap corner (area and
-* perimeter both scale) and mf for the mismatch of 1024 units
-xcp inp 0 sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 m=1024 mf=1024
-xcm inm 0 sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 m=1024 mf=1024
+* A CDAC half's 1024 units of 1.75 um: the kit's MIM with m=1024 for the capacitance at every cap corner (the
+* model's edge offset on each side of a unit follows the corner, as in the half) and mult=1024 for the
+* mismatch of 1024 units (the model divides its draw by the square root of area times mult)
+xcp inp 0 sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 m=1024 mult=1024
+xcm inm 0 sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 m=1024 mult=1024
 
 * clock and cmp
 vclk clk_src 0 pulse(0 {vdd} 100n 2n 2n 1998n 4000n)

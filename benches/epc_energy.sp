@@ -10,10 +10,11 @@ vinp inp_src 0 pwl(0 {vcm+0.25m} 4101n {vcm+0.25m} 4102n {vcm-0.25m} 8101n {vcm-
 vinm inm_src 0 pwl(0 {vcm-0.25m} 4101n {vcm-0.25m} 4102n {vcm+0.25m} 8101n {vcm+0.25m} 8102n {vcm-10m} 12101n {vcm-10m} 12102n {vcm+10m})
 rinp inp_src inp 1k
 rinm inm_src inm 1k
-* A CDAC half's 1024 units of 1.75 um: the kit's MIM with m for the capacitance at every cap corner (area and
-* perimeter both scale) and mf for the mismatch of 1024 units
-xcp inp 0 sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 m=1024 mf=1024
-xcm inm 0 sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 m=1024 mf=1024
+* A CDAC half's 1024 units of 1.75 um: the kit's MIM with m=1024 for the capacitance at every cap corner (the
+* model's edge offset on each side of a unit follows the corner, as in the half) and mult=1024 for the
+* mismatch of 1024 units (the model divides its draw by the square root of area times mult)
+xcp inp 0 sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 m=1024 mult=1024
+xcm inm 0 sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 m=1024 mult=1024
 
 * clock and cmp
 vclk clk_src 0 pulse(0 {vdd} 100n 2n 2n 1998n 4000n)

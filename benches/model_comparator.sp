@@ -18,11 +18,12 @@ Vbn bn_src 0 dc {vcm}
 Rbn bn_src bn 10
 
 * top plates as in the offset fixture, with the top switches and trim arrays of the converter
-* The 1024 units of a CDAC half (1.75 um): the kit's MIM with m for the capacitance at every cap corner (area
-* and perimeter both scale, as in the half) and mf for the mismatch of 1024 units, with the half's top routing
-* and bottom-plate parasitics (cdac_half estimates)
-xload_p top_p bp sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 m=1024 mf=1024
-xload_n top_n bn sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 m=1024 mf=1024
+* The 1024 units of a CDAC half (1.75 um): the kit's MIM with m=1024 for the capacitance at every cap corner
+* (the model's edge offset on each side of a unit follows the corner, as in the half) and mult=1024 for the
+* mismatch of 1024 units (the model divides its draw by the square root of area times mult), with the half's
+* top routing and bottom-plate parasitics (cdac_half estimates)
+xload_p top_p bp sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 m=1024 mult=1024
+xload_n top_n bn sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 m=1024 mult=1024
 Ctop_p top_p 0 80f
 Ctop_n top_n 0 80f
 Cbot_p bp 0 520f

@@ -26,11 +26,12 @@ Xengine clk rst_n start ready comp smp_i smp_top_i cmp_i d9_i d8_i d7_i d6_i d5_
 Xdrivers smp_i smp_top_i cmp_i tp4_i tp3_i tp2_i tp1_i tp0_i tn4_i tn3_i tn2_i tn1_i tn0_i smp smp_top cmp tp4 tp3 tp2 tp1 tp0 tn4 tn3 tn2 tn1 tn0 vdd 0 drivers
 
 * top plates: load caps, top switches, trim arrays
-* The 1024 units of a CDAC half (1.75 um): the kit's MIM with m for the capacitance at every cap corner (area
-* and perimeter both scale, as in the half) and mf for the mismatch of 1024 units, with the half's top routing
-* and bottom-plate parasitics (cdac_half estimates)
-xload_p top_p bp sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 m=1024 mf=1024
-xload_n top_n bn sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 m=1024 mf=1024
+* The 1024 units of a CDAC half (1.75 um): the kit's MIM with m=1024 for the capacitance at every cap corner
+* (the model's edge offset on each side of a unit follows the corner, as in the half) and mult=1024 for the
+* mismatch of 1024 units (the model divides its draw by the square root of area times mult), with the half's
+* top routing and bottom-plate parasitics (cdac_half estimates)
+xload_p top_p bp sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 m=1024 mult=1024
+xload_n top_n bn sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 m=1024 mult=1024
 Ctop_p top_p 0 80f
 Ctop_n top_n 0 80f
 Cbot_p bp 0 520f

@@ -76,7 +76,7 @@ CI time over its aim
 --------------------
 
 The whole ``signoff run`` is the CI check, and CI aims at 30 minutes on 8 cores, within 120 CPU-minutes with
-the schematic core and 140 with the drawn core. Five attempts have been made on it so far.
+the schematic core and 140 with the drawn core. Seven attempts have been made on it so far.
 
 1. Commits 6400a9b and f7cb77e started the offset search from a 1.6 mV bracket and gave the offset fixture
    device bypass. The clean-clone run of the commit before them (0f30c04) had taken 37 to 42 minutes for each
@@ -234,6 +234,26 @@ time: the other runs had ended by about 80 minutes. Not yet tried: splitting the
 runs, each calibrating and converting part of the six inputs, which would take that run off the critical path
 at the cost of repeating the calibration, and would not lower the CPU-minutes.
 
+The seventh attempt takes that step, for CI's wall time only. The adc bench runs its six conversions as two
+ngspice runs side by side, each calibrating and then converting three inputs, with the model's block runs beside
+them. Both runs hold the first input through calibration, so the calibrations are the same simulation (the bench
+fails if they end on different trim codes or more than 1 ns apart), and the power takes calibration and the idle
+cycle once. A scratch run at ff_hot (``signoff sim``, extracted core, beside the tt run of the same bench and
+nothing else) took 55 minutes of wall time and 6749 CPU-seconds, against 86 minutes and 5154 CPU-seconds for
+the single run in the clean-clone run of commit 0b6694b: 1.31 times the CPU, as the repeated calibration
+predicts. Both runs ended calibration at 10.5027 us on trim code 15, the power was 7.014 against 7.00 uW, and
+the first run's first two conversions raced exactly as in the single run (every decision within 0.1 ns). The
+other conversions moved: the third conversion's first decision took 39.6 against 36.6 ns, once the deck's
+sources differed after 34 us, and the second run's conversions, which follow the idle cycle instead of three
+other conversions, took their last decisions in 64, 36 and 92 ns against 84, 37 and 55 ns. The sixth input
+(0.25 LSB above the middle of code 1020) converted to 1021, an error of +1 LSB where the single run had 0, and
+the model gave 1020. The row allows 2 LSB. Why the second run's races differ was not traced; one likely path is
+the kickback of each race onto the floating top plates, which carries a difference in one decision into the
+residue of the next, and that input sits near enough to its transition at ff_hot for its last bit to follow.
+The tt run of the same scratch pair (63 minutes, 7614 CPU-seconds, against 5953 for the single run of commit
+0b6694b) gave the single run's six codes (2 199 511 685 864 1020), trim code 15 from both calibrations, and
+6.003 against 5.99 uW, and its last decisions moved by up to 5 ns.
+
 False timeouts from the simulator's charge floor
 ------------------------------------------------
 
@@ -323,30 +343,38 @@ Comparator loads that did not follow the CDAC half
 --------------------------------------------------
 
 Every comparator bench, the offset fixture and the model's comparator session stood in for a CDAC half with
-one MIM of about 60.6 um square, sized to the half's capacitance at the typical corner. The kit's cap corners
-scale the MIM's area capacitance by +11.6 and -11.1% (2.231 and 1.778 against 2.00 fF/um2) but its perimeter
-capacitance by +84 and -84% (0.35 and 0.03 against 0.19 fF/um). A 1.75 um unit has 18% of its capacitance in
-its perimeter and the large square 0.6%, so the square was 0.97 of the half at tt, about 0.87 at cap high
-(ss_cold) and 1.13 at cap low (ff_hot). That was the untraced difference of the trim unit between the model's
-CDAC run, which has the real halves, and the offset bench: 0.684 against 0.753 mV at ss_cold and 0.601 against
-0.544 mV at ff_hot, equal at tt (clean-clone run of commit b598eed). The comparator's decision time, kickback,
-trim unit and offset at ss_cold and ff_hot were so measured on a load about 10% light or 16% heavy.
+one MIM of about 60.6 um square, sized to the half's capacitance at the typical corner. The sign-off includes
+the kit's continuous model set, whose MIM is ``ca (w + dw) (l + dw)``: the cap corners move the area capacitance
+``ca`` to 2.23 (high) and 1.78 (low) against 2.00 fF/um2 and the edge offset ``dw`` on each side to 0.245 and
+0.055 against 0.15 um. A 1.75 um unit moves with both, to 1.229 and 0.803 of its tt value, and the large square
+almost only with ``ca``, so the square was equal to the half at tt, 0.91 of it at cap high (ss_cold) and 1.10
+at cap low (ff_hot). That was the untraced difference of the trim unit between the model's CDAC run, which has
+the real halves, and the offset bench: 0.684 against 0.753 mV at ss_cold and 0.601 against 0.544 mV at ff_hot,
+equal at tt (clean-clone run of commit b598eed), ratios of 0.91 and 1.10. The comparator's decision time,
+kickback, trim unit and offset at ss_cold and ff_hot were so measured on a load about 10% light or heavy. (An
+earlier version of this note put the cause in a perimeter term and series resistors; those belong to the kit's
+other MIM model, which the sign-off does not include.)
 
-Fix: each such load is now the kit's MIM subcircuit at the unit's own size, ``w=1.75 l=1.75 m=1024 mf=1024``.
-``m`` repeats the unit's capacitor and resistors 1024 times, so area and perimeter both follow the cap corner,
-and ``mf`` divides the kit's mismatch draw by the square root of 1024, as for 1024 units drawn independently (a
-single draw shared by 1024 copies would keep the relative spread of one unit). An AC scratch run at tt (one
-ngspice deck with the kit's tt library) gave 7.4365 pF for the ``m=1024`` instance, equal to 1024 single units,
-against 7.3969 pF for the old square.
+Fix: each such load is now the kit's MIM subcircuit at the unit's own size with ``m=1024``, which multiplies
+its capacitor, so the load follows the corner exactly as the 1024 units do. Commit 0b6694b gave it ``mf=1024``
+for the mismatch. That is the parameter of the other model; the continuous set names it ``mult`` and divides its
+draw by ``sqrt(area * mult)``, and ngspice passed ``mf`` by without a word. So from 0b6694b on the loads carried
+the mismatch of one unit (about 0.2% of the half, 32 times too much) in every run with mismatch: the 20 tt seeds of
+the offset bench and of the model. Nominal runs have no mismatch and were not touched. The loads now have
+``mult=1024``. Scratch AC runs (tt, mismatch on, seeds 1 to 12, against the nominal value) gave -0.39 to +0.28%
+for the ``mf`` form, -0.005 to +0.010% for the ``mult`` form and -0.13 to +0.50% for a single unit.
+The seeded offsets hardly felt the error: seeds 1 and 2 of the offset bench at tt gave offsets within 0.2 uV of
+those with the old square, whose draw had the right spread (runs below).
 
-The new loads cost CPU. The offset bench at tt on the extracted core (nominal devices and seeds 1 and 2, three
-runs side by side and
-nothing else on the machine) took 786, 826 and 793 CPU-seconds on commit a84cb05 against 613, 677 and 598 on
-commit 834315f, run the same way right after it: 1.22 to 1.33 times as much, with the same trim codes and
-offsets within 0.1 uV. The cause has not been traced. The ``m=1024`` instance keeps the kit's series resistors
-of one unit divided by 1024 (a few tens of micro-ohms in series with 7.4 pF), which may make the top-plate
-nodes harder for the solver than the square's resistors did; a strip of the same area and perimeter would
-instead put about 190 ohm of plate resistance in series, which the real array of parallel units does not have.
+The new loads cost no CPU. The ``epc_curve`` deck at tt and +50 uV, with the plates released 50 ns before
+START, ran with the ``m=1024`` loads, with ``m=1024 mult=1024`` and with the old square, three decks side by side and
+nothing else on the machine: 221,400, 221,400 and 221,201 transient iterations, 52,851, 52,851 and 52,756
+accepted time points, and 165, 169 and 164 CPU-seconds, with decisions at 397.7, 397.7 and 396.3 ns. The
+1.22 to 1.33 times seen earlier in the offset bench (786, 826 and 793 CPU-seconds on commit a84cb05 against 613,
+677 and 598 on commit 834315f, the three runs of each commit side by side, one commit after the other) came with
+the same trial sequences and offsets within 0.2 uV. Their time points were not counted, but with loads that
+cost the same steps in the comparator deck the difference is most likely the machine's speed, which moved
+between the two sets of runs.
 
 Pre-trim offsets that lean negative
 -----------------------------------

@@ -210,14 +210,15 @@ stand in ``signoff/pending`` until they are.
        685 at tt and ff_hot with its longest race 87 and 84 ns and no timeout (ss_cold did not finish there).
    * - T5
      - Every bench that stood in for a CDAC half used one MIM of about 60.6 um square, sized to the half at tt.
-       The kit's cap corners move the MIM's perimeter capacitance by +-84% and its area capacitance by about
-       +-11%, and a 1.75 um unit holds 18% of its capacitance in its perimeter, so the square was about 0.87 of
-       the half at ss_cold and 1.13 at ff_hot. The comparator's decision time, kickback, trim unit and offset
-       at those corners were measured on a load 10% light or 16% heavy, and the trim unit of the offset bench
-       differed from the model's CDAC run by about 10%.
+       The kit's cap corners move the MIM's area capacitance by about +-11% and the edge offset on each side of
+       a plate by about +-60%, which a 1.75 um unit feels and the large square hardly does, so the square was
+       0.91 of the half at ss_cold and 1.10 at ff_hot. The comparator's decision time, kickback, trim unit and
+       offset at those corners were measured on a load 10% light or heavy, and the trim unit of the offset
+       bench differed from the model's CDAC run by about 10%.
      - skews the comparator's figures at ss_cold and ff_hot
-     - Every such load is the kit's MIM at the unit's size with ``m=1024 mf=1024``: area and perimeter follow
-       the cap corner as in the half, and the mismatch draw is that of 1024 units.
+     - Every such load is the kit's MIM at the unit's size with ``m=1024 mult=1024``: the capacitance follows
+       the cap corner as in the half, and the mismatch draw is that of 1024 units (``mf=1024`` of commit
+       0b6694b was not read by the kit's model set, and gave the draw of one unit).
      - ``trim_unit_mv`` of the offset bench against that of the model's CDAC run at tt, ss_cold and ff_hot
        (README, section "Loads of 1024 units"; clean-clone run of commit 0b6694b, where they agree within
        0.2% at all three corners; that run's ss_cold converter run passed its time limit).

@@ -143,14 +143,22 @@ def test_power_sign_and_scale():
     assert adc.power_uw(swapped, idle, 0, volts) == pytest.approx(10.8)
 
 
-def record_text(codes, inputs):
-    lines = ["record calibration t_reset 2.2e-6 t_cal 10.503e-6 fail 0 code4 1.8 code3 0 code2 0 code1 0 code0 1.8",
+def record_text(codes, inputs, first=True, trim="code4 1.8 code3 0 code2 0 code1 0 code0 1.8"):
+    """One run's records: calibration, its two charge windows and its conversions."""
+    lines = [f"record calibration t_reset 2.2e-6 t_cal 10.503e-6 fail 0 {trim}",
              "record charge window 1 seconds 1e-6 q_vdd -1e-12 q_vrefp 0 q_vrefn 0 q_vcm 0",
-             "record charge window 0 seconds 10e-6 q_vdd -50e-12 q_vrefp -10e-12 q_vrefn 0 q_vcm 0"]
+             f"record charge window 0 seconds {6e-6 if first else 4e-6} q_vdd {-30e-12 if first else -20e-12} "
+             f"q_vrefp {-6e-12 if first else -4e-12} q_vrefn 0 q_vcm 0"]
     for k, (code, vd) in enumerate(zip(codes, inputs)):
         bits = " ".join(f"b{b} {1.8 if code >> b & 1 else 0}" for b in range(10))
         lines.append(f"record conversion index {k} vd {vd} done 1.8 {bits}")
     return "\n".join(lines)
+
+
+def part_logs(codes, inputs, **second):
+    return [record_text([codes[k] for k in part], [inputs[k] for k in part], first=index == 0,
+                        **(second if index else {}))
+            for index, part in enumerate(adc.PARTS)]
 
 
 def test_figures_from_records():
@@ -158,20 +166,51 @@ def test_figures_from_records():
     codes = [adc.ideal_code(vd) for vd in inputs]
     codes[2] += 2
     codes[4] -= 1
-    result = adc.figures(record_text(codes, inputs), 1.8, 1.8, 0.9)
+    result = adc.figures(part_logs(codes, inputs), 1.8, 1.8, 0.9)
     assert result["dc_error_lsb"] == [0, 0, 2, 0, -1, 0]
+    assert result["codes"] == codes
     assert result["cal_cycles"] == 9
     assert result["cal_trim_code"] == 17
+    # the two runs' windows add up: 50 pJ from vdd and 10 pJ from vrefp over 10 us
     assert result["power_back_to_back_uw"] == pytest.approx(10.8)
     missing = adc.schedule()["missing_idle_cycles"]
     assert result["power_uw"] == pytest.approx((108 + 1.8 * missing) / (10 + missing))
 
 
+def test_runs_that_calibrate_differently_fail():
+    inputs = [n * adc.LSB for n in adc.INPUTS_LSB]
+    codes = [adc.ideal_code(vd) for vd in inputs]
+    logs = part_logs(codes, inputs, trim="code4 1.8 code3 0 code2 0 code1 0 code0 0")
+    with pytest.raises(spice_run.SimulationError):
+        adc.figures(logs, 1.8, 1.8, 0.9)
+
+
 def test_missing_conversion_fails():
     inputs = [n * adc.LSB for n in adc.INPUTS_LSB]
-    text = record_text([511] * 5, inputs[:5])
+    logs = part_logs([511] * 6, inputs)
+    logs[1] = record_text([511] * 2, inputs[3:5], first=False)
     with pytest.raises(spice_run.SimulationError):
-        adc.figures(text, 1.8, 1.8, 0.9)
+        adc.figures(logs, 1.8, 1.8, 0.9)
+    with pytest.raises(spice_run.SimulationError):
+        adc.figures(logs[:1], 1.8, 1.8, 0.9)
+
+
+def test_parts_cover_every_input_once_and_hold_calibration():
+    assert sorted(k for part in adc.PARTS for k in part) == list(range(len(adc.INPUTS_LSB)))
+    first, second = adc.part_schedules()
+    # windows of both runs add up to the one run's: calibration once, then six conversions
+    whole = adc.schedule()
+    seconds = sum(end - begin for begin, end in (first["run"], second["run"]))
+    assert seconds == pytest.approx(whole["run"][1] - whole["run"][0])
+    assert first["run"][0] == adc.RESET_RELEASE and second["run"][0] > adc.edge(adc.IDLE_EDGE + 1)
+    # both runs hold the first input through calibration; the second changes it after the edge that ends it
+    for plan in (first, second):
+        vinp = adc.stimulus(plan, 0.9).split("\n")[0].split("pwl(")[1].rstrip(")").split()
+        assert float(vinp[1]) == pytest.approx(0.9 + adc.INPUTS_LSB[0] * adc.LSB / 2)
+        assert float(vinp[2]) > adc.edge(10)
+    late = adc.stimulus(second, 0.9).split("\n")[0].split("pwl(")[1].rstrip(")").split()
+    assert float(late[2]) == pytest.approx(adc.edge(10) + 0.75e-6)
+    assert float(late[5]) == pytest.approx(0.9 + adc.INPUTS_LSB[3] * adc.LSB / 2)
 
 
 def test_garbled_record_fails():

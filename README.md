@@ -125,10 +125,13 @@ codes 11 to 19.
 ### Loads of 1024 units
 
 Every bench that stands in for a CDAC half (the comparator decks, the offset fixture and the model's comparator
-session) now loads each top plate with the kit's MIM at the unit's size, `w=1.75 l=1.75 m=1024 mf=1024`, in place
-of one 60.6 um square. Its area and perimeter, and so its capacitance at every cap corner, are those of the
-half's 1024 units, and `mf` gives the mismatch of 1024 units (design-failure note "Comparator loads that did not
-follow the CDAC half"). The square had been 0.87 of the half at ss_cold and 1.13 at ff_hot. The clean-clone run
+session) now loads each top plate with the kit's MIM at the unit's size, `w=1.75 l=1.75 m=1024 mult=1024`, in
+place of one 60.6 um square. `m` repeats the unit's capacitor, so the load follows every cap corner as the
+half's 1024 units do, and `mult` gives the mismatch of 1024 units (design-failure note "Comparator loads that did
+not follow the CDAC half"). The square had been 0.91 of the half at ss_cold and 1.10 at ff_hot. Commit 0b6694b
+wrote `mf=1024`, which the kit's model set that the sign-off includes does not read, so from then until the
+change to `mult` the loads had the mismatch of one unit in the runs with mismatch (the tt seeds of the offset and
+model benches); the table below is from that commit, and its nominal rows did not depend on it. The clean-clone run
 of commit 0b6694b, which made this change, did not finish: its ss_cold converter run passed the bench's
 110-minute limit (section "Test time"), so it has no converter figures at ss_cold, and CI did not reach
 `epc.toml` or the faults. Every other run of `descant.toml` finished, on the extracted core, and gave:
@@ -408,7 +411,11 @@ position late, so that the injector at position 0 gets a plain pfet as its pull-
 
 `make` builds the engine's cosimulation library and the comparator's GDS, and runs the whole converter at typical (tt, 1.8 V, 27 C) with
 its default inputs: a calibration at reset release, then six DC conversions at 40 kS/s. It prints the results
-table of that run.
+table of that run. The adc bench runs the six conversions as two ngspice runs side by side, each calibrating
+and then converting three inputs, with the model's block runs beside them, so one converter run keeps about
+three cores busy. Both runs hold the first input through calibration, so their calibrations are the same
+simulation, and the bench fails if they end on different trim codes or more than 1 ns apart. The power counts
+calibration and the idle cycle once, from the first run, and each conversion from the run that made it.
 
 `make test` runs the unit tests of the measurement code and then `signoff run` on every configuration in
 `signoff/`: `descant.toml`, the converter against the specification, and `epc.toml`, the drawn comparator core
@@ -464,10 +471,12 @@ again with an empty HOME and nothing else on the machine, failed: its ss_cold co
 `time` counts them, which leaves out the stopped run. Every bench ran slower than in the earlier runs, by 1.4 to
 1.9 times, the converter runs too (tt 5953 and ff_hot 5154 CPU-seconds, against 3114 and 2746 in the clean-clone
 run of commit 834315f), although nothing in the converter's deck or circuit changed; the comparator decks,
-whose cost the loads could change, took 1.6 times as long as well. No cause on the machine was found. The loads
-do add cost: the offset bench at tt on the extracted core (nominal devices and seeds 1 and 2, three runs side by side, nothing else
-running) took 786 to 826 CPU-seconds a run on commit a84cb05 against 598 to 677 on commit 834315f right after
-it, with the same codes (design-failure note on the comparator loads).
+whose cost the loads could change, took 1.6 times as long as well. No cause on the machine was found. The offset bench at tt on the extracted core (nominal devices and seeds 1 and
+2, three runs side by side, nothing else running) took 786 to 826 CPU-seconds a run on commit a84cb05 against
+598 to 677 on commit 834315f right after it, with the same trials and codes, but the loads themselves cost no
+more: one comparator deck run with the new loads and with the old square side by side took the same 221,400
+and 221,201 iterations and 165 and 164 CPU-seconds (design-failure note on the comparator loads), so that
+difference too was most likely the machine's speed.
 
 CI misses both the 30 minutes of wall time and the 140 CPU-minutes that it is held to with the model, so
 `ci_time` stands open in `signoff/pending`. A 2-core machine would need three and a half to four and a half hours,

@@ -254,6 +254,20 @@ The tt run of the same scratch pair (63 minutes, 7614 CPU-seconds, against 5953 
 0b6694b) gave the single run's six codes (2 199 511 685 864 1020), trim code 15 from both calibrations, and
 6.003 against 5.99 uW, and its last decisions moved by up to 5 ns.
 
+The clean-clone run of commit 0116a1f, which carries the split and the loads' ``mult``, with an empty HOME and
+nothing else on the machine, was green: 102 minutes of wall time (6137 s) and 696 CPU-minutes by ``time`` for
+the whole ``.ci/run`` (adc 347.5, offset 279.4, model 50.8, comparator decks 8.1 in ``descant.toml`` and 3.5 in
+``epc.toml``). Each converter job kept its two runs and the model busy beside five other jobs, so about eleven
+processes shared the 8 cores until the offset and model runs ended at 88 minutes, and each ngspice process got
+about 0.73 of a core. The converter runs took 56 (ff_hot), 72 (tt) and 98 minutes (ss_cold, against its limit
+of 110) and 5095, 6543 and 9214 CPU-seconds. The split took the ss_cold run under its limit, but the whole run
+is still set by it and by the CPU of the races, and it misses both the 30 minutes and the 140 CPU-minutes.
+A second clean-clone run of the same commit, started right after the first and also alone on the machine, ran
+slower: its ff_hot converter run took 78 minutes and 6720 CPU-seconds for the same codes (56 and 5095 in the
+first), and at 82 minutes its ss_cold converter run stood at about 3530 CPU-seconds a run, against 3640 to 3800
+in the first. It had not ended when this note was written. At that speed the ss_cold run nears its 110-minute
+limit again, so the split alone does not make CI safe on a slow day; the CPU of the races has to come down.
+
 False timeouts from the simulator's charge floor
 ------------------------------------------------
 

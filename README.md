@@ -23,30 +23,28 @@ that runs the conversions.
 
 The comparator core is drawn, and every bench now simulates its Magic extraction (capacitance only) beside the
 schematics of the other blocks. The first table gives each figure as schematic; extracted. The extracted
-figures come from the whole `signoff run` of `.ci/run` on a clean clone of commit bc0babb, run with nothing else
+figures come from the whole `signoff run` of `.ci/run` on a clean clone of commit 0116a1f, run with nothing else
 on the machine, where every comparator deck and both fixtures lower the simulator's charge floor to 1e-17 C
-(section "Simulator tolerance"). The clean-clone runs of commits 9b79a83 and b598eed, which add the model, gave
-the same transistor figures. The schematic ones come from the clean-clone run of commit aa99e35, at the
+(section "Simulator tolerance"), every bench that stands in for a CDAC half loads it with 1024 kit units, and
+the adc bench runs as two runs side by side (sections "Loads of 1024 units" and "Using it"). The schematic ones come from the clean-clone run of commit aa99e35, at the
 default tolerance, whose fixtures limited every step to 1 ns, read the idle cycle one cycle earlier and started
 the offset search two cycles later. The model's figures are in section "Model". The logic bench and the flow
-are not built yet, so their rows stand open in `signoff/pending`. The benches that stand in for a CDAC half have
-since had their loads changed to 1024 kit units; the figures that this moved, from the clean-clone run of commit
-0b6694b, are in section "Loads of 1024 units". That run's ss_cold converter run passed its time limit, so CI
-is not green on that commit (section "Test time").
+are not built yet, so their rows stand open in `signoff/pending`. What the loads and the split moved against
+the earlier clean-clone run of commit bc0babb is in section "Loads of 1024 units".
 
 | figure (specification row) | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| error of six DC inputs after calibration (`function_tt`, `dc_conversion`) | +-2 LSB | all 0; all 0 | 0, 0, -1, 0, 0, 0; 0, 0, -1, -1, 0, 0 | all 0; all 0 |
+| error of six DC inputs after calibration (`function_tt`, `dc_conversion`) | +-2 LSB | all 0; all 0 | 0, 0, -1, 0, 0, 0; 0, 0, -1, -1, 0, 0 | all 0; 0, 0, 0, 0, 0, +1 |
 | clock cycles from reset release to cal_done (`cal_cycles`) | at most 16 | 9; 9 | 9; 9 | 9; 9 |
-| power from supply and references at 40 kS/s (`power`) | at most 30 uW, tt | 5.50; 5.99 uW | 4.17 (reads low); 6.77 uW (not bound) | 5.61; 7.00 uW (not bound) |
-| offset after calibration, nominal devices (`offset_after_cal_corners`) | +-2 mV | 0.54; -0.63 mV | 0.73; 0.93 mV | 0.54; -0.44 mV |
+| power from supply and references at 40 kS/s (`power`) | at most 30 uW, tt | 5.50; 6.00 uW | 4.17 (reads low); 7.33 uW (not bound) | 5.61; 7.01 uW (not bound) |
+| offset after calibration, nominal devices (`offset_after_cal_corners`) | +-2 mV | 0.54; -0.63 mV | 0.73; 0.83 mV | 0.54; -0.54 mV |
 | trim code, nominal devices (`trim_in_range_corners`) | 1 to 30 | 16; 15 | 16; 16 | 16; 15 |
-| pre-trim offset, nominal devices (`pretrim_offset`, the project's own) | +-3 mV | -0.11; +0.01 mV | -0.02; +0.17 mV | -0.01; +0.11 mV |
-| decision time from START to ready at +1 / -1 mV (`decision_time`) | at most 800 ns | 57.2 / 59.5; 74.5 / 71.6 ns | 78.7 / 77.3; 97.3 / 97.2 ns | 42.9 / 42.7; 54.5 / 51.6 ns |
-| comparison energy at 0.5 mV over 20 mV, + / - sign (`energy_ratio`, stretch 8) | at least 4 | 9.39 / 10.70; 10.42 / 9.80 | 11.98 / 13.39; 12.76 / 12.76 | 7.57 / 7.69; 7.89 / 7.18, stretch missed |
+| pre-trim offset, nominal devices (`pretrim_offset`, the project's own) | +-3 mV | -0.11; +0.01 mV | -0.02; +0.14 mV | -0.01; +0.07 mV |
+| decision time from START to ready at +1 / -1 mV (`decision_time`) | at most 800 ns | 57.2 / 59.5; 74.7 / 71.6 ns | 78.7 / 77.3; 97.3 / 97.2 ns | 42.9 / 42.7; 54.5 / 51.6 ns |
+| comparison energy at 0.5 mV over 20 mV, + / - sign (`energy_ratio`, stretch 8) | at least 4 | 9.39 / 10.70; 10.43 / 9.78 | 11.98 / 13.39; 12.78 / 12.79 | 7.57 / 7.69; 7.90 / 7.19, stretch missed |
 | MSB bottom plate settled to a quarter LSB, from vrefp / vrefn (`sample_settling`, the project's own) | at most 1500 ns | 67.8 / 31.8 ns | 381.8 / 210.0 ns | 30.3 / 21.5 ns |
-| model SNDR, 19 kHz full-scale sine, nominal devices (`model_sndr_corners`, stretch 59) | at least 56 dB | 61.948 dB | 61.840 dB | 61.945 dB |
-| model code less transistor code on the six DC inputs (`model_agreement`) | +-1 LSB | all 0 | 0, 0, +1, 0, 0, 0 | all 0 |
+| model SNDR, 19 kHz full-scale sine, nominal devices (`model_sndr_corners`, stretch 59) | at least 56 dB | 61.948 dB | 61.849 dB | 61.948 dB |
+| model code less transistor code on the six DC inputs (`model_agreement`) | +-1 LSB | all 0 | 0, 0, +1, 0, 0, 0 | 0, 0, 0, 0, 0, -1 |
 | comparator input noise, race of a 1 mV decision (estimate from `.noise` of the schematic ring cell, not bound) | | 78 uV rms | 61 uV rms | 100 uV rms |
 
 `sample_settling` has no extracted block in its bench, so it has one figure a corner. The model's rows come from
@@ -55,7 +53,7 @@ too have one figure a corner (section "Model"). The adc bench's fourth
 input lies 0.02 LSB above the transition from code 684 to 685, so either code is right there: it converts to 685
 at tt and ff_hot and to 684 at ss_cold. `signoff/epc.toml` holds the extracted core alone to three rows on the
 epc_delay bench at the same corners: the decision time above, no decision of the wrong sign at +1 and -1 mV
-(none at any corner), and the difference of the two decision times over the shorter within 20% (4.0% at tt,
+(none at any corner), and the difference of the two decision times over the shorter within 20% (4.4% at tt,
 0.1% at ss_cold, 5.5% at ff_hot).
 
 What moved with the drawing and with the charge floor, and why:
@@ -68,16 +66,18 @@ What moved with the drawing and with the charge floor, and why:
   whole width of the array and on to the logic block, and every one of them switches at each edge that passes
   its node. No run has split the energy by net. The energy ratio stays at 7.2 to 7.9 at ff_hot, where the stretch
   of 8 is still missed.
-- The power at tt is 5.99 uW. At the default charge floor the extracted converter read 8.33 uW (clean-clone run
+- The power at tt is 6.00 uW. At the default charge floor the extracted converter read 8.33 uW (clean-clone run
   of commit f8f5bf5), mostly because near-balance trim trials timed out falsely and kept the ring racing for the rest of
   their cycle. With the floor at 1e-17 no trial of the nominal runs timed out, and the power rests on resolved
-  races, the long one on the fourth input included.
+  races, the long one on the fourth input included. At ss_cold the power went from 6.77 uW (commit bc0babb) to
+  7.33 uW (commit 0116a1f), which holds one decision that raced for 903 ns (section "Loads of 1024 units");
+  no run has split that difference by decision, and the row binds the power at tt only.
 - At ss_cold the power reading is no longer low. The adc bench reads its idle cycle once the top plates are back
   on vcm (the design-failure note on the idle cycle).
 - The nominal pre-trim offsets stay within 0.2 mV of zero, since row B is row A turned about the centre of the
   array. Calibration ends on code 15 or 16, and the offset after calibration is the pre-trim offset moved by
-  that code, within about one trim unit of zero. At ss_cold it took code 16, which leaves +0.93 mV where code 15
-  would have left about -0.58 mV; the +-2 mV row still holds.
+  that code, within about one trim unit of zero. At ss_cold it took code 16, which leaves +0.83 mV where code 15
+  would have left about -0.54 mV; the +-2 mV row still holds.
 
 The offset bench calibrates once at reset release and then bisects over the decisions of back-to-back
 conversions. Its fixture is the comparator with start_gen, the trim arrays, the top-plate switches, the control
@@ -89,7 +89,7 @@ of timed-out inputs above it, with its upper edge taken from the trials that the
 `trim_in_range`) on the extracted core, from the same clean-clone run, gave:
 
 | seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 | 20 |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | offset after calibration (mV) | -0.05 | -0.24 | 0.05 | -0.05 | -0.54 | -0.15 | -0.15 | 0.15 | 0.63 | 0.05 | 0.63 | 0.34 | 0.44 | -0.05 | -0.54 | 0.05 | -0.15 | 0.15 | 0.63 | -0.34 |
 | trim code | 19 | 18 | 22 | 16 | 12 | 21 | 16 | 18 | 18 | 19 | 19 | 20 | 18 | 15 | 15 | 17 | 17 | 16 | 19 | 17 |
 | pre-trim offset (mV) | -4.57 | -3.47 | -8.33 | -0.69 | 3.98 | -7.23 | -0.79 | -3.08 | -2.59 | -4.47 | -3.88 | -5.46 | -2.79 | 0.60 | 0.11 | -1.89 | -2.08 | -0.50 | -3.87 | -2.28 |
@@ -129,12 +129,10 @@ session) now loads each top plate with the kit's MIM at the unit's size, `w=1.75
 place of one 60.6 um square. `m` repeats the unit's capacitor, so the load follows every cap corner as the
 half's 1024 units do, and `mult` gives the mismatch of 1024 units (design-failure note "Comparator loads that did
 not follow the CDAC half"). The square had been 0.91 of the half at ss_cold and 1.10 at ff_hot. Commit 0b6694b
-wrote `mf=1024`, which the kit's model set that the sign-off includes does not read, so from then until the
-change to `mult` the loads had the mismatch of one unit in the runs with mismatch (the tt seeds of the offset and
-model benches); the table below is from that commit, and its nominal rows did not depend on it. The clean-clone run
-of commit 0b6694b, which made this change, did not finish: its ss_cold converter run passed the bench's
-110-minute limit (section "Test time"), so it has no converter figures at ss_cold, and CI did not reach
-`epc.toml` or the faults. Every other run of `descant.toml` finished, on the extracted core, and gave:
+first made the change but wrote `mf=1024`, which the kit's model set that the sign-off includes does not read, so
+until commit 0116a1f the loads had the mismatch of one unit in the runs with mismatch (the tt seeds of the offset
+and model benches). Commit 0116a1f also runs the adc bench as two runs side by side (section "Using it"). Its
+clean-clone run, with an empty HOME and nothing else on the machine, was green and gave, on the extracted core:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -145,26 +143,36 @@ of commit 0b6694b, which made this change, did not finish: its ss_cold converter
 | decision time at +1 / -1 mV | 74.7 / 71.6 ns | 97.3 / 97.2 ns | 54.5 / 51.6 ns |
 | energy ratio, + / - sign | 10.43 / 9.78 | 12.78 / 12.79 | 7.90 / 7.19, stretch missed |
 | model SNDR, nominal devices (model, parameters from block runs on the extracted core) | 61.948 dB | 61.849 dB | 61.948 dB |
-| converter: errors on the six inputs, codes | all 0; 2 199 511 685 864 1020 | run not finished | all 0; 2 199 511 685 864 1020 |
-| converter: cycles to cal_done, trim code, power at 40 kS/s | 9, 15, 5.99 uW | run not finished | 9, 15, 7.00 uW |
-| converter: longest race from START to ready, per input | 59, 123, 64, 87, 61, 101 ns | run not finished | 43, 77, 49, 84, 48, 55 ns |
-| converter: timed-out decisions, per input (of 10 each) | 0, 0, 0, 0, 0, 0 | run not finished | 0, 0, 0, 0, 0, 0 |
-| model code less converter code, model trim code | all 0, 15 | run not finished | all 0, 15 |
+| converter: errors on the six inputs | all 0 | 0, 0, -1, -1, 0, 0 | 0, 0, 0, 0, 0, +1 |
+| converter: codes | 2 199 511 685 864 1020 | 2 199 510 684 864 1020 | 2 199 511 685 864 1021 |
+| converter: cycles to cal_done, trim code, power at 40 kS/s | 9, 15, 6.00 uW | 9, 16, 7.33 uW | 9, 15, 7.01 uW |
+| converter: longest race from START to ready, per input | 59, 123, 63, 93, 64, 104 ns | 272, 69, 175, 122, 903, 72 ns | 43, 77, 44, 64, 49, 92 ns |
+| converter: timed-out decisions, per input (of 10 each) | 0, 0, 0, 0, 0, 0 | 0, 0, 0, 0, 0, 0 | 0, 0, 0, 0, 0, 0 |
+| model code less converter code, model trim code | all 0, 15 | 0, 0, +1, 0, 0, 0, 16 | 0, 0, 0, 0, 0, -1, 15 |
 
-The two trim units now agree within 0.2% at every corner, where they differed by about 10% at ss_cold and
-ff_hot with the square. The offset after calibration moved with the unit at the outer corners (+0.93 to +0.83
-mV at ss_cold, -0.44 to -0.54 mV at ff_hot), and the decision times at +-1 mV moved by less than 0.3%. At ss_cold
-the nominal part still ends on code 16: its pre-trim offset (+0.14 mV) lies near the midpoint between codes 15
-and 16, since one code moves trim_p and trim_n in opposite directions, two trim units, and a calibrated part sits
-within about one trim unit of zero.
+The two trim units agree within 0.2% at every corner, where they differed by about 10% at ss_cold and ff_hot
+with the square. The offset after calibration moved with the unit at the outer corners (+0.93 to +0.83 mV at
+ss_cold, -0.44 to -0.54 mV at ff_hot), and the decision times at +-1 mV moved by less than 0.3%. At ss_cold the
+nominal part still ends on code 16: its pre-trim offset (+0.14 mV) lies near the midpoint between codes 15 and 16,
+since one code moves trim_p and trim_n in opposite directions, two trim units, and a calibrated part sits within
+about one trim unit of zero. These rows have no mismatch, and equal those of commit 0b6694b.
 
-The 20 tt seeds gave offsets after calibration of -0.63 to +0.63 mV, trim codes 12 to 22 and pre-trim offsets of
--8.45 to +3.98 mV (mean -2.67, sigma 2.79 mV); the seeds' figures moved by at most 0.12 mV, except seed 9, whose
-pre-trim offset (-2.57 mV) lies near a code midpoint and which now ends on code 17 at -0.63 mV (18 and +0.63 mV
-before). The model's pre-trim offsets lie within -0.32 to +0.35 mV of the offset bench's seed by seed (mean
-+0.02, sigma 0.15 mV), and the two find the same trim code on all 20 seeds. The model's SNDR over the seeds is
-61.81 to 61.95 dB. The fixtures' time points lie 91 to 93% inside the races (START high, ready low) in the offset
-runs and 71 to 73% in the converter runs.
+In the converter, the offset of +0.83 mV at ss_cold nearly cancels the quarter LSB (0.88 mV) by which five of the
+inputs sit from the middle of their codes, so some decisions there race near balance: the fifth input's fifth
+decision took 903 ns and still ended before its cycle did, and the first input's ninth took 272 ns. The
+third and fourth inputs convert one code low at ss_cold, 510 on -0.25 LSB and 684 on the transition input, both
+within the row's 2 LSB; the model gives 511 and 684. At ff_hot the sixth input converted to 1021, one code
+high, where the single run of commit 0b6694b gave 1020 and the model gives 1020; the second of the two runs
+converts it after other history, and its races differ (design-failure note on CI time). At tt every code and the
+power (6.00 against 5.99 uW) equal the single run's.
+
+The 20 tt seeds gave offsets after calibration of -0.54 to +0.63 mV, trim codes 12 to 22 and pre-trim offsets of
+-8.33 to +3.98 mV (mean -2.66, sigma 2.78 mV). Seed 9, whose pre-trim offset (-2.59 mV) lies near a code
+midpoint, ends on code 18 at +0.63 mV, as it did before commit 0b6694b. The model's pre-trim offsets lie within
+-0.22 to +0.35 mV of the offset bench's seed by seed (mean +0.02, sigma 0.15 mV), and the two find the same trim
+code on 19 of the 20 seeds; on seed 9 the model finds 17. The model's SNDR over the seeds is 61.81 to 61.95 dB.
+The fixtures' time points lie 91 to 93% inside the races (START high, ready low) in the offset runs and 73 to
+82% in the converter runs (both runs of each counted).
 
 ### Mismatch at the extreme corners
 
@@ -337,7 +345,8 @@ other blocks, in the clean-clone run of commit b598eed (`.ci/run` with an empty 
 An ideal 10-bit quantiser gives 61.97 dB on the same record, so the model's SNDR is set by quantisation, and
 the comparator's noise estimate is about 0.02 LSB.
 The one model error, +1 at ss_cold on the input 0.25 LSB below zero, comes from the offset that calibration
-leaves: the transistors left +0.93 mV on code 16 (offset bench) and the model +0.68 mV on the same code, so
+leaves: the transistors left +0.93 mV on code 16 (offset bench; +0.83 mV since the loads of 1024 units) and
+the model +0.68 mV on the same code, so
 the converter reads 510 and the model 511 where the input lies 0.25 LSB (0.88 mV) below the middle of 511.
 
 The model's planted fault, `tests/faults/cdac_bit3_on_bit2_driver.patch`, wires the eight units of CDAC bit 3
@@ -443,19 +452,19 @@ a row each with its reason.
 ### Test time
 
 `make signoff` prints the wall time and CPU time of each configuration's run, and then each bench's CPU minutes
-(user plus system), summed from the `cpu_seconds` figure that every bench run prints. Two clean-clone runs on 8
-cores, with an empty HOME and nothing else running, gave:
+(user plus system), summed from the `cpu_seconds` figure that every bench run prints. Clean-clone runs on 8
+cores, each with an empty HOME and nothing else running, gave:
 
-| configuration | bench | runs | CPU minutes, commit 9b79a83 | CPU minutes, commit b598eed | CPU minutes, commit 0b6694b |
-|---|---|---|---|---|---|
-| descant | adc | 3 | 150.1 | 212.1 | 185.1 in tt and ff_hot; ss_cold stopped at its 110-minute limit |
-| descant | offset | 23 | 219.9 | 256.0 | 308.4 |
-| descant | model | 23 | 39.7 | 46.9 | 63.9 |
-| descant | epc_delay | 3 | 2.1 | 2.4 | 3.1 |
-| descant | epc_energy | 3 | 3.2 | 3.9 | 5.3 |
-| descant | bp_settle | 3 | 0.0 | 0.0 | 0.0 |
-| epc | epc_delay | 3 | 2.2 | 2.5 | not reached |
-| all | | 61 | 417.2 | 523.8 | 565.8 in the runs that printed, and the stopped ss_cold converter run |
+| configuration | bench | runs | CPU minutes, commit 9b79a83 | CPU minutes, commit b598eed | CPU minutes, commit 0b6694b | CPU minutes, commit 0116a1f, first run |
+|---|---|---|---|---|---|---|
+| descant | adc | 3 | 150.1 | 212.1 | 185.1 in tt and ff_hot; ss_cold stopped at its 110-minute limit | 347.5 |
+| descant | offset | 23 | 219.9 | 256.0 | 308.4 | 279.4 |
+| descant | model | 23 | 39.7 | 46.9 | 63.9 | 50.8 |
+| descant | epc_delay | 3 | 2.1 | 2.4 | 3.1 | 3.0 |
+| descant | epc_energy | 3 | 3.2 | 3.9 | 5.3 | 5.1 |
+| descant | bp_settle | 3 | 0.0 | 0.0 | 0.0 | 0.0 |
+| epc | epc_delay | 3 | 2.2 | 2.5 | not reached | 3.5 |
+| all | | 61 | 417.2 | 523.8 | 565.8 in the runs that printed, and the stopped ss_cold converter run | 689.5 |
 
 The whole of `.ci/run` took 61 minutes and 421 CPU-minutes for commit 9b79a83 and 90 minutes and 528 CPU-minutes
 for commit b598eed. Between the two only the model's offset search changed, so the converter and offset decks
@@ -478,12 +487,26 @@ more: one comparator deck run with the new loads and with the old square side by
 and 221,201 iterations and 165 and 164 CPU-seconds (design-failure note on the comparator loads), so that
 difference too was most likely the machine's speed.
 
+Commit 0116a1f runs the converter bench as two ngspice runs side by side with the model's block runs beside
+them (section "Using it"), and it was run twice on a clean clone, one run after the other, each with an empty
+HOME and nothing else on the machine. The first was green: the whole of `.ci/run` took 102 minutes (6137 s)
+and 696 CPU-minutes by `time`, and the converter runs 56, 72 and 98 minutes of wall time at ff_hot, tt and
+ss_cold (5095, 6543 and 9214 CPU-seconds); the ss_cold run set CI's wall time, under its limit of 110 minutes.
+The second, started right after the first, ran slower: its ff_hot converter run took 78 minutes and 6720
+CPU-seconds for the same codes (56 minutes and 5095 in the first), at 82 minutes its model runs had not
+started (the first's had by 71), and its ss_cold converter run stood at 3530 CPU-seconds a run against 3640
+to 3800 in the first at the same time. It had not ended when this section was written, so its figures are not
+here. The
+split costs about 1.3 times the converter's CPU (6749 against 5154 CPU-seconds at ff_hot in a scratch pair of
+runs, design-failure note on CI time), and each converter job keeps about three processes busy, so about eleven
+processes share the 8 cores while the offset and model runs last.
+
 CI misses both the 30 minutes of wall time and the 140 CPU-minutes that it is held to with the model, so
-`ci_time` stands open in `signoff/pending`. A 2-core machine would need three and a half to four and a half hours,
-past CI's two, and at the speed of the run of commit 0b6694b the ss_cold converter run alone passes its limit. The
-charge floor of 1e-17, which resolves the comparator's races (section "Simulator tolerance"), costs most of this: a resolved race near balance takes steps of about 5 ps, and the same run at the
-default floor took 96 CPU-minutes and 14 minutes (commit 71be7c3, measured the same way). The model adds about a
-tenth. The design-failure note on CI time gives the profile and what is left to try.
+`ci_time` stands open in `signoff/pending`. A 2-core machine would need about six hours, past CI's two. The
+charge floor of 1e-17, which resolves the comparator's races (section "Simulator tolerance"), costs most of this:
+a resolved race near balance takes steps of about 5 ps, and the same run at the default floor took 96
+CPU-minutes and 14 minutes (commit 71be7c3, measured the same way). The model adds about a tenth. The
+design-failure note on CI time gives the profile and what is left to try.
 
 ## Layout of the repository
 

@@ -265,8 +265,8 @@ is still set by it and by the CPU of the races, and it misses both the 30 minute
 A second clean-clone run of the same commit, started right after the first and also alone on the machine, ran
 slower: its ff_hot converter run took 78 minutes and 6720 CPU-seconds for the same codes (56 and 5095 in the
 first), and at 82 minutes its ss_cold converter run stood at about 3530 CPU-seconds a run, against 3640 to 3800
-in the first. It had not ended when this note was written. At that speed the ss_cold run nears its 110-minute
-limit again, so the split alone does not make CI safe on a slow day; the CPU of the races has to come down.
+in the first. It failed: the ss_cold converter run passed its 110-minute limit at about 5050 CPU-seconds in each
+of its two runs, so the split alone does not make CI safe on a slow day; the CPU of the races has to come down.
 
 False timeouts from the simulator's charge floor
 ------------------------------------------------

@@ -495,8 +495,8 @@ ss_cold (5095, 6543 and 9214 CPU-seconds); the ss_cold run set CI's wall time, u
 The second, started right after the first, ran slower: its ff_hot converter run took 78 minutes and 6720
 CPU-seconds for the same codes (56 minutes and 5095 in the first), at 82 minutes its model runs had not
 started (the first's had by 71), and its ss_cold converter run stood at 3530 CPU-seconds a run against 3640
-to 3800 in the first at the same time. It had not ended when this section was written, so its figures are not
-here. The
+to 3800 in the first at the same time. It failed: its ss_cold converter run passed the bench's 110-minute limit
+at about 5050 CPU-seconds in each of its two runs, so CI is not safe on a slow day. The
 split costs about 1.3 times the converter's CPU (6749 against 5154 CPU-seconds at ff_hot in a scratch pair of
 runs, design-failure note on CI time), and each converter job keeps about three processes busy, so about eleven
 processes share the 8 cores while the offset and model runs last.

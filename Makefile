@@ -86,10 +86,10 @@ mismatch-corners: build
 
 # each block's shortest bench at the crossings of the supply, temperature and process ranges, and the
 # comparator's decision time and energy against input at the three corners, recorded under runs/.
-# Each converter run is two ngspice runs and the model's block runs side by side, so three of them take about
-# seven cores at once; the short comparator runs share the rest.
+# A converter run forks into six conversions beside the model's block runs, so two of them can take up to
+# fourteen processes at once; the short comparator runs share the rest.
 crossings: build
-	sweeps/record.sh crossings sweeps/crossings.toml epc_delay epc_energy offset adc --corner $(CROSSINGS) --samples 0 -j 3 & \
+	sweeps/record.sh crossings sweeps/crossings.toml epc_delay epc_energy offset adc --corner $(CROSSINGS) --samples 0 -j 2 & \
 	sweeps/record.sh epc_curve sweeps/crossings.toml epc_curve --corner tt,ss_cold,ff_hot --at release=$(PLATES) \
 	  --at vdiff=$(CURVE_INPUTS) -j 1; \
 	wait

@@ -1,8 +1,8 @@
-"""Whole converter at one corner: calibration at reset release, then six DC conversions at 40 kS/s, in two runs."""
+"""Whole converter at one corner: calibration at reset release, then six DC conversions at 40 kS/s, one forked run each."""
 
 import math
+import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -34,13 +34,12 @@ READY_FILE = "ready.txt"
 # corner and may time out. Either code is right there, an error of 0 or -1 LSB.
 INPUTS_LSB = (-509.25, -311.75, -0.25, 173.52, 352.75, 509.25)
 
-# The six conversions run as two ngspice runs side by side, each calibrating and then converting three inputs,
-# so that no single run holds all six (a run at ss_cold took over 100 minutes). Both runs hold the first input
-# through calibration, so their calibrations are the same simulation and must end on the same trim code; the
-# second run's first input comes in mid-cycle after the edge that ends calibration. The power counts the
-# calibration and the idle cycle once, from the first run, and every conversion from the run that made it.
-PARTS = ((0, 1, 2), (3, 4, 5))
-LATE_INPUT_EDGE = FIRST_START_EDGE - 1 - 0.25
+# Calibration is simulated once. The transient then pauses after the edge that ends calibration and forks into
+# one run a conversion, which changes the input there and converts it after the idle cycle, as a converter paced
+# at 40 kS/s does. The power counts calibration and the idle cycle once, from the first run, and every conversion
+# from the run that made it.
+PARTS = tuple((k,) for k in range(len(INPUTS_LSB)))
+FORK_EDGE = FIRST_START_EDGE - 1 - 0.25
 
 
 def ideal_code(vd):
@@ -78,40 +77,36 @@ def part_schedules():
     return [schedule([INPUTS_LSB[k] for k in part], first=index == 0) for index, part in enumerate(PARTS)]
 
 
-def source(points):
-    return "pwl(" + " ".join(f"{t:.9g} {v}" for t, v in points) + ")"
-
-
 def stimulus(plan, vcm):
-    """Each input is applied during the conversion before its own; start is held over the run's start edges.
-
-    Calibration sees the first input of INPUTS_LSB in every run. A run that converts another input first
-    applies it a quarter cycle before the idle cycle's edge, after the edge that ends calibration.
-    """
+    """Calibration sees the first input; a run may change it at the fork. start is held over the run's start edges."""
     held = plan.get("calibration_input", plan["inputs"][0])
-    vinp, vinm = [(0, f"{vcm + held / 2:.9g}")], [(0, f"{vcm - held / 2:.9g}")]
-    changes = [(edge(first) - 2 * PERIOD, vd) for first, vd in zip(plan["starts"][1:], plan["inputs"][1:])]
-    if plan["inputs"][0] != held:
-        changes.insert(0, (edge(LATE_INPUT_EDGE), plan["inputs"][0]))
-    for t, vd in changes:
-        vinp += [(t, vinp[-1][1]), (t + 2e-9, f"{vcm + vd / 2:.9g}")]
-        vinm += [(t, vinm[-1][1]), (t + 2e-9, f"{vcm - vd / 2:.9g}")]
     rise = edge(plan["starts"][0]) - 0.3 * PERIOD
     fall = edge(plan["starts"][-1]) + 0.3 * PERIOD
-    start = [(0, 0), (rise, 0), (rise + 2e-9, "{vdd}"), (fall, "{vdd}"), (fall + 2e-9, 0)]
-    return f"Vinp vinp_src 0 {source(vinp)}\nVinm vinm_src 0 {source(vinm)}\nVstart start_src 0 {source(start)}\n"
+    start = " ".join(f"{t:.9g} {v}" for t, v in ((0, 0), (rise, 0), (rise + 2e-9, "{vdd}"), (fall, "{vdd}"),
+                                                 (fall + 2e-9, 0)))
+    return (f"Vinp vinp_src 0 dc {vcm + held / 2:.9g}\nVinm vinm_src 0 dc {vcm - held / 2:.9g}\n"
+            f"Vstart start_src 0 pwl({start})\n")
 
 
-def control(plan, vdd):
+def input_changes(plan, vcm):
+    """Commands that set the run's first input at the fork, none if calibration already saw it."""
+    held, first = plan.get("calibration_input", plan["inputs"][0]), plan["inputs"][0]
+    if first == held:
+        return []
+    return [f"alter vinp dc = {vcm + first / 2:.9g}", f"alter vinm dc = {vcm - first / 2:.9g}"]
+
+
+# A save typed at the prompt keeps the case of a name, and a branch saved as i(Vdd) cannot be found again.
+SAVED = ("v(rst_n) v(cal_done) v(cal_fail) v(done) " + " ".join(f"i({s.lower()})" for s in SUPPLIES) + " "
+         + " ".join(f"v(data{b})" for b in range(10)) + " " + " ".join(f"v(trim{b})" for b in range(5))
+         + " v(xadc.ring_start) v(xadc.ready)")
+
+
+def measures(plan, vdd, folder):
+    """Commands run once a forked run has reached its end; they print its records."""
     half = vdd / 2
-    lines = [".control",
-             "save v(rst_n) v(cal_done) v(cal_fail) v(done) " + " ".join(f"i({s})" for s in SUPPLIES) + " "
-             + " ".join(f"v(data{b})" for b in range(10)) + " " + " ".join(f"v(trim{b})" for b in range(5))
-             + " v(xadc.ring_start) v(xadc.ready)",
-             f"tran 20n {plan['stop']:.9g}",
-             f"wrdata {START_FILE} v(xadc.ring_start)",
-             f"wrdata {READY_FILE} v(xadc.ready)",
-             *spice_run.race_points("xadc.ring_start", "xadc.ready", half),
+    lines = [f"wrdata {Path(folder) / START_FILE} v(xadc.ring_start)",
+             f"wrdata {Path(folder) / READY_FILE} v(xadc.ready)",
              f"meas tran t_reset when v(rst_n)={half} rise=1",
              f"meas tran t_cal when v(cal_done)={half} rise=1",
              f"meas tran fail find v(cal_fail) at={plan['reads'][0]:.9g}"]
@@ -120,7 +115,7 @@ def control(plan, vdd):
                  + " ".join(f"code{b} $&code{b}" for b in range(5)) + '"')
     for window, (begin, end) in (("run", plan["run"]), ("idle", plan["idle"])):
         for supply in SUPPLIES:
-            lines.append(f"meas tran q_{supply.lower()}_{window} integ i({supply}) from={begin:.9g} to={end:.9g}")
+            lines.append(f"meas tran q_{supply.lower()}_{window} integ i({supply.lower()}) from={begin:.9g} to={end:.9g}")
         lines.append(f'echo "record charge window {0 if window == "run" else 1} seconds {end - begin:.9g} '
                      + " ".join(f"q_{s.lower()} $&q_{s.lower()}_{window}" for s in SUPPLIES) + '"')
     for k, (read, vd) in enumerate(zip(plan["reads"], plan["inputs"])):
@@ -128,8 +123,21 @@ def control(plan, vdd):
         lines += [f"meas tran bit{k}_{b} find v(data{b}) at={read:.9g}" for b in range(10)]
         lines.append(f'echo "record conversion index {k} vd {vd:.9g} done $&done{k} '
                      + " ".join(f"b{b} $&bit{k}_{b}" for b in range(10)) + '"')
-    lines.append(".endc")
-    return "\n".join(lines) + "\n"
+    return lines
+
+
+def time_points(folder, fork_time, vdd, first):
+    """Time points of a forked run and those inside the race, from its wrdata files.
+
+    Points up to the fork are shared by every run and are counted in the first run only.
+    """
+    start = np.loadtxt(Path(folder) / START_FILE, ndmin=2)
+    ready = np.loadtxt(Path(folder) / READY_FILE, ndmin=2)
+    if start.shape != ready.shape or start.shape[1] != 2 or not np.array_equal(start[:, 0], ready[:, 0]):
+        raise spice_run.SimulationError(f"{folder}: start and ready files do not share their time points")
+    own = np.ones(len(start), bool) if first else start[:, 0] > fork_time
+    race = (start[:, 1] > vdd / 2) & (ready[:, 1] < vdd / 2)
+    return int((race & own).sum()), int(own.sum())
 
 
 def races(start_rises, start_falls, ready_rises, windows):
@@ -242,8 +250,41 @@ def model_errors(model_codes, codes):
     return [int(model) - int(transistors) for model, transistors in zip(model_codes, codes)]
 
 
-def run_part(index, text, folder):
-    return spice_run.run(text, folder / f"part{index}", "adc")
+def model_process(folder, values):
+    """The model's trim code and codes in a child process, written to folder/result.txt; returns its pid."""
+    folder.mkdir(parents=True, exist_ok=True)
+    sys.stdout.flush()
+    sys.stderr.flush()
+    pid = os.fork()
+    if pid:
+        return pid
+    status = 1
+    try:
+        code, codes = model_conversions(folder, values)
+        (folder / "result.txt").write_text(" ".join(str(int(c)) for c in [code, *codes]) + "\n")
+        status = 0
+    except BaseException as error:
+        (folder / "error.txt").write_text(f"{type(error).__name__}: {error}\n")
+    finally:
+        os._exit(status)
+
+
+def model_result(folder):
+    words = (folder / "result.txt").read_text().split()
+    if len(words) != 1 + len(INPUTS_LSB):
+        raise spice_run.SimulationError(f"{folder / 'result.txt'} holds {len(words)} numbers")
+    return int(words[0]), [int(word) for word in words[1:]]
+
+
+def converted(session, plan, vcm, vdd, folder):
+    """Work of one forked run: its input, the rest of the transient, then its records."""
+    def work():
+        for line in input_changes(plan, vcm):
+            session.command(line)
+        session.command("resume")
+        for line in measures(plan, vdd, folder):
+            session.command(line)
+    return work
 
 
 def main():
@@ -252,21 +293,36 @@ def main():
     vrefp = float(spice_run.environ("SIGNOFF_VREFP"))
     vcm = float(spice_run.environ("SIGNOFF_VCM"))
     plans = part_schedules()
-    texts = [spice_run.deck("adc whole converter", header, netlist,
-                            ["cells/sar_engine_io.spice", "cells/descant_adc.spice"],
-                            Path(__file__).with_name("adc_fixture.sp").read_text()
-                            + spice_run.step_control(FIRST_EDGE, PERIOD) + stimulus(plan, vcm) + control(plan, vdd), {})
-             for plan in plans]
-    # the model on the same inputs, with its own block runs at this corner and sample, beside the two runs
+    if len({plan["stop"] for plan in plans}) != 1 or len({plan["starts"][0] for plan in plans}) != 1:
+        raise spice_run.SimulationError("the forked runs must share their start edges and end")
+
+    # the model on the same inputs, with its own block runs at this corner and sample, beside the runs
     values = {"vdd": vdd, "vrefp": vrefp, "vcm": vcm, "temp": float(spice_run.environ("SIGNOFF_TEMP"))}
-    with ThreadPoolExecutor(max_workers=len(plans) + 1) as pool:
-        model = pool.submit(model_conversions, folder / "model", values)
-        outputs = list(pool.map(run_part, range(len(plans)), texts, [folder] * len(plans)))
-        model_code, codes = model.result()
+    children = {model_process(folder / "model", values): folder / "model"}
+
+    text = spice_run.deck("adc whole converter", header, netlist,
+                          ["cells/sar_engine_io.spice", "cells/descant_adc.spice"],
+                          Path(__file__).with_name("adc_fixture.sp").read_text()
+                          + spice_run.step_control(FIRST_EDGE, PERIOD) + stimulus(plans[0], vcm), {})
+    folders = [folder / f"part{index}" for index in range(len(plans))]
+    fork_time = edge(FORK_EDGE)
+    try:
+        session = spice_run.Library(text, folder / "calibration", "adc")
+        session.command("save " + SAVED)
+        session.run_to(fork_time, first=f"tran 20n {plans[0]['stop']:.9g}")
+        for plan, run_folder in zip(plans, folders):
+            children[session.fork(run_folder, "adc", converted(session, plan, vcm, vdd, run_folder))] = run_folder
+        session.close()
+    except BaseException:
+        spice_run.stop_children(children)
+        raise
+    spice_run.wait_children(children)
+    outputs = [(run_folder / "adc.log").read_text(errors="replace") for run_folder in folders]
+    model_code, codes = model_result(folder / "model")
+
     result = figures(outputs, vdd, vrefp, vcm)
     found, earliest, latest, race_total, points_total = [None] * len(INPUTS_LSB), [], [], 0, 0
-    for index, (part, plan, output) in enumerate(zip(PARTS, plans, outputs)):
-        part_folder = folder / f"part{index}"
+    for index, (part, plan, part_folder) in enumerate(zip(PARTS, plans, folders)):
         start_rises = spice_run.rises(part_folder / START_FILE, vdd / 2)
         first, last = spice_run.check_starts(start_rises, FIRST_EDGE, PERIOD)
         earliest.append(first)
@@ -276,11 +332,9 @@ def main():
                            spice_run.rises(part_folder / READY_FILE, vdd / 2), windows)
         for k, entry in zip(part, part_races):
             found[k] = entry
-        points = spice_run.records(output, "points")
-        if len(points) != 1:
-            raise spice_run.SimulationError(f"run {index}: expected 1 points record, got {len(points)}")
-        race_total += points[0]["race"]
-        points_total += points[0]["all"]
+        race, points = time_points(part_folder, fork_time, vdd, index == 0)
+        race_total += race
+        points_total += points
     earliest, latest = min(earliest), max(latest)
     for error in result["dc_error_lsb"]:
         spice_run.figure("dc_error_lsb", error)
@@ -295,7 +349,7 @@ def main():
         spice_run.figure("race_longest_ns", longest * 1e9)
         spice_run.figure("timeouts", timeouts)
         spice_run.figure("decisions", count)
-    # time points of both runs together, and those inside the race
+    # time points of calibration and every conversion, and those inside the race
     spice_run.figure("race_points", race_total)
     spice_run.figure("time_points", points_total)
     print("codes: " + " ".join(str(code) for code in result["codes"]))

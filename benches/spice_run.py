@@ -1,9 +1,12 @@
 """Run ngspice on a fixture deck inside a signoff command bench and read back what it printed."""
 
+import ctypes
 import math
 import os
 import re
+import signal
 import subprocess
+import sys
 import time
 from pathlib import Path
 
@@ -215,6 +218,135 @@ class Session:
         except (BrokenPipeError, subprocess.TimeoutExpired):
             self.process.kill()
         self.log.close()
+
+
+class Library(Session):
+    """ngspice loaded into this process as a library, so that a paused transient can be forked.
+
+    A forked child carries on from the pause with the whole circuit state, the history of every saved vector
+    and the engine's cosimulation, so work done before the pause is simulated once for all children. The
+    library holds one circuit a process, and no other thread may run while it forks.
+    """
+
+    active = None
+
+    def __init__(self, text, folder, name):
+        if Library.active is not None:
+            raise SimulationError("ngspice is already loaded in this process")
+        Library.active = self
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        deck_file = self.folder / f"{name}.sp"
+        deck_file.write_text(text)
+        self.log = (self.folder / f"{name}.log").open("w")
+        self.lines = []
+        os.environ["OMP_NUM_THREADS"] = "1"
+        self.lib = ctypes.CDLL("libngspice.so.0")
+        printer = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+        status = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+        leave = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int,
+                                 ctypes.c_void_p)
+        # the callbacks must outlive the library's use of them
+        self.callbacks = (printer(self._print), status(lambda *_: 0), leave(self._exit))
+        self.lib.ngSpice_Init(*self.callbacks, None, None, None, None)
+        for line in SPICEINIT.splitlines():
+            self.command(line)
+        self.command(f"source {deck_file}")
+
+    def _print(self, text, ident, user):
+        line = text.decode(errors="replace")
+        for prefix in ("stdout ", "stderr "):
+            if line.startswith(prefix):
+                line = line[len(prefix):]
+                break
+        self.lines.append(line)
+        self.log.write(line + "\n")
+        return 0
+
+    def _exit(self, status, unload, quit, ident, user):
+        self.lines.append(f"ngspice asked to exit with status {status}: failed")
+        return 0
+
+    def command(self, text):
+        began = time.monotonic()
+        self.log.write(f"ngspice -> {text}\n")
+        first = len(self.lines)
+        if self.lib.ngSpice_Command(text.encode()) != 0:
+            self.lines.append(f"'{text}' failed")
+        lines = self.lines[first:]
+        del self.lines[:]
+        self.log.write(f"@@ {time.monotonic() - began:.1f} s\n")
+        self.log.flush()
+        bad = [line for line in lines if ERROR.search(line)]
+        if bad:
+            raise SimulationError(f"'{text}': {bad[0].strip()} (see {self.log.name})")
+        return lines
+
+    def fork(self, folder, name, work):
+        """Run work() in a child that carries on from here, logging to folder/name.log; returns its pid.
+
+        The child leaves with status 0 once work has returned, and otherwise writes why to folder/error.txt.
+        """
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        self.log.flush()
+        sys.stdout.flush()
+        sys.stderr.flush()
+        pid = os.fork()
+        if pid:
+            return pid
+        status = 1
+        try:
+            self.log = (folder / f"{name}.log").open("w")
+            work()
+            status = 0
+        except BaseException as error:
+            (folder / "error.txt").write_text(f"{type(error).__name__}: {error}\n")
+        finally:
+            try:
+                self.log.flush()
+            finally:
+                os._exit(status)
+
+    def close(self):
+        self.log.close()
+
+
+def stop_children(children):
+    """Kill and reap forked children {pid: folder} after a failure."""
+    for pid in children:
+        try:
+            os.kill(pid, signal.SIGKILL)
+        except ProcessLookupError:
+            pass
+    for pid in children:
+        try:
+            os.waitpid(pid, 0)
+        except ChildProcessError:
+            pass
+
+
+def wait_children(children, minutes=120):
+    """Wait for every forked child {pid: folder}; a child that failed or ran past the limit raises."""
+    deadline = time.monotonic() + minutes * 60
+    failed, waiting = [], dict(children)
+    while waiting:
+        for pid in list(waiting):
+            done, status = os.waitpid(pid, os.WNOHANG)
+            if done:
+                folder = waiting.pop(pid)
+                if os.waitstatus_to_exitcode(status) != 0:
+                    error = Path(folder) / "error.txt"
+                    failed.append(f"{folder}: " + (error.read_text().strip() if error.is_file() else
+                                                   f"exit {os.waitstatus_to_exitcode(status)}"))
+        if waiting and time.monotonic() > deadline:
+            stop_children(waiting)
+            raise SimulationError(f"forked runs in {', '.join(str(f) for f in waiting.values())} ran past "
+                                  f"{minutes} minutes")
+        if waiting:
+            time.sleep(1)
+    if failed:
+        raise SimulationError("; ".join(failed))
 
 
 def records(output, tag):

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write cells/cdac_half.spice: one CDAC half of 1024 MIM units, every unit its own instance."""
+"""Write cells/cdac_half.spice: one CDAC half of 1024 MIM units, one kit instance a bit."""
 
 import pathlib
 import sys
@@ -21,11 +21,12 @@ def netlist():
         "* Unit 1.75 um square (7.22 fF): 7.4 pF a half, so that one 1 um trim unit moves the top plate 0.63 mV.",
         "",
     ]
+    # m repeats the unit, so the capacitance follows the cap corners as separate units do, and mult gives the
+    # mismatch of that many units. 2048 separate instances cost about a fifth more CPU a time point in the converter.
+    lines.append("* units of each bit")
     for node, count in BITS:
-        lines.append("* %s, %d units" % (node, count))
-        for index in range(count):
-            lines.append("xc%s_%d top %s %s" % (node[1:], index, node, UNIT))
-        lines.append("")
+        lines.append("xc%s top %s %s m=%d mult=%d" % (node[1:], node, UNIT, count, count))
+    lines.append("")
 
     lines.append("* bottom-plate parasitics, estimate: met3 plate %.1f fF a unit plus %.0f fF of routing"
                  % (BOTTOM_PER_UNIT_FF, BOTTOM_ROUTE_FF))

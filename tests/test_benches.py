@@ -171,10 +171,11 @@ def test_figures_from_records():
     assert result["codes"] == codes
     assert result["cal_cycles"] == 9
     assert result["cal_trim_code"] == 17
-    # the two runs' windows add up: 50 pJ from vdd and 10 pJ from vrefp over 10 us
+    # the runs' windows add up: 5 pJ from vdd and 1 pJ from vrefp a microsecond in every run
     assert result["power_back_to_back_uw"] == pytest.approx(10.8)
+    seconds = 6 + 4 * (len(adc.PARTS) - 1)
     missing = adc.schedule()["missing_idle_cycles"]
-    assert result["power_uw"] == pytest.approx((108 + 1.8 * missing) / (10 + missing))
+    assert result["power_uw"] == pytest.approx((10.8 * seconds + 1.8 * missing) / (seconds + missing))
 
 
 def test_runs_that_calibrate_differently_fail():
@@ -195,22 +196,40 @@ def test_missing_conversion_fails():
         adc.figures(logs[:1], 1.8, 1.8, 0.9)
 
 
-def test_parts_cover_every_input_once_and_hold_calibration():
+def test_parts_cover_every_input_once_and_share_calibration():
     assert sorted(k for part in adc.PARTS for k in part) == list(range(len(adc.INPUTS_LSB)))
-    first, second = adc.part_schedules()
-    # windows of both runs add up to the one run's: calibration once, then six conversions
+    plans = adc.part_schedules()
+    # windows of all runs add up to the one run's: calibration once, then six conversions
     whole = adc.schedule()
-    seconds = sum(end - begin for begin, end in (first["run"], second["run"]))
+    seconds = sum(end - begin for begin, end in (plan["run"] for plan in plans))
     assert seconds == pytest.approx(whole["run"][1] - whole["run"][0])
-    assert first["run"][0] == adc.RESET_RELEASE and second["run"][0] > adc.edge(adc.IDLE_EDGE + 1)
-    # both runs hold the first input through calibration; the second changes it after the edge that ends it
-    for plan in (first, second):
-        vinp = adc.stimulus(plan, 0.9).split("\n")[0].split("pwl(")[1].rstrip(")").split()
-        assert float(vinp[1]) == pytest.approx(0.9 + adc.INPUTS_LSB[0] * adc.LSB / 2)
-        assert float(vinp[2]) > adc.edge(10)
-    late = adc.stimulus(second, 0.9).split("\n")[0].split("pwl(")[1].rstrip(")").split()
-    assert float(late[2]) == pytest.approx(adc.edge(10) + 0.75e-6)
-    assert float(late[5]) == pytest.approx(0.9 + adc.INPUTS_LSB[3] * adc.LSB / 2)
+    assert plans[0]["run"][0] == adc.RESET_RELEASE
+    assert all(plan["run"][0] > adc.edge(adc.IDLE_EDGE + 1) for plan in plans[1:])
+    # every run forks from the same transient, so they share start edges and end
+    assert len({plan["stop"] for plan in plans}) == 1 and len({tuple(plan["starts"]) for plan in plans}) == 1
+    # the fork comes after the edge that ends calibration and before the idle cycle
+    assert adc.edge(10) < adc.edge(adc.FORK_EDGE) < adc.edge(adc.IDLE_EDGE)
+    deck = adc.stimulus(plans[0], 0.9).split("\n")
+    assert float(deck[0].split()[-1]) == pytest.approx(0.9 + adc.INPUTS_LSB[0] * adc.LSB / 2)
+    assert float(deck[1].split()[-1]) == pytest.approx(0.9 - adc.INPUTS_LSB[0] * adc.LSB / 2)
+    assert adc.input_changes(plans[0], 0.9) == []
+    changes = adc.input_changes(plans[3], 0.9)
+    assert changes[0].startswith("alter vinp dc") and changes[1].startswith("alter vinm dc")
+    assert float(changes[0].split()[-1]) == pytest.approx(0.9 + adc.INPUTS_LSB[3] * adc.LSB / 2)
+    assert float(changes[1].split()[-1]) == pytest.approx(0.9 - adc.INPUTS_LSB[3] * adc.LSB / 2)
+
+
+def test_time_points_count_the_shared_part_once(tmp_path):
+    times = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0]
+    start = [0.0, 1.8, 1.8, 0.0, 1.8, 1.8]
+    ready = [0.0, 0.0, 1.8, 0.0, 0.0, 0.0]
+    (tmp_path / adc.START_FILE).write_text("\n".join(f"{t} {v}" for t, v in zip(times, start)))
+    (tmp_path / adc.READY_FILE).write_text("\n".join(f"{t} {v}" for t, v in zip(times, ready)))
+    assert adc.time_points(tmp_path, 2.5, 1.8, True) == (3, 6)
+    assert adc.time_points(tmp_path, 2.5, 1.8, False) == (2, 3)
+    (tmp_path / adc.READY_FILE).write_text("\n".join(f"{t} {v}" for t, v in zip(times[:-1], ready)))
+    with pytest.raises(spice_run.SimulationError):
+        adc.time_points(tmp_path, 2.5, 1.8, False)
 
 
 def test_garbled_record_fails():
@@ -252,6 +271,45 @@ def test_session_pauses_alters_and_measures(tmp_path):
             session.run_to(20e-6)
     finally:
         session.close()
+
+
+FORKED = """
+import os, sys
+sys.path.insert(0, sys.argv[1])
+from pathlib import Path
+from benches import spice_run
+folder = Path(sys.argv[2])
+session = spice_run.Library(sys.argv[3], folder, "rc")
+session.command("save v(out)")
+session.run_to(2e-6, first="tran 10n 4e-6")
+def step(level, name):
+    def work():
+        session.command(f"alter vin dc = {level}")
+        session.command("resume")
+        for line in session.command("meas tran late find v(out) at=3e-6"):
+            if line.startswith("late"):
+                (folder / name / "late.txt").write_text(line.split("=")[1])
+    return work
+def broken():
+    session.command("meas tran missing find v(nothere) at=1e-6")
+children = {session.fork(folder / name, "rc", step(level, name)): folder / name
+            for name, level in (("one", 1), ("two", 2))}
+spice_run.wait_children(children)
+try:
+    spice_run.wait_children({session.fork(folder / "bad", "rc", broken): folder / "bad"})
+except spice_run.SimulationError as error:
+    print("failed as expected:", error)
+"""
+
+
+def test_library_forks_a_paused_transient(tmp_path):
+    done = subprocess.run([sys.executable, "-c", FORKED, str(spice_run.ROOT), str(tmp_path), RC + ".end\n"],
+                          capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stderr
+    # each child steps the source at 2 us and reads one time constant later
+    assert float((tmp_path / "one" / "late.txt").read_text()) == pytest.approx(1 - math.exp(-1), abs=5e-3)
+    assert float((tmp_path / "two" / "late.txt").read_text()) == pytest.approx(2 * (1 - math.exp(-1)), abs=1e-2)
+    assert "failed as expected" in done.stdout and "nothere" in done.stdout
 
 
 def test_batch_run_reports_ngspice_errors(tmp_path):

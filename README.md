@@ -420,11 +420,12 @@ position late, so that the injector at position 0 gets a plain pfet as its pull-
 
 `make` builds the engine's cosimulation library and the comparator's GDS, and runs the whole converter at typical (tt, 1.8 V, 27 C) with
 its default inputs: a calibration at reset release, then six DC conversions at 40 kS/s. It prints the results
-table of that run. The adc bench runs the six conversions as two ngspice runs side by side, each calibrating
-and then converting three inputs, with the model's block runs beside them, so one converter run keeps about
-three cores busy. Both runs hold the first input through calibration, so their calibrations are the same
-simulation, and the bench fails if they end on different trim codes or more than 1 ns apart. The power counts
-calibration and the idle cycle once, from the first run, and each conversion from the run that made it.
+table of that run. The adc bench loads ngspice as a library, simulates calibration once with the first input
+held, and pauses the transient a quarter cycle before the idle cycle. It then forks one process a conversion.
+Each carries on from the pause with the whole circuit state, sets its own input there and converts it after the
+idle cycle, as a converter paced at 40 kS/s does, so a converter run keeps up to seven cores busy with the
+model's block runs beside them. The power counts calibration and the idle cycle once, from the first run, and
+each conversion from the run that made it.
 
 `make test` runs the unit tests of the measurement code and then `signoff run` on every configuration in
 `signoff/`: `descant.toml`, the converter against the specification, and `epc.toml`, the drawn comparator core

@@ -76,7 +76,7 @@ CI time over its aim
 --------------------
 
 The whole ``signoff run`` is the CI check, and CI aims at 30 minutes on 8 cores, within 120 CPU-minutes with
-the schematic core and 140 with the drawn core. Seven attempts have been made on it so far.
+the schematic core and 140 with the drawn core. Eight attempts have been made on it so far.
 
 1. Commits 6400a9b and f7cb77e started the offset search from a 1.6 mV bracket and gave the offset fixture
    device bypass. The clean-clone run of the commit before them (0f30c04) had taken 37 to 42 minutes for each
@@ -267,6 +267,40 @@ slower: its ff_hot converter run took 78 minutes and 6720 CPU-seconds for the sa
 first), and at 82 minutes its ss_cold converter run stood at about 3530 CPU-seconds a run, against 3640 to 3800
 in the first. It failed: the ss_cold converter run passed its 110-minute limit at about 5050 CPU-seconds in each
 of its two runs, so the split alone does not make CI safe on a slow day; the CPU of the races has to come down.
+
+The eighth attempt removes work that was simulated twice or evaluated for nothing, and leaves the step control
+as it is. In the clean-clone run above, each ss_cold converter run spent 144,664 of its 346,428 and 403,989
+time points in calibration, 113,872 of them in the first trim trial alone. With nominal devices that trial is
+balanced within the comparator's own offset (+0.17 mV before the trim at ss_cold), so it raced for 901 ns, and
+the split simulated it twice. The adc bench now loads ngspice as a library (libngspice, through ctypes),
+simulates calibration once with the first input held, and pauses the transient a quarter cycle before the idle
+cycle. The process then forks one child a conversion. Each child carries on from the pause with the whole
+circuit state, every saved vector and the engine's cosimulation, sets its input with ``alter`` and converts it
+after the idle cycle, as a converter paced at 40 kS/s does. Calibration is so simulated once, and the longest
+run holds calibration and one conversion instead of three. The CDAC half also became one kit MIM instance a
+bit, ``m=512 mult=512`` for the MSB, in place of 1024 instances of the unit. ``m`` repeats the capacitor, so the
+capacitance follows the cap corners as separate units do, and ``mult`` divides the draw by the square root of
+the units (note on the comparator loads). Two library runs of the converter deck at tt up to 6.6 us, side by
+side with one other simulation, took 447 CPU-seconds for 50,301 time points with 2048 instances and 366 for
+48,837 with 11 a half, 8.9 against 7.5 ms a point. Each seed's draws change with the netlist, so the model's
+seeds are new samples. A ``signoff sim`` of the new bench at tt (extracted core, beside a second converter run
+for most of its time) gave the codes of the clean-clone run above (2 199 511 685 864 1020), trim code 15,
+5.984 uW against 6.00, no timeout, and 5350 CPU-seconds for 443,755 time points. The calibration up to the
+fork took 979 s and the six conversions 572 to 872 s each, side by side.
+
+The clean-clone run of commit 896453c, with an empty HOME and nothing else on the machine, was green: 73
+minutes (4399 s) and 567 CPU-minutes by ``time`` for the whole ``.ci/run`` (adc 241.3, offset 277.4, model
+36.0, comparator decks 5.7 in ``descant.toml`` and 2.3 in ``epc.toml``), against 102 minutes and 696
+CPU-minutes for the first run of commit 0116a1f. The converter runs took 4607, 5024 and 4845 CPU-seconds at
+ff_hot, tt and ss_cold (5095, 6543 and 9214 before) and ended 34, 41 and 56 minutes into the run; the ss_cold
+one spent 39 minutes in calibration. The converter is so off the critical path, and the offset and model runs
+set the wall time. They also show the cost of running many processes at once: while the three converter runs
+had forked, up to about twenty processes shared the 8 cores, and the offset runs that ended then took 1.13 to
+1.44 times their CPU-seconds of the run of commit 0116a1f, with the same trials, while those that ran after
+them took 0.66 to 0.84 times. The aim of 30 minutes and 140 CPU-minutes is still missed, and ``ci_time``
+stays in ``signoff/pending``. Not yet tried: holding the forked conversions to fewer at a time, so that the
+machine runs about as many processes as it has cores, and an offset search that does not begin with a trial
+at each end of its first bracket, which would save one or two of its six trials.
 
 False timeouts from the simulator's charge floor
 ------------------------------------------------

@@ -229,8 +229,9 @@ stand in ``signoff/pending`` until they are.
      - A sine gated on the race (START high, ready low) at the default floor was studied at 300, 100 and 30 ps
        against the floor and the converged reference. It did not converge at ss_cold, and the period nearest
        the reference cost more than the floor, so the floor stays and ``ci_time`` stays open. The converter
-       bench, whose ss_cold run had passed its 110-minute limit, runs as two runs side by side, each calibrating
-       and converting three inputs, which shortens CI's longest run and costs about 1.3 times its CPU.
+       bench, whose ss_cold run had passed its 110-minute limit, simulates calibration once and forks one run a
+       conversion from the paused transient, and the CDAC half is one kit instance a bit, which together cut
+       the converter's CPU and its longest run without touching the step control.
      - ``make tolerance-race`` (``runs/tolerance_race/convergence.md``, commit fbee2ef, extracted core); the
        CI time of the clean-clone runs in the README's section "Test time", and ``ci_time`` in
        ``signoff/pending``.

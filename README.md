@@ -23,20 +23,22 @@ that runs the conversions.
 
 The comparator core is drawn, and every bench now simulates its Magic extraction (capacitance only) beside the
 schematics of the other blocks. The first table gives each figure as schematic; extracted. The extracted
-figures come from the whole `signoff run` of `.ci/run` on a clean clone of commit 0116a1f, run with nothing else
+figures come from the whole `signoff run` of `.ci/run` on a clean clone of commit 896453c, run with nothing else
 on the machine, where every comparator deck and both fixtures lower the simulator's charge floor to 1e-17 C
 (section "Simulator tolerance"), every bench that stands in for a CDAC half loads it with 1024 kit units, and
-the adc bench runs as two runs side by side (sections "Loads of 1024 units" and "Using it"). The schematic ones come from the clean-clone run of commit aa99e35, at the
+the adc bench simulates calibration once and forks one run a conversion (sections "Loads of 1024 units",
+"Calibration simulated once" and "Using it"). The schematic ones come from the clean-clone run of commit aa99e35, at the
 default tolerance, whose fixtures limited every step to 1 ns, read the idle cycle one cycle earlier and started
 the offset search two cycles later. The model's figures are in section "Model". The logic bench and the flow
-are not built yet, so their rows stand open in `signoff/pending`. What the loads and the split moved against
-the earlier clean-clone run of commit bc0babb is in section "Loads of 1024 units".
+are not built yet, so their rows stand open in `signoff/pending`. What the loads moved against the earlier
+clean-clone run of commit bc0babb is in section "Loads of 1024 units", and what the forked conversions moved in
+section "Calibration simulated once".
 
 | figure (specification row) | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| error of six DC inputs after calibration (`function_tt`, `dc_conversion`) | +-2 LSB | all 0; all 0 | 0, 0, -1, 0, 0, 0; 0, 0, -1, -1, 0, 0 | all 0; 0, 0, 0, 0, 0, +1 |
+| error of six DC inputs after calibration (`function_tt`, `dc_conversion`) | +-2 LSB | all 0; all 0 | 0, 0, -1, 0, 0, 0; 0, 0, 0, -1, 0, 0 | all 0; all 0 |
 | clock cycles from reset release to cal_done (`cal_cycles`) | at most 16 | 9; 9 | 9; 9 | 9; 9 |
-| power from supply and references at 40 kS/s (`power`) | at most 30 uW, tt | 5.50; 6.00 uW | 4.17 (reads low); 7.33 uW (not bound) | 5.61; 7.01 uW (not bound) |
+| power from supply and references at 40 kS/s (`power`) | at most 30 uW, tt | 5.50; 5.98 uW | 4.17 (reads low); 6.81 uW (not bound) | 5.61; 6.94 uW (not bound) |
 | offset after calibration, nominal devices (`offset_after_cal_corners`) | +-2 mV | 0.54; -0.63 mV | 0.73; 0.83 mV | 0.54; -0.54 mV |
 | trim code, nominal devices (`trim_in_range_corners`) | 1 to 30 | 16; 15 | 16; 16 | 16; 15 |
 | pre-trim offset, nominal devices (`pretrim_offset`, the project's own) | +-3 mV | -0.11; +0.01 mV | -0.02; +0.14 mV | -0.01; +0.07 mV |
@@ -44,7 +46,7 @@ the earlier clean-clone run of commit bc0babb is in section "Loads of 1024 units
 | comparison energy at 0.5 mV over 20 mV, + / - sign (`energy_ratio`, stretch 8) | at least 4 | 9.39 / 10.70; 10.43 / 9.78 | 11.98 / 13.39; 12.78 / 12.79 | 7.57 / 7.69; 7.90 / 7.19, stretch missed |
 | MSB bottom plate settled to a quarter LSB, from vrefp / vrefn (`sample_settling`, the project's own) | at most 1500 ns | 67.8 / 31.8 ns | 381.8 / 210.0 ns | 30.3 / 21.5 ns |
 | model SNDR, 19 kHz full-scale sine, nominal devices (`model_sndr_corners`, stretch 59) | at least 56 dB | 61.948 dB | 61.849 dB | 61.948 dB |
-| model code less transistor code on the six DC inputs (`model_agreement`) | +-1 LSB | all 0 | 0, 0, +1, 0, 0, 0 | 0, 0, 0, 0, 0, -1 |
+| model code less transistor code on the six DC inputs (`model_agreement`) | +-1 LSB | all 0 | all 0 | all 0 |
 | comparator input noise, race of a 1 mV decision (estimate from `.noise` of the schematic ring cell, not bound) | | 78 uV rms | 61 uV rms | 100 uV rms |
 
 `sample_settling` has no extracted block in its bench, so it has one figure a corner. The model's rows come from
@@ -66,12 +68,13 @@ What moved with the drawing and with the charge floor, and why:
   whole width of the array and on to the logic block, and every one of them switches at each edge that passes
   its node. No run has split the energy by net. The energy ratio stays at 7.2 to 7.9 at ff_hot, where the stretch
   of 8 is still missed.
-- The power at tt is 6.00 uW. At the default charge floor the extracted converter read 8.33 uW (clean-clone run
+- The power at tt is 5.98 uW (6.00 uW with back-to-back conversions). At the default charge floor the extracted converter read 8.33 uW (clean-clone run
   of commit f8f5bf5), mostly because near-balance trim trials timed out falsely and kept the ring racing for the rest of
   their cycle. With the floor at 1e-17 no trial of the nominal runs timed out, and the power rests on resolved
   races, the long one on the fourth input included. At ss_cold the power went from 6.77 uW (commit bc0babb) to
-  7.33 uW (commit 0116a1f), which holds one decision that raced for 903 ns (section "Loads of 1024 units");
-  no run has split that difference by decision, and the row binds the power at tt only.
+  7.33 uW (commit 0116a1f), which held one decision that raced for 903 ns, and to 6.81 uW once every conversion
+  follows the idle cycle (section "Calibration simulated once"); no run has split that difference by decision,
+  and the row binds the power at tt only.
 - At ss_cold the power reading is no longer low. The adc bench reads its idle cycle once the top plates are back
   on vcm (the design-failure note on the idle cycle).
 - The nominal pre-trim offsets stay within 0.2 mV of zero, since row B is row A turned about the centre of the
@@ -173,6 +176,32 @@ midpoint, ends on code 18 at +0.63 mV, as it did before commit 0b6694b. The mode
 code on 19 of the 20 seeds; on seed 9 the model finds 17. The model's SNDR over the seeds is 61.81 to 61.95 dB.
 The fixtures' time points lie 91 to 93% inside the races (START high, ready low) in the offset runs and 73 to
 82% in the converter runs (both runs of each counted).
+
+### Calibration simulated once
+
+From commit 3b5241b the adc bench simulates calibration once and forks one run a conversion from the paused
+transient, and each conversion follows the idle cycle instead of another conversion (section "Using it"). The
+CDAC half also became one kit MIM instance a bit with `m` and `mult` (`m=512 mult=512` for the MSB), which has
+the capacitance and mismatch of its separate units and costs less a time point. The clean-clone run of commit
+896453c, with an empty HOME and nothing else on the machine, was green and gave, on the extracted core:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| converter: errors on the six inputs | all 0 | 0, 0, 0, -1, 0, 0 | all 0 |
+| converter: codes | 2 199 511 685 864 1020 | 2 199 511 684 864 1020 | 2 199 511 685 864 1020 |
+| converter: cycles to cal_done, trim code, power at 40 kS/s | 9, 15, 5.98 uW | 9, 16, 6.81 uW | 9, 15, 6.94 uW |
+| converter: longest race from START to ready, per input | 59, 128, 57, 92, 56, 100 ns | 283, 70, 305, 117, 326, 67 ns | 44, 73, 49, 69, 42, 56 ns |
+| converter: timed-out decisions, per input (of 10 each) | 0, 0, 0, 0, 0, 0 | 0, 0, 0, 0, 0, 0 | 0, 0, 0, 0, 0, 0 |
+| model code less converter code, model trim code | all 0, 15 | all 0, 16 | all 0, 15 |
+| model SNDR, nominal devices | 61.948 dB | 61.849 dB | 61.948 dB |
+
+The codes at tt equal those of the back-to-back conversions. At ss_cold the third input now converts to 511 and
+the 903 ns race of the fifth input is gone (326 ns), since each conversion starts from the plates of the idle
+cycle and not from the kickback that earlier conversions left; at ff_hot the sixth input converts to 1020, as the
+model has it. The model now agrees with the transistors on every input at every corner. The offset bench does
+not hold a CDAC half, and its figures equal those of commit 0116a1f above. The model's 20 seeds draw the new
+CDAC instances differently, and its SNDR over them is 61.85 to 61.95 dB; its trim codes and pre-trim offsets
+did not move, and agree with the offset bench's as before (19 of 20 codes, seed 9 17 against 18).
 
 ### Mismatch at the extreme corners
 
@@ -456,16 +485,16 @@ a row each with its reason.
 (user plus system), summed from the `cpu_seconds` figure that every bench run prints. Clean-clone runs on 8
 cores, each with an empty HOME and nothing else running, gave:
 
-| configuration | bench | runs | CPU minutes, commit 9b79a83 | CPU minutes, commit b598eed | CPU minutes, commit 0b6694b | CPU minutes, commit 0116a1f, first run |
-|---|---|---|---|---|---|---|
-| descant | adc | 3 | 150.1 | 212.1 | 185.1 in tt and ff_hot; ss_cold stopped at its 110-minute limit | 347.5 |
-| descant | offset | 23 | 219.9 | 256.0 | 308.4 | 279.4 |
-| descant | model | 23 | 39.7 | 46.9 | 63.9 | 50.8 |
-| descant | epc_delay | 3 | 2.1 | 2.4 | 3.1 | 3.0 |
-| descant | epc_energy | 3 | 3.2 | 3.9 | 5.3 | 5.1 |
-| descant | bp_settle | 3 | 0.0 | 0.0 | 0.0 | 0.0 |
-| epc | epc_delay | 3 | 2.2 | 2.5 | not reached | 3.5 |
-| all | | 61 | 417.2 | 523.8 | 565.8 in the runs that printed, and the stopped ss_cold converter run | 689.5 |
+| configuration | bench | runs | CPU minutes, commit 9b79a83 | CPU minutes, commit b598eed | CPU minutes, commit 0b6694b | CPU minutes, commit 0116a1f, first run | CPU minutes, commit 896453c, first run |
+|---|---|---|---|---|---|---|---|
+| descant | adc | 3 | 150.1 | 212.1 | 185.1 in tt and ff_hot; ss_cold stopped at its 110-minute limit | 347.5 | 241.3 |
+| descant | offset | 23 | 219.9 | 256.0 | 308.4 | 279.4 | 277.4 |
+| descant | model | 23 | 39.7 | 46.9 | 63.9 | 50.8 | 36.0 |
+| descant | epc_delay | 3 | 2.1 | 2.4 | 3.1 | 3.0 | 2.2 |
+| descant | epc_energy | 3 | 3.2 | 3.9 | 5.3 | 5.1 | 3.5 |
+| descant | bp_settle | 3 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| epc | epc_delay | 3 | 2.2 | 2.5 | not reached | 3.5 | 2.3 |
+| all | | 61 | 417.2 | 523.8 | 565.8 in the runs that printed, and the stopped ss_cold converter run | 689.5 | 562.6 |
 
 The whole of `.ci/run` took 61 minutes and 421 CPU-minutes for commit 9b79a83 and 90 minutes and 528 CPU-minutes
 for commit b598eed. Between the two only the model's offset search changed, so the converter and offset decks
@@ -502,8 +531,21 @@ split costs about 1.3 times the converter's CPU (6749 against 5154 CPU-seconds a
 runs, design-failure note on CI time), and each converter job keeps about three processes busy, so about eleven
 processes share the 8 cores while the offset and model runs last.
 
+Commit 896453c simulates the converter's calibration once and forks one run a conversion, with the CDAC half
+as one kit instance a bit (section "Calibration simulated once"). Its first clean-clone run, with an empty HOME
+and nothing else on the machine, was green: the whole of `.ci/run` took 73 minutes (4399 s) and 567 CPU-minutes
+by `time`, and the converter runs 34, 41 and 56 minutes of wall time at ff_hot, tt and ss_cold (4607, 5024 and
+4845 CPU-seconds, against 5095, 6543 and 9214 in the first run of commit 0116a1f). The ss_cold converter run
+spent 39 minutes of it in calibration, up to the fork, and up to about twenty processes shared the 8 cores while
+the three converter runs had forked. The offset runs, whose decks did not change, made the same trials and
+codes as in the first run of commit 0116a1f. Those that ended while the conversions ran (up to 56 minutes
+into the run) took 1.13 to 1.44 times their CPU-seconds of that run for seeds 1 and 5 to 11, and those that ran
+after them 0.66 to 0.84 times (seeds 16 to 20 and the three nominal runs). So CPU time here grows with the
+number of processes on the machine, and the forked conversions add to that while they last. CI's wall time is
+now set by the offset and model runs, which ended 18 minutes after the last converter run.
+
 CI misses both the 30 minutes of wall time and the 140 CPU-minutes that it is held to with the model, so
-`ci_time` stands open in `signoff/pending`. A 2-core machine would need about six hours, past CI's two. The
+`ci_time` stands open in `signoff/pending`. A 2-core machine would need about four and a half hours, past CI's two. The
 charge floor of 1e-17, which resolves the comparator's races (section "Simulator tolerance"), costs most of this:
 a resolved race near balance takes steps of about 5 ps, and the same run at the default floor took 96
 CPU-minutes and 14 minutes (commit 71be7c3, measured the same way). The model adds about a tenth. The

@@ -1,7 +1,6 @@
 """Whole converter at one corner: calibration at reset release, then six DC conversions at 40 kS/s, one forked run each."""
 
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -252,21 +251,10 @@ def model_errors(model_codes, codes):
 
 def model_process(folder, values):
     """The model's trim code and codes in a child process, written to folder/result.txt; returns its pid."""
-    folder.mkdir(parents=True, exist_ok=True)
-    sys.stdout.flush()
-    sys.stderr.flush()
-    pid = os.fork()
-    if pid:
-        return pid
-    status = 1
-    try:
+    def work():
         code, codes = model_conversions(folder, values)
         (folder / "result.txt").write_text(" ".join(str(int(c)) for c in [code, *codes]) + "\n")
-        status = 0
-    except BaseException as error:
-        (folder / "error.txt").write_text(f"{type(error).__name__}: {error}\n")
-    finally:
-        os._exit(status)
+    return spice_run.fork_child(folder, work)
 
 
 def model_result(folder):

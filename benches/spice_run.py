@@ -178,6 +178,10 @@ class Session:
             lines.append(line.rstrip())
         else:
             raise SimulationError(f"ngspice ended during '{text}' (see {self.log.name})")
+        return self.checked(text, lines, began)
+
+    def checked(self, text, lines, began):
+        """Log the command's time and return what it printed; an ngspice error raises."""
         self.log.write(f"@@ {time.monotonic() - began:.1f} s\n")
         self.log.flush()
         bad = [line for line in lines if ERROR.search(line)]
@@ -275,41 +279,45 @@ class Library(Session):
             self.lines.append(f"'{text}' failed")
         lines = self.lines[first:]
         del self.lines[:]
-        self.log.write(f"@@ {time.monotonic() - began:.1f} s\n")
-        self.log.flush()
-        bad = [line for line in lines if ERROR.search(line)]
-        if bad:
-            raise SimulationError(f"'{text}': {bad[0].strip()} (see {self.log.name})")
-        return lines
+        return self.checked(text, lines, began)
 
     def fork(self, folder, name, work):
-        """Run work() in a child that carries on from here, logging to folder/name.log; returns its pid.
-
-        The child leaves with status 0 once work has returned, and otherwise writes why to folder/error.txt.
-        """
-        folder = Path(folder)
-        folder.mkdir(parents=True, exist_ok=True)
+        """Run work() in a child that carries on from here, logging to folder/name.log; returns its pid."""
         self.log.flush()
-        sys.stdout.flush()
-        sys.stderr.flush()
-        pid = os.fork()
-        if pid:
-            return pid
-        status = 1
-        try:
-            self.log = (folder / f"{name}.log").open("w")
-            work()
-            status = 0
-        except BaseException as error:
-            (folder / "error.txt").write_text(f"{type(error).__name__}: {error}\n")
-        finally:
+
+        def child():
+            self.log = (Path(folder) / f"{name}.log").open("w")
             try:
-                self.log.flush()
+                work()
             finally:
-                os._exit(status)
+                self.log.flush()
+
+        return fork_child(folder, child)
 
     def close(self):
         self.log.close()
+
+
+def fork_child(folder, work):
+    """Run work() in a forked child and return its pid.
+
+    The child leaves with status 0 once work has returned, and otherwise writes why to folder/error.txt.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    sys.stdout.flush()
+    sys.stderr.flush()
+    pid = os.fork()
+    if pid:
+        return pid
+    status = 1
+    try:
+        work()
+        status = 0
+    except BaseException as error:
+        (folder / "error.txt").write_text(f"{type(error).__name__}: {error}\n")
+    finally:
+        os._exit(status)
 
 
 def stop_children(children):

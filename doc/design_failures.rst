@@ -297,8 +297,13 @@ one spent 39 minutes in calibration. The converter is so off the critical path, 
 set the wall time. They also show the cost of running many processes at once: while the three converter runs
 had forked, up to about twenty processes shared the 8 cores, and the offset runs that ended then took 1.13 to
 1.44 times their CPU-seconds of the run of commit 0116a1f, with the same trials, while those that ran after
-them took 0.66 to 0.84 times. The aim of 30 minutes and 140 CPU-minutes is still missed, and ``ci_time``
-stays in ``signoff/pending``. Not yet tried: holding the forked conversions to fewer at a time, so that the
+them took 0.66 to 0.84 times. A second clean-clone run right after it (commit 27d5e29, whose code is the
+same) was green in 62 minutes (3696 s) and 476 CPU-minutes, with converter runs of 3247, 3538 and 4119
+CPU-seconds and every figure equal to the first run's. The aim of 30 minutes and 140 CPU-minutes is still missed
+in both runs, and ``ci_time`` stays in ``signoff/pending``. The same converter run at tt alone on the machine
+(``signoff sim``, commit after 27d5e29 that moved the fork code into one helper) took 16 minutes and 2584
+CPU-seconds, against 5024 and 3538 in the two CI runs, with the same figures, which again shows how much
+the load of CI adds. Not yet tried: holding the forked conversions to fewer at a time, so that the
 machine runs about as many processes as it has cores, and an offset search that does not begin with a trial
 at each end of its first bracket, which would save one or two of its six trials.
 

@@ -312,6 +312,18 @@ def test_library_forks_a_paused_transient(tmp_path):
     assert "failed as expected" in done.stdout and "nothere" in done.stdout
 
 
+def test_forked_child_reports_its_failure(tmp_path):
+    good = spice_run.fork_child(tmp_path / "good", lambda: (tmp_path / "good" / "out.txt").write_text("7"))
+    spice_run.wait_children({good: tmp_path / "good"})
+    assert (tmp_path / "good" / "out.txt").read_text() == "7"
+
+    def broken():
+        raise spice_run.SimulationError("no such vector")
+    bad = spice_run.fork_child(tmp_path / "bad", broken)
+    with pytest.raises(spice_run.SimulationError, match="no such vector"):
+        spice_run.wait_children({bad: tmp_path / "bad"})
+
+
 def test_batch_run_reports_ngspice_errors(tmp_path):
     good = RC + ".control\ntran 10n 2u\nmeas tran v_end find v(out) at=2u\necho \"record rc v $&v_end\"\n.endc\n.end\n"
     output = spice_run.run(good, tmp_path, "good")

@@ -485,16 +485,16 @@ a row each with its reason.
 (user plus system), summed from the `cpu_seconds` figure that every bench run prints. Clean-clone runs on 8
 cores, each with an empty HOME and nothing else running, gave:
 
-| configuration | bench | runs | CPU minutes, commit 9b79a83 | CPU minutes, commit b598eed | CPU minutes, commit 0b6694b | CPU minutes, commit 0116a1f, first run | CPU minutes, commit 896453c, first run |
-|---|---|---|---|---|---|---|---|
-| descant | adc | 3 | 150.1 | 212.1 | 185.1 in tt and ff_hot; ss_cold stopped at its 110-minute limit | 347.5 | 241.3 |
-| descant | offset | 23 | 219.9 | 256.0 | 308.4 | 279.4 | 277.4 |
-| descant | model | 23 | 39.7 | 46.9 | 63.9 | 50.8 | 36.0 |
-| descant | epc_delay | 3 | 2.1 | 2.4 | 3.1 | 3.0 | 2.2 |
-| descant | epc_energy | 3 | 3.2 | 3.9 | 5.3 | 5.1 | 3.5 |
-| descant | bp_settle | 3 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| epc | epc_delay | 3 | 2.2 | 2.5 | not reached | 3.5 | 2.3 |
-| all | | 61 | 417.2 | 523.8 | 565.8 in the runs that printed, and the stopped ss_cold converter run | 689.5 | 562.6 |
+| configuration | bench | runs | CPU minutes, commit 9b79a83 | CPU minutes, commit b598eed | CPU minutes, commit 0b6694b | CPU minutes, commit 0116a1f, first run | CPU minutes, commit 896453c, first run | CPU minutes, commit 27d5e29, second run |
+|---|---|---|---|---|---|---|---|---|
+| descant | adc | 3 | 150.1 | 212.1 | 185.1 in tt and ff_hot; ss_cold stopped at its 110-minute limit | 347.5 | 241.3 | 181.7 |
+| descant | offset | 23 | 219.9 | 256.0 | 308.4 | 279.4 | 277.4 | 247.2 |
+| descant | model | 23 | 39.7 | 46.9 | 63.9 | 50.8 | 36.0 | 34.4 |
+| descant | epc_delay | 3 | 2.1 | 2.4 | 3.1 | 3.0 | 2.2 | 2.3 |
+| descant | epc_energy | 3 | 3.2 | 3.9 | 5.3 | 5.1 | 3.5 | 3.6 |
+| descant | bp_settle | 3 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| epc | epc_delay | 3 | 2.2 | 2.5 | not reached | 3.5 | 2.3 | 2.1 |
+| all | | 61 | 417.2 | 523.8 | 565.8 in the runs that printed, and the stopped ss_cold converter run | 689.5 | 562.6 | 471.3 |
 
 The whole of `.ci/run` took 61 minutes and 421 CPU-minutes for commit 9b79a83 and 90 minutes and 528 CPU-minutes
 for commit b598eed. Between the two only the model's offset search changed, so the converter and offset decks
@@ -544,8 +544,14 @@ after them 0.66 to 0.84 times (seeds 16 to 20 and the three nominal runs). So CP
 number of processes on the machine, and the forked conversions add to that while they last. CI's wall time is
 now set by the offset and model runs, which ended 18 minutes after the last converter run.
 
+The second clean-clone run, of commit 27d5e29, which changed only the README and the notes, also alone on the
+machine and right after the first, was green as well and ran faster: 62 minutes (3696 s) and 476 CPU-minutes by
+`time`, the converter runs 3247, 3538 and 4119 CPU-seconds at ff_hot, tt and ss_cold, ending 24, 30 and 43
+minutes into the run, and the offset runs 435 to 812 CPU-seconds. Every figure of every bench equalled the
+first run's.
+
 CI misses both the 30 minutes of wall time and the 140 CPU-minutes that it is held to with the model, so
-`ci_time` stands open in `signoff/pending`. A 2-core machine would need about four and a half hours, past CI's two. The
+`ci_time` stands open in `signoff/pending`. A 2-core machine would need about four to four and a half hours, past CI's two. The
 charge floor of 1e-17, which resolves the comparator's races (section "Simulator tolerance"), costs most of this:
 a resolved race near balance takes steps of about 5 ps, and the same run at the default floor took 96
 CPU-minutes and 14 minutes (commit 71be7c3, measured the same way). The model adds about a tenth. The

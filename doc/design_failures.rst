@@ -280,7 +280,8 @@ after the idle cycle, as a converter paced at 40 kS/s does. Calibration is so si
 run holds calibration and one conversion instead of three. The CDAC half also became one kit MIM instance a
 bit, ``m=512 mult=512`` for the MSB, in place of 1024 instances of the unit. ``m`` repeats the capacitor, so the
 capacitance follows the cap corners as separate units do, and ``mult`` divides the draw by the square root of
-the units (note on the comparator loads). Two library runs of the converter deck at tt up to 6.6 us, side by
+the units (note on the comparator loads). Two library runs of the converter deck at tt up to 6.6 us (the deck
+of the clean-clone run of commit 0116a1f, extracted core, nominal devices), side by
 side with one other simulation, took 447 CPU-seconds for 50,301 time points with 2048 instances and 366 for
 48,837 with 11 a half, 8.9 against 7.5 ms a point. Each seed's draws change with the netlist, so the model's
 seeds are new samples. A ``signoff sim`` of the new bench at tt (extracted core, beside a second converter run
@@ -306,6 +307,21 @@ CPU-seconds, against 5024 and 3538 in the two CI runs, with the same figures, wh
 the load of CI adds. Not yet tried: holding the forked conversions to fewer at a time, so that the
 machine runs about as many processes as it has cores, and an offset search that does not begin with a trial
 at each end of its first bracket, which would save one or two of its six trials.
+
+Slips in the forked converter bench
+-----------------------------------
+
+Two slips came with the converter bench that forks one run a conversion. Each was mended at the first attempt.
+
+- The first ``signoff sim`` of the new bench at tt failed after 20 minutes in every forked run: ``no such
+  vector as 'i(Vdd)'``. With ngspice as a library the bench types its ``save`` at the prompt, and a name typed
+  there keeps its case, so the branch was stored as ``Vdd#branch`` and the measures could not find it, while a
+  deck's own ``save`` is read in lower case. The bench now saves and measures ``i(vdd)``, and the next run at tt
+  gave the codes, trim code and power of the clean-clone run of commit 0116a1f.
+- Commit 3b5241b wrote the CDAC half as one instance a bit, and the planted CDAC fault, a patch on the 1024-line
+  netlist, no longer applied, which would have failed its check in CI. ``patch --dry-run`` of every planted
+  fault found it before any CI run, and commit 896453c rewrote the fault for the new netlist: the single bit-3
+  instance of eight units wired to the bit-2 plate, the same slip as before.
 
 False timeouts from the simulator's charge floor
 ------------------------------------------------

@@ -68,7 +68,8 @@ What moved with the drawing and with the charge floor, and why:
   whole width of the array and on to the logic block, and every one of them switches at each edge that passes
   its node. No run has split the energy by net. The energy ratio stays at 7.2 to 7.9 at ff_hot, where the stretch
   of 8 is still missed.
-- The power at tt is 5.98 uW (6.00 uW with back-to-back conversions). At the default charge floor the extracted converter read 8.33 uW (clean-clone run
+- The power at tt is 5.98 uW on the extracted core (clean-clone run of commit 896453c), and was 6.00 uW with
+  back-to-back conversions (commit 0116a1f). At the default charge floor the extracted converter read 8.33 uW (clean-clone run
   of commit f8f5bf5), mostly because near-balance trim trials timed out falsely and kept the ring racing for the rest of
   their cycle. With the floor at 1e-17 no trial of the nominal runs timed out, and the power rests on resolved
   races, the long one on the fourth input included. At ss_cold the power went from 6.77 uW (commit bc0babb) to

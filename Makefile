@@ -39,7 +39,7 @@ RACE_JOBS        ?= $(shell echo $$(( $$(nproc) / 2 > 1 ? $$(nproc) / 2 : 1 )))
 
 LAYOUT    := $(wildcard layout/*.py)
 
-.PHONY: all build test unit signoff mismatch-corners crossings tolerance tolerance-table tolerance-race tolerance-race-table lean lean-table plots clean
+.PHONY: all build test unit signoff mismatch-corners crossings tolerance tolerance-table tolerance-race tolerance-race-table lean lean-table plots flow rtl record-signoff datasheet clean
 
 # whole converter at typical, default inputs
 all: build
@@ -147,6 +147,30 @@ lean-table:
 	mkdir -p runs/pretrim_lean
 	python3 sweeps/lean.py "seeds 1 to 20 ($(LEAN_RUN))=$(LEAN_BASE)" "seeds of --seed 3 (runs/lean_seed3)=build/sweeps/lean_seed3" \
 	  --csv runs/pretrim_lean/draws.csv > runs/pretrim_lean/regression.md
+
+# the engine through the stock OpenROAD flow, outside signoff, with its logs and reports in build/flow
+flow:
+	env -u SIGNOFF_DIR python3 flow/run.py
+
+# datasheet
+# record-signoff keeps a finished `make signoff` under runs/signoff/, and the datasheet is generated from the
+# records. For a sign-off run in another clone, SIGNOFF_BUILD and SIGNOFF_TREE name its build folder and work
+# tree, and MODEL_RUN the model bench's tt run folder whose parameters the datasheet rebuilds.
+SIGNOFF_BUILD ?= build
+SIGNOFF_TREE  ?= .
+MODEL_RUN     ?= $(SIGNOFF_BUILD)/signoff/descant/spec/model/tt
+MODEL_TREE    ?= $(SIGNOFF_TREE)
+MODEL_COMMAND ?= make signoff
+
+record-signoff:
+	scripts/record_signoff.sh $(SIGNOFF_BUILD) $(SIGNOFF_TREE) $(MODEL_RUN) $(MODEL_TREE) "$(MODEL_COMMAND)"
+
+datasheet: build/gds/epc.gds
+	python3 scripts/datasheet.py
+
+# the engine's testbench, timed gate netlist and reset test, outside signoff, into build/verif
+rtl:
+	env -u SIGNOFF_DIR python3 verif/run.py --out build/verif
 
 clean:
 	rm -rf build

@@ -20,6 +20,7 @@ RESET_RELEASE = 2.2e-6
 IDLE_EDGE = 11
 FIRST_START_EDGE = 12
 CONVERSION_CYCLES = 12
+DATA_LATENCY = 1       # data and done are registered one edge after the tenth decision
 SAMPLE_CYCLES = 25     # 40 kS/s
 LSB = 1.8 / 512
 SUPPLIES = ("Vdd", "Vrefp", "Vrefn", "Vcm")
@@ -33,7 +34,7 @@ READY_FILE = "ready.txt"
 # corner and may time out. Either code is right there, an error of 0 or -1 LSB.
 INPUTS_LSB = (-509.25, -311.75, -0.25, 173.52, 352.75, 509.25)
 
-# Calibration is simulated once. The transient then pauses after the edge that ends calibration and forks into
+# Calibration is simulated once. The transient then pauses after calibration's last decision and forks into
 # one run a conversion, which changes the input there and converts it after the idle cycle, as a converter paced
 # at 40 kS/s does. The power counts calibration and the idle cycle once, from the first run, and every conversion
 # from the run that made it.
@@ -63,11 +64,11 @@ def schedule(inputs_lsb=INPUTS_LSB, first=True):
         "starts": starts,
         "inputs": [n * LSB for n in inputs_lsb],
         "calibration_input": INPUTS_LSB[0] * LSB,
-        "reads": [edge(s + CONVERSION_CYCLES) + 0.5 * PERIOD for s in starts],
+        "reads": [edge(s + CONVERSION_CYCLES + DATA_LATENCY) + 0.5 * PERIOD for s in starts],
         "idle": (edge(IDLE_EDGE) + 0.3 * PERIOD, edge(IDLE_EDGE + 1) + 0.3 * PERIOD),
         "run": (begin, edge(end) + 0.3 * PERIOD),
         "missing_idle_cycles": len(starts) * (SAMPLE_CYCLES - CONVERSION_CYCLES),
-        "stop": edge(end) + 0.6 * PERIOD,
+        "stop": edge(end + DATA_LATENCY) + 0.6 * PERIOD,
     }
 
 

@@ -1,5 +1,7 @@
 """Converter model at one corner and sample: block runs for its parameters, calibration, then a 19 kHz sine."""
 
+import dataclasses
+import json
 import os
 import sys
 from pathlib import Path
@@ -19,6 +21,9 @@ TONE_HZ = 19e3
 AMPLITUDE_LSB = 511
 # the model's own noise draws, apart from the simulator's mismatch seed
 NOISE_STREAM = 15
+# the run's parameters and settings, from which the datasheet rebuilds this converter
+PARAMETERS_FILE = "model_parameters.json"
+SETTINGS = ("corner", "seed", "noise_stream", "samples", "rate_hz", "tone_hz", "amplitude_lsb")
 
 
 def corner():
@@ -31,11 +36,55 @@ def block_runs(folder, values):
     return blocks.run(header, netlist, folder, values["vdd"], values["vcm"])
 
 
-def converter(parameters, values):
+def mismatch_seed():
     # nominal runs have no mismatch seed
-    seed = int(os.environ.get("SIGNOFF_SEED") or 0)
-    rng = np.random.default_rng([NOISE_STREAM, seed])
+    return int(os.environ.get("SIGNOFF_SEED") or 0)
+
+
+def converter(parameters, values, seed=None, stream=NOISE_STREAM):
+    seed = mismatch_seed() if seed is None else seed
+    rng = np.random.default_rng([stream, seed])
     return descant_model.Converter(parameters, values["vrefp"], values["temp"], rng)
+
+
+def sine_codes(model, values, samples=SAMPLES, rate_hz=RATE_HZ, tone_hz=TONE_HZ, amplitude_lsb=AMPLITUDE_LSB):
+    """Calibrate, then convert the coherent sine: the trim code, the sine's cycle count and the codes."""
+    code = int(model.calibrate()[0])
+    cycles, _ = measure.coherent_cycles(samples, rate_hz, tone_hz)
+    lsb = values["vrefp"] / 512
+    vinp, vinm = descant_model.sine_record(samples, cycles, amplitude_lsb * lsb, values["vcm"])
+    return code, cycles, model.convert(vinp, vinm, code)
+
+
+def write_parameters(path, parameters, values, seed):
+    """Parameters, corner and settings of this run as JSON, exact to the last bit of every float."""
+    found = {}
+    for field in dataclasses.fields(parameters):
+        value = getattr(parameters, field.name)
+        found[field.name] = np.asarray(value, dtype=float).tolist() if np.ndim(value) else float(value)
+    record = {"parameters": found, "corner": values, "seed": seed, "noise_stream": NOISE_STREAM,
+              "samples": SAMPLES, "rate_hz": RATE_HZ, "tone_hz": TONE_HZ, "amplitude_lsb": AMPLITUDE_LSB}
+    Path(path).write_text(json.dumps(record, indent=1) + "\n")
+
+
+def read_parameters(path):
+    """The record that write_parameters left, with its Parameters rebuilt; a missing or odd field raises."""
+    try:
+        record = json.loads(Path(path).read_text())
+        found = record["parameters"]
+        names = {field.name for field in dataclasses.fields(descant_model.Parameters)}
+        if set(found) != names:
+            raise ValueError(f"fields {sorted(set(found) ^ names)} missing or unknown")
+        found = dict(found, band_mv=tuple(found["band_mv"]),
+                     noise_frequencies=np.asarray(found["noise_frequencies"], dtype=float),
+                     noise_psd=np.asarray(found["noise_psd"], dtype=float))
+        missing = [name for name in SETTINGS if name not in record]
+        if missing:
+            raise ValueError(f"settings {missing} missing")
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise ValueError(f"{path}: {error!r}") from None
+    record["parameters"] = descant_model.Parameters(**found)
+    return record
 
 
 def print_parameters(runs, model):
@@ -69,13 +118,9 @@ def main():
     values = corner()
     _, _, folder = spice_run.signoff_files()
     runs = block_runs(folder / "blocks", values)
+    write_parameters(folder / PARAMETERS_FILE, runs.parameters, values, mismatch_seed())
     model = converter(runs.parameters, values)
-    code = int(model.calibrate()[0])
-
-    cycles, _ = measure.coherent_cycles(SAMPLES, RATE_HZ, TONE_HZ)
-    lsb = values["vrefp"] / 512
-    vinp, vinm = descant_model.sine_record(SAMPLES, cycles, AMPLITUDE_LSB * lsb, values["vcm"])
-    codes = model.convert(vinp, vinm, code)
+    code, cycles, codes = sine_codes(model, values)
 
     spice_run.figure("sndr_db", measure.sndr_db(codes, cycles))
     spice_run.figure("trim_code", code)

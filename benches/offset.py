@@ -11,7 +11,7 @@ from benches import cpu_seconds, spice_run
 
 PERIOD = 1e-6
 FIRST_EDGE = 0.5e-6
-FIRST_CONVERSION = 11  # rising edge that takes the first request; calibration ends at edge 10
+FIRST_CONVERSION = 11  # rising edge that takes the first request and registers the trim code
 CONVERSION_CYCLES = 12
 TRIALS_PER_CONVERSION = 9
 RESOLUTION_MV = 0.1
@@ -41,7 +41,7 @@ class Fixture:
     def __init__(self, session, vdd, vcm):
         self.session, self.vdd, self.vcm, self.half = session, vdd, vcm, vdd / 2
         self.trials, self.slot, self.conversion, self.bottom_mv = [], 0, -1, 0.0
-        session.command("save v(top_p) v(top_n) v(ready) v(comp) v(cmp) v(ring_start) v(cal_done) "
+        session.command("save v(clk) v(top_p) v(top_n) v(ready) v(ready_engine) v(comp) v(cmp) v(ring_start) v(cal_done) "
                         + " ".join(f"v(d{b}_i)" for b in range(10)) + " " + " ".join(f"v(trim{b})" for b in range(5)))
         last = edge(FIRST_CONVERSION + (MAX_TRIALS // TRIALS_PER_CONVERSION + 2) * CONVERSION_CYCLES)
         first = edge(FIRST_CONVERSION) + 0.2 * PERIOD
@@ -56,7 +56,7 @@ class Fixture:
         rise = session.value("reset_rise", f"when v(ring_start)={self.half} rise=1 td={fall:.12g}")
         self.set_delay = fall - second + 0.25 * (rise - fall)
         self.code = trim_code({f"code{b}": self.at(f"trim{b}", first) for b in range(5)}, vdd)
-        self.cal_done = self.at("cal_done", edge(FIRST_CONVERSION) - 0.1 * PERIOD)
+        self.cal_done = self.at("cal_done", first)
         self.gain = None
 
     def at(self, node, time):
@@ -111,9 +111,11 @@ class Fixture:
         following = edge(self.decision_edge(slot + 1))
         session.run_to(following + 10e-9)
         rise = session.value("start_rise", f"when v(ring_start)={self.half} rise=1 td={start:.12g}")
+        # what the engine read: its delayed ready and comp where the clock crossed the bridges' threshold
+        sampled = session.value("clk_cross", f"when v(clk)={self.half} rise=1 td={following - 5e-9:.12g}")
         entry = {"cal_done": self.cal_done,
-                 "ready": self.at("ready", following - 5e-9),
-                 "comp": self.at("comp", following - 5e-9),
+                 "ready": self.at("ready_engine", sampled),
+                 "comp": self.at("comp", sampled),
                  "bit": self.at(f"d{10 - slot}_i", following + 10e-9)}
         applied = (self.diff(rise - 3e-9) - self.zero) / self.gain * 1e3
         self.trials.append((applied, entry))
@@ -131,7 +133,7 @@ def decision(entry, vdd):
     """0 or 1 for a decided first bit, None for a timeout; the engine's own bit must agree (a timeout keeps it)."""
     high = vdd / 2
     if entry["cal_done"] < high:
-        raise spice_run.SimulationError("calibration had not ended by the edge that takes the first request")
+        raise spice_run.SimulationError("calibration had not ended just after the edge that takes the first request")
     decided = entry["ready"] > high
     value = (1 if entry["comp"] > high else 0) if decided else None
     kept = entry["bit"] > high

@@ -22,7 +22,7 @@ Vbn bn_src 0 dc {vcm}
 Rbn bn_src bn 1k
 
 * engine and drivers
-Xengine clk rst_n start ready comp smp_i smp_top_i cmp_i d9_i d8_i d7_i d6_i d5_i d4_i d3_i d2_i d1_i d0_i tp4_i tp3_i tp2_i tp1_i tp0_i tn4_i tn3_i tn2_i tn1_i tn0_i data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 done cal_done cal_fail trim4 trim3 trim2 trim1 trim0 sar_engine_io
+Xengine clk rst_n start ready_engine comp smp_i smp_top_i cmp_i d9_i d8_i d7_i d6_i d5_i d4_i d3_i d2_i d1_i d0_i tp4_i tp3_i tp2_i tp1_i tp0_i tn4_i tn3_i tn2_i tn1_i tn0_i data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 done cal_done cal_fail trim4 trim3 trim2 trim1 trim0 sar_engine_io
 Xdrivers smp_i smp_top_i cmp_i tp4_i tp3_i tp2_i tp1_i tp0_i tn4_i tn3_i tn2_i tn1_i tn0_i smp smp_top cmp tp4 tp3 tp2 tp1 tp0 tn4 tn3 tn2 tn1 tn0 vdd 0 drivers
 
 * top plates: load caps, top switches, trim arrays
@@ -44,6 +44,7 @@ Xtrim_n top_n tn4 tn3 tn2 tn1 tn0 vrefp vrefn vdd 0 trim_array
 * comparator
 Xstart clk cmp ring_start vdd 0 start_gen
 Xepc top_n top_p ring_start ready comp vdd 0 epc
+Xready ready ready_engine vdd 0 ready_delay
 
 * device bypass: about 15% less CPU on this long search (same trim code and plate steps to 0.04% in a trial run)
 .option bypass=1

@@ -1,8 +1,8 @@
-* descant-edge converter top level: two CDAC halves, switches, trim arrays, EPC, start_gen, drivers, engine
+* descant-edge converter top level: two CDAC halves, switches, trim arrays, EPC, start_gen, ready delay, drivers, engine
 .subckt descant_adc vinp vinm vrefp vrefn vcm clk rst_n start data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 done cal_done cal_fail trim4 trim3 trim2 trim1 trim0 vdd vss
 
 * engine and its bridges
-Xengine clk rst_n start ready comp smp_i smp_top_i cmp_i d9_i d8_i d7_i d6_i d5_i d4_i d3_i d2_i d1_i d0_i tp4_i tp3_i tp2_i tp1_i tp0_i tn4_i tn3_i tn2_i tn1_i tn0_i data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 done cal_done cal_fail trim4 trim3 trim2 trim1 trim0 sar_engine_io
+Xengine clk rst_n start ready_engine comp smp_i smp_top_i cmp_i d9_i d8_i d7_i d6_i d5_i d4_i d3_i d2_i d1_i d0_i tp4_i tp3_i tp2_i tp1_i tp0_i tn4_i tn3_i tn2_i tn1_i tn0_i data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 done cal_done cal_fail trim4 trim3 trim2 trim1 trim0 sar_engine_io
 Xdrivers smp_i smp_top_i cmp_i tp4_i tp3_i tp2_i tp1_i tp0_i tn4_i tn3_i tn2_i tn1_i tn0_i smp smp_top cmp tp4 tp3 tp2 tp1 tp0 tn4 tn3 tn2 tn1 tn0 vdd vss drivers
 Xdac_drivers d9_i d8_i d7_i d6_i d5_i d4_i d3_i d2_i d1_i d0_i dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 vdd vss dac_drivers
 
@@ -41,6 +41,7 @@ Xtrim_n top_n tn4 tn3 tn2 tn1 tn0 vrefp vrefn vdd vss trim_array
 * comparator: inp on the N top plate, so comp high keeps the trial bit
 Xstart clk cmp ring_start vdd vss start_gen
 Xepc top_n top_p ring_start ready comp vdd vss epc
+Xready ready ready_engine vdd vss ready_delay
 
 * wire load estimates for the long control and plate nets
 Cw_smp smp vss 25f
@@ -51,4 +52,5 @@ Cw_top_n top_n vss 10f
 Cw_ring_start ring_start vss 3f
 Cw_ready ready vss 2f
 Cw_comp comp vss 2f
+Cw_ready_engine ready_engine vss 2f
 .ends descant_adc

@@ -648,3 +648,26 @@ stage's threshold, reads the branch current through a noiseless current-controll
 current's noise to the limiter gate. The model takes the mean of the two spectra. At tt this gives 0.80
 uV/sqrt(Hz) at 1 kHz, 18 nV/sqrt(Hz) at 100 MHz and 75 uV rms over a 75 ns race. Both figures are estimates from
 ``.noise``: ngspice's devices are silent in transient, and the stage's bias in a race changes along the edge.
+
+Decision sampled by every register
+----------------------------------
+
+The engine up to commit 13fe5d0 formed keep = comp or not ready and fed it to every register that a decision
+updates (trim_p, trim_n, dac, data, trim and cal_fail), all clocked at the same rising edge. ready and comp come
+from the comparator at any time of the cycle, so a race that ends inside the flops' aperture can reach some of
+those registers before the edge and others after it. The rtl bench shows this on the engine's gate netlist with
+0.3 ns a gate: that sampling, with its results moved one cycle later so that the rest of the bench applies
+(planted fault ``engine_samples_decision_in_every_register``), gave 17 failures in the order test. In 8 of
+them trim_p and trim_n came from two decisions (trim_p 20 with trim_n 4, a trial 8 trim units off), and in 9
+cal_fail disagreed with the trim code. A second hazard sat in the comparator: its output sampler latches comp on
+ready's own rising edge, so comp settles after ready, by 0.37 and 0.43 ns at ss_cold for the two signs in a
+scratch copy of the epc_delay deck on the extracted core (not kept).
+
+One register now samples the decision at each edge while cmp is high, and the trial word, trim_p and trim_n are
+decoded from it and from the word of the comparison it holds. data, done, the trim code and cal_done are
+registered from the same sample one edge later, so a conversion's result comes 13 edges after start is taken
+and calibration ends one cycle later than before. The ready_delay cell passes ready to the engine through four
+inverters, two of them with 2 um channels, which delay ready by 4.3 ns at ss_cold and 2.9 ns at ff_hot
+(scratch runs of the cell with 3 fF of load, not kept). The flow holds the input paths from ready and comp to
+the sampling register within 2 ns. The offset bench now checks the engine's bit against its delayed ready and
+comp where the clock crosses the bridges' threshold, which is what the engine itself read.

@@ -5,7 +5,8 @@ The plan of descant-edge was reviewed before any circuit was drawn. Each finding
 worked through the plan, the fix that went into the design, and the run or test in this project that covers it.
 A second review of the plan added case C1, and a review of the plan for corners, the drawn core, the model and
 the logic added the measured cases V1 to V3 and the findings F1 to F5, and a review of the converter with its
-core drawn added M1 and T1 to T4, and a review of the verification's cost and loads added T5 and T6. Cases L1 to L3 are the layout choices that protect a row. Parts that are not built yet are named as such, and their cases
+core drawn added M1 and T1 to T5, and a review of the verification's cost and loads added K1 and K2 (its K3, the
+record of each conversion's longest race, is under T4). Cases L1 to L3 are the layout choices that protect a row. Parts that are not built yet are named as such, and their cases
 stand in ``signoff/pending`` until they are.
 
 .. list-table::
@@ -32,8 +33,8 @@ stand in ``signoff/pending`` until they are.
      - breaks offset after calibration with mismatch
      - Search trials drive trim_n = 32 - t, half a step below the conversion level trim_n = 31 - code, so the
        search rounds. A timed-out trial keeps its bit.
-     - ``offset_after_cal`` (20 seeds) and ``offset_after_cal_corners``; ``make mismatch-corners``. The
-       engine's self-checking bench is not built yet.
+     - ``offset_after_cal`` (20 seeds) and ``offset_after_cal_corners``; ``make mismatch-corners``; the rtl
+       bench's reference search and the planted fault ``trim_search_without_half_step``.
    * - R3
      - start_gen resets the ring at every rising edge while cmp is high, so a second decision cycle restarts
        the comparison.
@@ -66,7 +67,7 @@ stand in ``signoff/pending`` until they are.
      - costs margin
      - The transfer is data = 511 + round(vd / 3.516 mV), clipped to 0 and 1023.
      - ``dc_conversion`` and ``function_tt`` with one input at zero; ``tests/test_benches.py``
-       (``test_ideal_code_transfer``). The model is not built yet.
+       (``test_ideal_code_transfer``); ``model_agreement``.
    * - R8
      - The whole converter takes 13 to 20 minutes a corner, so the CI time was underestimated.
      - costs margin against the 30-minute aim
@@ -160,6 +161,16 @@ stand in ``signoff/pending`` until they are.
        (``sweeps/record.sh`` reads the core from signoff's own list of schematic blocks).
      - ``runs/mismatch_corners/`` (commit 208e815), ``runs/crossings/`` and ``runs/epc_curve/``, all on the
        extracted core with the charge floor of 1e-17, each sweep run alone.
+   * - F5
+     - A reset test that samples the outputs two cycles after reset release sees freshly reset registers and
+       nothing that follows, so a comparator output read as unknown during calibration, or a trim register
+       that only a later state clears, would pass.
+     - a test that can hardly fail
+     - The reset test samples every output at every rising clock edge from the release through calibration
+       and one whole conversion, the first edge after release included, with a comparator whose ready and
+       comp stay unknown until the ring's first reset.
+     - ``reset_unknown_outputs`` of the rtl bench (Icarus, ``verif/reset_test.sv``): 30 rising edges from the
+       release, no unknown or floating output bit.
    * - M1
      - The CI cost recorded for the drawn core (439 CPU-minutes, 114 minutes) came from a run with up to 28
        processes on 8 cores. On a quiet machine the same commit took 14 minutes and 96 CPU-minutes, and the
@@ -209,6 +220,35 @@ stand in ``signoff/pending`` until they are.
        ready and its timed-out decisions: in the clean-clone run of commit 0b6694b the fourth input converted to
        685 at tt and ff_hot with its longest race 87 and 84 ns and no timeout (ss_cold did not finish there).
    * - T5
+     - Every register that a decision updated sampled the asynchronous ready and comp at the same edge through
+       keep = comp or not ready. A race that ends inside the flops' aperture could give trim_p and trim_n two
+       different decisions, a trial 2^k trim units off, and a calibration that ends far from the trip point
+       with no retry. comp also settles a few gate delays after ready, whose own edge latches it, so a ready
+       just before the edge could be taken with the previous comp.
+     - breaks offset after calibration, rarely, on parts in the field
+     - One register samples the decision at each rising edge, and the trial word, trim_p and trim_n are
+       decoded from it and from the word of the comparison it holds, settling inside the ring's reset. data,
+       done, the trim code and cal_done follow one edge later. The ready_delay cell (four inverters, 4.3 ns at
+       ss_cold and 2.9 ns at ff_hot) passes ready to the engine only after the sampler has latched comp, 0.43
+       ns after ready at ss_cold. The flow holds both input paths to the sampling register within 2 ns.
+     - the order test of the rtl bench: ready and comp change in both orders from 40 ns before to 3 ns after
+       the edge on the engine's gate netlist with 0.3 ns a gate, and trim_p, trim_n, dac, data, trim and
+       cal_fail must follow one decision. The earlier engine's sampling fails it (planted fault
+       ``engine_samples_decision_in_every_register``); every transistor bench runs the new engine and cell.
+   * - K1
+     - The charge floor of 1e-17 C that resolves the comparator's races near balance shortens every step, and
+       CI took an hour or more on 8 cores, past its aim and past two hours on 2 cores.
+     - CI past its budget; no circuit row
+     - A sine gated on the race (START high, ready low) at the default floor was studied at 300, 100 and 30 ps
+       against the floor and the converged reference. It did not converge at ss_cold, and the period nearest
+       the reference cost more than the floor, so the floor stays and ``ci_time`` stays open. The converter
+       bench, whose ss_cold run had passed its 110-minute limit, simulates calibration once and forks one run a
+       conversion from the paused transient, and the CDAC half is one kit instance a bit, which together cut
+       the converter's CPU and its longest run without touching the step control.
+     - ``make tolerance-race`` (``runs/tolerance_race/convergence.md``, commit fbee2ef, extracted core); the
+       CI time of the clean-clone runs in the README's section "Test time", and ``ci_time`` in
+       ``signoff/pending``.
+   * - K2
      - Every bench that stood in for a CDAC half used one MIM of about 60.6 um square, sized to the half at tt.
        The kit's cap corners move the MIM's area capacitance by about +-11% and the edge offset on each side of
        a plate by about +-60%, which a 1.75 um unit feels and the large square hardly does, so the square was
@@ -222,19 +262,6 @@ stand in ``signoff/pending`` until they are.
      - ``trim_unit_mv`` of the offset bench against that of the model's CDAC run at tt, ss_cold and ff_hot
        (README, section "Loads of 1024 units"; clean-clone run of commit 0b6694b, where they agree within
        0.2% at all three corners; that run's ss_cold converter run passed its time limit).
-   * - T6
-     - The charge floor of 1e-17 C that resolves the comparator's races near balance shortens every step, and
-       CI took an hour or more on 8 cores, past its aim and past two hours on 2 cores.
-     - CI past its budget; no circuit row
-     - A sine gated on the race (START high, ready low) at the default floor was studied at 300, 100 and 30 ps
-       against the floor and the converged reference. It did not converge at ss_cold, and the period nearest
-       the reference cost more than the floor, so the floor stays and ``ci_time`` stays open. The converter
-       bench, whose ss_cold run had passed its 110-minute limit, simulates calibration once and forks one run a
-       conversion from the paused transient, and the CDAC half is one kit instance a bit, which together cut
-       the converter's CPU and its longest run without touching the step control.
-     - ``make tolerance-race`` (``runs/tolerance_race/convergence.md``, commit fbee2ef, extracted core); the
-       CI time of the clean-clone runs in the README's section "Test time", and ``ci_time`` in
-       ``signoff/pending``.
    * - L1
      - A layout in which the two edge paths see different wiring gives an offset that no seed moves, which the
        trim then hides.

@@ -2,8 +2,11 @@
 // conversions on request. Calibration holds both CDAC halves at the first trial state, releases
 // the top plates as a conversion does and binary-searches the 5-bit trim, one decision a cycle.
 // A conversion is two sample cycles, with the top plates opened at the falling edge in the middle
-// of the second, and ten decision cycles MSB first. Each decision is taken at the rising edge from
-// the ready and comp of the cycle just ended, and a comparison that never raised ready keeps its bit.
+// of the second, and ten decision cycles MSB first. The comparator's ready and comp are asynchronous
+// to clk, so one register (decision) samples them at each rising edge, and the trial word and trim
+// that follow are decoded from that register and the word of the comparison it holds. A comparison
+// that never raised ready keeps its bit. data and the trim code are registered one cycle after the
+// last decision.
 
 module sar_engine (
     input  logic       clk,
@@ -25,7 +28,6 @@ module sar_engine (
 );
 
     localparam logic [9:0] FIRST_TRIAL = 10'b10_0000_0000;
-    localparam logic [4:0] FIRST_TRIM  = 5'b1_0000;
 
     typedef enum logic [2:0] {
         CAL_SAMPLE1,
@@ -38,9 +40,10 @@ module sar_engine (
     } state_t;
 
     state_t     state;
-    logic [9:0] bit_mask;
     logic       hold;
     logic       top_open;
+    logic       cal_last;
+    logic       conv_last;
     logic [1:0] reset_pipe;
     logic       reset_n;
 
@@ -52,66 +55,107 @@ module sar_engine (
 
     assign reset_n = reset_pipe[1];
 
-    // Decision of the cycle that just ended
-    logic       keep;
+    // The only register that reads ready and comp. It holds its value outside comparison cycles,
+    // so that the last decision of a search survives the cycle in which its result is registered.
+    logic decision;
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) decision <= 1'b1;
+        else if (cmp) decision <= comp || !ready;
+    end
+
+    // Word applied in the comparison that decision holds, and that comparison's bit. The bit above
+    // the MSB (and above the trim's MSB) marks a search with no decision yet.
+    logic [9:0]  word;
+    logic [10:0] word_bit;
+    logic [4:0]  trim_word;
+    logic [5:0]  trim_bit;
+
+    logic [9:0] code_found;
+    logic [9:0] code_trial;
     logic [4:0] trim_found;
     logic [4:0] trim_trial;
-    logic [9:0] code_found;
 
-    assign keep       = comp || !ready;
-    assign trim_found = keep ? trim_p : (trim_p & ~bit_mask[4:0]);
-    assign trim_trial = trim_found | bit_mask[5:1];
-    assign code_found = keep ? dac : (dac & ~bit_mask);
+    assign code_found = decision ? word : (word & ~word_bit[9:0]);
+    assign code_trial = code_found | word_bit[10:1];
+    assign trim_found = decision ? trim_word : (trim_word & ~trim_bit[4:0]);
+    assign trim_trial = trim_found | trim_bit[5:1];
 
-    // Sequencer and SAR registers
+    // Switch controls
+    // A trial t drives trim_n = 32 - t, half a step below the conversion level, so that the search
+    // rounds. In five bits 32 - t is simply -t.
+    always_comb begin
+        dac    = FIRST_TRIAL;
+        trim_p = '0;
+        trim_n = '0;
+        case (state)
+            CAL_SEARCH: begin
+                trim_p = trim_trial;
+                trim_n = -trim_trial;
+            end
+            CONVERT: begin
+                dac    = code_trial;
+                trim_p = trim;
+                trim_n = ~trim;
+            end
+            default: ;
+        endcase
+    end
+
+    // Sequencer
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            state    <= CAL_SAMPLE1;
-            bit_mask <= '0;
-            dac      <= FIRST_TRIAL;
-            smp      <= 1'b0;
-            hold     <= 1'b0;
-            cmp      <= 1'b0;
-            trim_p   <= '0;
-            trim_n   <= '0;
-            data     <= '0;
-            done     <= 1'b0;
-            cal_done <= 1'b0;
-            cal_fail <= 1'b0;
-            trim     <= '0;
+            state     <= CAL_SAMPLE1;
+            word      <= '0;
+            word_bit  <= '0;
+            trim_word <= '0;
+            trim_bit  <= '0;
+            smp       <= 1'b0;
+            hold      <= 1'b0;
+            cmp       <= 1'b0;
+            cal_last  <= 1'b0;
+            conv_last <= 1'b0;
+            data      <= '0;
+            done      <= 1'b0;
+            cal_done  <= 1'b0;
+            cal_fail  <= 1'b0;
+            trim      <= '0;
         end else begin
-            done <= 1'b0;
+            cal_last  <= 1'b0;
+            conv_last <= 1'b0;
+            done      <= 1'b0;
+
+            // results of the search that ended at the last edge
+            if (cal_last) begin
+                trim     <= trim_found;
+                cal_done <= 1'b1;
+                cal_fail <= (trim_found == 5'd0) || (trim_found == 5'd31);
+            end
+            if (conv_last) begin
+                data <= code_found;
+                done <= 1'b1;
+            end
 
             case (state)
                 CAL_SAMPLE1: state <= CAL_SAMPLE2;
 
                 CAL_SAMPLE2: begin
-                    state    <= CAL_SEARCH;
-                    bit_mask <= {5'b0, FIRST_TRIM};
-                    hold     <= 1'b1;
-                    cmp      <= 1'b1;
-                    trim_p   <= FIRST_TRIM;
-                    trim_n   <= FIRST_TRIM;
+                    state     <= CAL_SEARCH;
+                    trim_word <= '0;
+                    trim_bit  <= 6'b10_0000;
+                    hold      <= 1'b1;
+                    cmp       <= 1'b1;
                 end
 
-                // A trial t drives trim_n = 32 - t, half a step below the conversion level,
-                // so that the search rounds. In five bits 32 - t is simply -t.
                 CAL_SEARCH: begin
-                    if (bit_mask[0]) begin
+                    trim_word <= trim_trial;
+                    trim_bit  <= trim_bit >> 1;
+                    if (trim_bit[1]) begin
                         state    <= IDLE;
-                        bit_mask <= '0;
                         smp      <= 1'b1;
                         hold     <= 1'b0;
                         cmp      <= 1'b0;
-                        trim_p   <= '0;
-                        trim_n   <= '0;
-                        trim     <= trim_found;
-                        cal_done <= 1'b1;
-                        cal_fail <= (trim_found == 5'd0) || (trim_found == 5'd31);
-                    end else begin
-                        bit_mask <= bit_mask >> 1;
-                        trim_p   <= trim_trial;
-                        trim_n   <= -trim_trial;
+                        cal_last <= 1'b1;
                     end
                 end
 
@@ -121,30 +165,23 @@ module sar_engine (
 
                 SAMPLE2: begin
                     state    <= CONVERT;
-                    bit_mask <= FIRST_TRIAL;
+                    word     <= '0;
+                    word_bit <= 11'b100_0000_0000;
                     smp      <= 1'b0;
                     hold     <= 1'b1;
                     cmp      <= 1'b1;
-                    trim_p   <= trim;
-                    trim_n   <= ~trim;
                 end
 
                 CONVERT: begin
-                    if (bit_mask[0]) begin
+                    word     <= code_trial;
+                    word_bit <= word_bit >> 1;
+                    if (word_bit[1]) begin
                         if (start) state <= SAMPLE1;
                         else       state <= IDLE;
-                        bit_mask <= '0;
-                        dac      <= FIRST_TRIAL;
-                        smp      <= 1'b1;
-                        hold     <= 1'b0;
-                        cmp      <= 1'b0;
-                        trim_p   <= '0;
-                        trim_n   <= '0;
-                        data     <= code_found;
-                        done     <= 1'b1;
-                    end else begin
-                        bit_mask <= bit_mask >> 1;
-                        dac      <= code_found | (bit_mask >> 1);
+                        smp       <= 1'b1;
+                        hold      <= 1'b0;
+                        cmp       <= 1'b0;
+                        conv_last <= 1'b1;
                     end
                 end
 

@@ -270,8 +270,11 @@ sign in brackets is a decision against the input's sign.
 
 The core's own offset is a few tens of uV: at tt it decides +20 uV as negative and +50 uV as positive, and at
 ff_hot it trips between +50 and +100 uV, which the trim absorbs. With the plates floating every time lies within
-15% of the driven one (ss_cold +20 uV: 1001 against 877 ns). So within the 930 ns that a 1 MHz cycle leaves, the
-extracted comparator resolves 20 uV at all three corners. The energy ratio of 0.5 to 20 mV is 10.6 / 9.9 at tt,
+15% of the driven one (ss_cold +20 uV: 1001 against 877 ns). A 1 MHz cycle leaves the race the time from START
+to the next edge, 877 ns at ss_cold in the converter run of commit 27d5e29 (the datasheet's section "Comparator
+resolution within a cycle"), and the ready delay takes 4.3 ns of it. So with its plates released as in the
+converter, the extracted comparator resolves 20 uV within a cycle at tt and ff_hot and 50 uV at ss_cold, where
++20 uV took 1001 ns. The energy ratio of 0.5 to 20 mV is 10.6 / 9.9 at tt,
 12.7 / 12.8 at ss_cold and 7.9 / 7.2 at ff_hot from these runs, where the stretch of 8 is still missed.
 
 ### Simulator tolerance
@@ -446,6 +449,57 @@ ff_hot. Its bench, epc_delay, makes START with the converter's start_gen, which 
 that schematic in as part of the stimulus, so it judges the extracted core and nothing else drawn. Its planted layout fault, `tests/faults/missing_lvt_implant.patch`, starts the implant loop one ring
 position late, so that the injector at position 0 gets a plain pfet as its pull-up limiter, and LVS must fail.
 
+## Logic
+
+The SAR engine (`rtl/sar_engine.sv`) runs calibration and conversions from one state machine. ready and comp
+reach it asynchronously, so one register samples the decision (comp or not ready) at each rising edge of a
+comparison cycle, and the next trial word, trim_p and trim_n are decoded from that register and the word of the
+comparison it holds. They settle a few nanoseconds after the edge, well inside the ring's reset. data and done
+are registered from the same sample one edge later, and so are the trim code, cal_done and cal_fail at the end
+of calibration:
+
+| event | rising edge |
+|---|---|
+| start taken (state IDLE) | 0 |
+| smp falls, MSB trial applied | 2 |
+| ten decisions, each sampled at the edge that ends its cycle | 3 to 12 |
+| data updated, done high for one cycle | 13 |
+| cal_done after rst_n rises, reset synchroniser included | 10th |
+
+If start is still high at the tenth decision's edge, the next conversion starts there, so back-to-back
+conversions take 12 cycles each. The comparator's output sampler latches comp on ready's own edge, so comp
+settles after ready (0.43 ns at ss_cold). The `ready_delay` cell, four inverters between the comparator and the
+engine's bridge that are not part of the drawn core, passes ready on 4.3 ns later at ss_cold and 2.9 ns later
+at ff_hot, so the engine never sees ready before comp is valid (design-failure note "Decision sampled by every
+register").
+
+The rtl bench (`verif/run.py`, no process corner) runs the engine's testbench (`verif/engine_bench.sv`) in
+Verilator, first on the RTL at zero delay and then on the engine's Yosys netlist of generic gates with 0.3 ns a
+gate. A bit-true reference of the search follows the engine cycle by cycle beside a behavioural comparator with
+an offset, a band of timed-out inputs and a decision time that grows as the residue shrinks. The bench converts
+inputs across the range, times out decisions in calibration and in conversion, drives the trim search to both
+end codes, holds start high, raises start during calibration, and pulls rst_n in the middle of a conversion. On
+every cycle it checks trim_n against trim_p, the trial word against the decisions taken so far and the results
+against the reference. On the timed netlist it also changes ready and comp in both orders from 40 ns before to
+3 ns after the edge, and then every output must follow one decision, whichever the register took. The Icarus
+reset test (`verif/reset_test.sv`) starts with every register unknown and a comparator whose ready and comp stay
+unknown until the ring's first reset, and samples every output at every rising edge from the release of rst_n
+through calibration and one whole conversion. `bench_failures` and `reset_unknown_outputs` count what failed.
+
+The flow bench (`flow/run.py`, no process corner) takes the engine through the stock OpenROAD flow on
+sky130hd, repairing at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries with a 5% derate,
+and then times the routed design with its extracted parasitics at each library alone. Every output must settle
+within 10 ns of the clock edge that launches it, before start_gen begins the ring's reset. smp_top, which also
+falls at the falling edge, is timed against both edges. The paths from ready and comp to the sampling register
+are held within 2 ns, below the ready delay, and rst_n reaches only the reset synchroniser.
+
+LOGIC_TABLE
+
+Two planted faults aim at the rtl bench: `trim_search_without_half_step` drives trim_n = ~trial in the trim
+search, and `engine_samples_decision_in_every_register` restores the earlier engine's sampling, in which every
+register that a decision updates reads ready and comp at the edge itself. The second passes every functional
+check and fails only the order test on the timed netlist.
+
 ## Using it
 
 `make` builds the engine's cosimulation library and the comparator's GDS, and runs the whole converter at typical (tt, 1.8 V, 27 C) with
@@ -460,6 +514,7 @@ each conversion from the run that made it.
 `make test` runs the unit tests of the measurement code and then `signoff run` on every configuration in
 `signoff/`: `descant.toml`, the converter against the specification, and `epc.toml`, the drawn comparator core
 alone. This is the command that CI runs (`.ci/run`). `make plots` redraws `doc/epc_layout.png` from the GDS.
+`make rtl` and `make flow` run the rtl and flow benches outside signoff, into `build/verif` and `build/flow`.
 
 Longer sweeps run outside CI and keep their records under `runs/`, with the commit that they simulated and
 the command's own output, which names the netlist of each block (schematic or extracted). They commit nothing,
@@ -476,7 +531,8 @@ and each is meant to run with the machine to itself.
 
 The project needs these tools on the machine: `signoff` (the sign-off command, which runs every bench at every
 corner and holds each figure to the specification), ngspice 45 with its XSPICE code models and `vlnggen`,
-Verilator, Icarus Verilog, Magic, netgen, KLayout with its Python module and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last line reads
+Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, netgen, KLayout with its Python module
+and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last line reads
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`,
 a row each with its reason.
 
@@ -565,11 +621,33 @@ design-failure note on CI time gives the profile and what is left to try.
 | `cells/` | one SPICE subcircuit a block, and the top level `descant_adc.spice` |
 | `layout/` | the klayout.db script of the drawn comparator core (`epc.py`) with its stage, logic and kit modules, and the script of its picture (`plot.py`) |
 | `rtl/` | the SAR engine and its d_cosim wrapper |
+| `verif/` | the engine's testbench, its Icarus reset test and the script of the rtl bench |
+| `flow/` | the engine's OpenROAD configuration, constraints and the script of the flow bench |
 | `benches/` | ngspice benches and the scripts that step them and compute their figures |
 | `model/` | the converter model, its block runs, the comparator noise estimate and the measurement code (SNDR, decision-time fit, records) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests of the measurement code and the model, their inputs under `tests/cases/`, and planted faults under `tests/faults/` |
-| `doc/` | the design review table, the design-failure notes and the layout picture |
-| `scripts/` | generators of committed files, and the CPU-time summary of a signoff run |
+| `doc/` | the datasheet and its plots, the design review table, the design-failure notes and the layout picture |
+| `scripts/` | generators of committed files (the CDAC half, the datasheet), the recorder of a signoff run and the CPU-time summary of a signoff run |
 | `sweeps/` | the crossings configuration and the recorder of the sweeps outside CI |
 | `runs/` | records of those sweeps, with the commit that made them |
+
+## Reading the datasheet
+
+`doc/datasheet.md` and its plots under `doc/` are generated by `make datasheet` from the records under `runs/`,
+and are never edited by hand. The datasheet opens with the records that it read, each with its command, commit
+and comparator core, and every figure names its run and whether it comes from the transistors, the logic or the
+model. The results table gives each row's limit, its distinct values at every corner, the spread and worst seed of
+the rows with mismatch, and the status that signoff gave it. The comparator's curve and the seeds at the outer
+corners come from the sweeps outside CI, and the model's spectrum, DNL and INL from the model rebuilt with the
+parameters of the sign-off run's model bench at tt.
+
+To bring it up to date, on a clean tree:
+
+    make signoff          # every configuration, into build/signoff/
+    make record-signoff   # its tables, each run's figures and the model's tt parameters into runs/signoff/
+    make datasheet        # doc/datasheet.md and doc/datasheet_*.png
+
+For a sign-off run in another clone, `make record-signoff SIGNOFF_BUILD=<clone>/build SIGNOFF_TREE=<clone>`
+records it from there. `make datasheet` fails if a record, a row or a figure that it needs is missing or
+unreadable.

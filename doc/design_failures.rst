@@ -308,6 +308,16 @@ the load of CI adds. Not yet tried: holding the forked conversions to fewer at a
 machine runs about as many processes as it has cores, and an offset search that does not begin with a trial
 at each end of its first bracket, which would save one or two of its six trials.
 
+The clean-clone run of commit 9345d4d, which added the engine's single sampling register, the ready delay cell,
+the rtl and flow benches and two logic faults, was green in 106 minutes (6378 s) and 815 CPU-minutes by
+``time``, again with an empty HOME and nothing else on the machine (adc 343.3, offset 404.3, model 45.9,
+comparator decks 7.6 in ``descant.toml`` and 2.6 in ``epc.toml``, rtl 0.4, flow 2.4). The logic's share is
+about 4 CPU-minutes. The converter at tt took 3.6% more time points than in the run of commit 27d5e29 (one more
+cycle before data is read) but 1.9 times its CPU-seconds, and decks that did not change ran slower as well: the
+nominal offset run at tt 1.34 times for the same time points, and ``epc.toml``'s epc_delay runs, which run last
+and alone, 1.23 to 1.30 times. So most of the rise is the machine's speed on that day, which no run has
+separated from the cost of the change, and the aim is missed by more than before. No new attempt was made.
+
 Slips in the forked converter bench
 -----------------------------------
 

@@ -23,22 +23,22 @@ that runs the conversions.
 
 The comparator core is drawn, and every bench now simulates its Magic extraction (capacitance only) beside the
 schematics of the other blocks. The first table gives each figure as schematic; extracted. The extracted
-figures come from the whole `signoff run` of `.ci/run` on a clean clone of commit 896453c, run with nothing else
+figures come from the whole `signoff run` of `.ci/run` on a clean clone of commit 9345d4d, run with nothing else
 on the machine, where every comparator deck and both fixtures lower the simulator's charge floor to 1e-17 C
 (section "Simulator tolerance"), every bench that stands in for a CDAC half loads it with 1024 kit units, and
 the adc bench simulates calibration once and forks one run a conversion (sections "Loads of 1024 units",
-"Calibration simulated once" and "Using it"). The schematic ones come from the clean-clone run of commit aa99e35, at the
+"Calibration simulated once" and "Using it"). That commit's engine samples each decision in one register and
+takes ready through the ready delay cell (section "Logic"). The schematic ones come from the clean-clone run of commit aa99e35, at the
 default tolerance, whose fixtures limited every step to 1 ns, read the idle cycle one cycle earlier and started
-the offset search two cycles later. The model's figures are in section "Model". The logic bench and the flow
-are not built yet, so their rows stand open in `signoff/pending`. What the loads moved against the earlier
+the offset search two cycles later. The model's figures are in section "Model", and the logic's in section "Logic". What the loads moved against the earlier
 clean-clone run of commit bc0babb is in section "Loads of 1024 units", and what the forked conversions moved in
 section "Calibration simulated once".
 
 | figure (specification row) | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | error of six DC inputs after calibration (`function_tt`, `dc_conversion`) | +-2 LSB | all 0; all 0 | 0, 0, -1, 0, 0, 0; 0, 0, 0, -1, 0, 0 | all 0; all 0 |
-| clock cycles from reset release to cal_done (`cal_cycles`) | at most 16 | 9; 9 | 9; 9 | 9; 9 |
-| power from supply and references at 40 kS/s (`power`) | at most 30 uW, tt | 5.50; 5.98 uW | 4.17 (reads low); 6.81 uW (not bound) | 5.61; 6.94 uW (not bound) |
+| clock cycles from reset release to cal_done (`cal_cycles`) | at most 16 | 9; 10 | 9; 10 | 9; 10 |
+| power from supply and references at 40 kS/s (`power`) | at most 30 uW, tt | 5.50; 6.05 uW | 4.17 (reads low); 7.09 uW (not bound) | 5.61; 7.10 uW (not bound) |
 | offset after calibration, nominal devices (`offset_after_cal_corners`) | +-2 mV | 0.54; -0.63 mV | 0.73; 0.83 mV | 0.54; -0.54 mV |
 | trim code, nominal devices (`trim_in_range_corners`) | 1 to 30 | 16; 15 | 16; 16 | 16; 15 |
 | pre-trim offset, nominal devices (`pretrim_offset`, the project's own) | +-3 mV | -0.11; +0.01 mV | -0.02; +0.14 mV | -0.01; +0.07 mV |
@@ -68,8 +68,11 @@ What moved with the drawing and with the charge floor, and why:
   whole width of the array and on to the logic block, and every one of them switches at each edge that passes
   its node. No run has split the energy by net. The energy ratio stays at 7.2 to 7.9 at ff_hot, where the stretch
   of 8 is still missed.
-- The power at tt is 5.98 uW on the extracted core (clean-clone run of commit 896453c), and was 6.00 uW with
-  back-to-back conversions (commit 0116a1f). At the default charge floor the extracted converter read 8.33 uW (clean-clone run
+- The power at tt is 6.05 uW on the extracted core (clean-clone run of commit 9345d4d). It was 5.98 uW before
+  the ready delay cell and the engine's change (commit 896453c) and 6.00 uW with back-to-back conversions (commit
+  0116a1f). At ss_cold and ff_hot it rose from 6.81 and 6.94 to 7.09 and 7.10 uW with the same codes. No run has
+  split that rise by block. The likeliest share is the ready delay cell, whose 2 um stages hand a slow edge to a
+  short-channel output stage at every rise and fall of ready. At the default charge floor the extracted converter read 8.33 uW (clean-clone run
   of commit f8f5bf5), mostly because near-balance trim trials timed out falsely and kept the ring racing for the rest of
   their cycle. With the floor at 1e-17 no trial of the nominal runs timed out, and the power rests on resolved
   races, the long one on the fourth input included. At ss_cold the power went from 6.77 uW (commit bc0babb) to
@@ -94,14 +97,16 @@ of timed-out inputs above it, with its upper edge taken from the trials that the
 
 | seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 | 20 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| offset after calibration (mV) | -0.05 | -0.24 | 0.05 | -0.05 | -0.54 | -0.15 | -0.15 | 0.15 | 0.63 | 0.05 | 0.63 | 0.34 | 0.44 | -0.05 | -0.54 | 0.05 | -0.15 | 0.15 | 0.63 | -0.34 |
+| offset after calibration (mV) | 0.05 | -0.24 | 0.05 | -0.05 | -0.54 | -0.05 | -0.15 | 0.15 | 0.63 | 0.15 | 0.63 | 0.34 | 0.44 | -0.05 | -0.54 | 0.05 | -0.15 | 0.15 | 0.63 | -0.34 |
 | trim code | 19 | 18 | 22 | 16 | 12 | 21 | 16 | 18 | 18 | 19 | 19 | 20 | 18 | 15 | 15 | 17 | 17 | 16 | 19 | 17 |
-| pre-trim offset (mV) | -4.57 | -3.47 | -8.33 | -0.69 | 3.98 | -7.23 | -0.79 | -3.08 | -2.59 | -4.47 | -3.88 | -5.46 | -2.79 | 0.60 | 0.11 | -1.89 | -2.08 | -0.50 | -3.87 | -2.28 |
+| pre-trim offset (mV) | -4.47 | -3.47 | -8.34 | -0.69 | 3.98 | -7.13 | -0.79 | -3.08 | -2.59 | -4.37 | -3.88 | -5.46 | -2.79 | 0.60 | 0.11 | -1.89 | -2.08 | -0.50 | -3.87 | -2.28 |
 
 So the offset after calibration lies within -0.54 to +0.63 mV against the +-2 mV limit, and the trim codes stay
 within 12 to 22. Every run took six trials, none timed out, and `band_mv` is 0 for every seed, where the run of
 commit f8f5bf5 at the default charge floor had measured bands of 0.15 to 1.32 mV (the design-failure note on the
-charge floor). The pre-trim offsets spread from -8.33 to +3.98 mV. On the schematic (run of commit aa99e35) the
+charge floor). The pre-trim offsets spread from -8.34 to +3.98 mV. Against the clean-clone run of commit 896453c,
+seeds 1, 6 and 10 moved by 0.1 mV, one step of the search, because a trial within 0.1 mV of their trip point
+decided the other way, and every trim code stayed. On the schematic (run of commit aa99e35) the
 same seeds gave -0.54 to +0.54 mV after calibration, trim codes 12 to 20 and pre-trim offsets of -5.25 to +4.07
 mV; a seed draws other values for the extracted netlist, whose devices are named and ordered otherwise, so seed
 by seed the two runs do not compare.
@@ -493,7 +498,17 @@ within 10 ns of the clock edge that launches it, before start_gen begins the rin
 falls at the falling edge, is timed against both edges. The paths from ready and comp to the sampling register
 are held within 2 ns, below the ready delay, and rst_n reaches only the reset synchroniser.
 
-LOGIC_TABLE
+The clean-clone run of commit 9345d4d gave:
+
+| figure (specification row) | limit | value |
+|---|---|---|
+| failed checks of the engine bench (`logic_bench`) | 0 | 0: 245 conversions and calibrations and 9383 cycle checks on the RTL, 12054 cycle checks and 839 races and results of the order test on the gate netlist, 320 of those races inside its 2.7 ns deepest path |
+| unknown output bits after reset (`logic_reset`) | 0 | 0, in 61 samples of every output over 30 rising edges from the release |
+| setup slack, slow library (`setup_slack_slow`) | at least 0 ns | 0.83 ns, on the 2 ns bound from ready and comp |
+| hold slack, slow library (`hold_slack_slow`) | at least 0 ns | 0.41 ns |
+| setup slack, fast library (`setup_slack_fast`) | at least 0 ns | 1.58 ns |
+| hold slack, fast library (`hold_slack_fast`) | at least 0 ns | 0.19 ns |
+| detailed-route violations (`route_violations`) | 0 | 0 |
 
 Two planted faults aim at the rtl bench: `trim_search_without_half_step` drives trim_n = ~trial in the trim
 search, and `engine_samples_decision_in_every_register` restores the earlier engine's sampling, in which every
@@ -542,16 +557,18 @@ a row each with its reason.
 (user plus system), summed from the `cpu_seconds` figure that every bench run prints. Clean-clone runs on 8
 cores, each with an empty HOME and nothing else running, gave:
 
-| configuration | bench | runs | CPU minutes, commit 9b79a83 | CPU minutes, commit b598eed | CPU minutes, commit 0b6694b | CPU minutes, commit 0116a1f, first run | CPU minutes, commit 896453c, first run | CPU minutes, commit 27d5e29, second run |
-|---|---|---|---|---|---|---|---|---|
-| descant | adc | 3 | 150.1 | 212.1 | 185.1 in tt and ff_hot; ss_cold stopped at its 110-minute limit | 347.5 | 241.3 | 181.7 |
-| descant | offset | 23 | 219.9 | 256.0 | 308.4 | 279.4 | 277.4 | 247.2 |
-| descant | model | 23 | 39.7 | 46.9 | 63.9 | 50.8 | 36.0 | 34.4 |
-| descant | epc_delay | 3 | 2.1 | 2.4 | 3.1 | 3.0 | 2.2 | 2.3 |
-| descant | epc_energy | 3 | 3.2 | 3.9 | 5.3 | 5.1 | 3.5 | 3.6 |
-| descant | bp_settle | 3 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| epc | epc_delay | 3 | 2.2 | 2.5 | not reached | 3.5 | 2.3 | 2.1 |
-| all | | 61 | 417.2 | 523.8 | 565.8 in the runs that printed, and the stopped ss_cold converter run | 689.5 | 562.6 | 471.3 |
+| configuration | bench | runs | CPU minutes, commit 9b79a83 | CPU minutes, commit b598eed | CPU minutes, commit 0b6694b | CPU minutes, commit 0116a1f, first run | CPU minutes, commit 896453c, first run | CPU minutes, commit 27d5e29, second run | CPU minutes, commit 9345d4d |
+|---|---|---|---|---|---|---|---|---|---|
+| descant | adc | 3 | 150.1 | 212.1 | 185.1 in tt and ff_hot; ss_cold stopped at its 110-minute limit | 347.5 | 241.3 | 181.7 | 343.3 |
+| descant | offset | 23 | 219.9 | 256.0 | 308.4 | 279.4 | 277.4 | 247.2 | 404.3 |
+| descant | model | 23 | 39.7 | 46.9 | 63.9 | 50.8 | 36.0 | 34.4 | 45.9 |
+| descant | epc_delay | 3 | 2.1 | 2.4 | 3.1 | 3.0 | 2.2 | 2.3 | 3.1 |
+| descant | epc_energy | 3 | 3.2 | 3.9 | 5.3 | 5.1 | 3.5 | 3.6 | 4.5 |
+| descant | bp_settle | 3 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| descant | rtl | 1 | not built | not built | not built | not built | not built | not built | 0.4 |
+| descant | flow | 1 | not built | not built | not built | not built | not built | not built | 2.4 |
+| epc | epc_delay | 3 | 2.2 | 2.5 | not reached | 3.5 | 2.3 | 2.1 | 2.6 |
+| all | | 61, and 63 from commit 9345d4d | 417.2 | 523.8 | 565.8 in the runs that printed, and the stopped ss_cold converter run | 689.5 | 562.6 | 471.3 | 806.6 |
 
 The whole of `.ci/run` took 61 minutes and 421 CPU-minutes for commit 9b79a83 and 90 minutes and 528 CPU-minutes
 for commit b598eed. Between the two only the model's offset search changed, so the converter and offset decks
@@ -606,6 +623,19 @@ machine and right after the first, was green as well and ran faster: 62 minutes 
 `time`, the converter runs 3247, 3538 and 4119 CPU-seconds at ff_hot, tt and ss_cold, ending 24, 30 and 43
 minutes into the run, and the offset runs 435 to 812 CPU-seconds. Every figure of every bench equalled the
 first run's.
+
+The clean-clone run of commit 9345d4d (the engine's one sampling register, the ready delay cell, the rtl and flow
+benches and two logic faults), with an empty HOME and nothing else on the machine, was green, and both
+configurations ended on `SIGNOFF PASS`. The whole of `.ci/run` took 106 minutes (6378 s) and 815 CPU-minutes by
+`time`, the converter runs 6727, 7686 and 6185 CPU-seconds at tt, ss_cold and ff_hot. The rtl and flow benches
+took 0.4 and 2.4 CPU-minutes and 25 and 107 s of wall time. They started 99 minutes into the run and the flow
+ended 32 s after the last transistor run, and the two logic faults ran inside the faults check's 201 s, so the
+logic adds about 4 CPU-minutes and well under 5 minutes of wall time. The rest of the rise is the machine's: the
+converter took 3.6% more time points at tt (459,713 against 443,755, the extra cycle before data is read), while
+decks that did not change ran slower too. The epc_delay deck of `epc.toml`, which runs last with nothing beside
+it, took 45, 56 and 56 CPU-seconds at ff_hot, ss_cold and tt against 37, 43 and 45 in the run of commit 27d5e29, and the nominal offset
+run at tt took 802 against 599 CPU-seconds for 210,457 against 210,015 time points. No run has measured the old
+and new converter side by side.
 
 CI misses both the 30 minutes of wall time and the 140 CPU-minutes that it is held to with the model, so
 `ci_time` stands open in `signoff/pending`. A 2-core machine would need about four to four and a half hours, past CI's two. The

@@ -8,13 +8,11 @@ descant-edge is a 10-bit, 40 kS/s differential SAR ADC for the SKY130 1.8 V devi
 
 | record | command | commit | tree | comparator core |
 |---|---|---|---|---|
-| `runs/signoff/descant` | `make signoff` | 27d5e29 | clean | extracted |
-| `runs/signoff/epc` | `make signoff` | 27d5e29 | clean | extracted |
-| `runs/signoff/descant/model_tt.json` (model parameters, tt) | `signoff sim signoff/descant.toml model --corner tt --samples 0 -j 1` | 13fe5d0 | changed: Makefile, benches/adc.py, benches/model.py, benches/offset.py, benches/offset_fixture.sp, cells/descant_adc.spice, rtl/sar_engine.sv, signoff/descant.toml, cells/ready_delay.spice, flow/, scripts/datasheet.py, scripts/datasheet_plots.py, scripts/engine_timing.sv, scripts/record_signoff.sh, verif/ | extracted |
+| `runs/signoff/descant` | `make signoff` | 9345d4d | clean | extracted |
+| `runs/signoff/epc` | `make signoff` | 9345d4d | clean | extracted |
+| `runs/signoff/descant/model_tt.json` (model parameters, tt) | `make signoff` | 9345d4d | clean | extracted |
 | `runs/epc_curve` | `signoff sim sweeps/crossings.toml epc_curve --corner tt,ss_cold,ff_hot --at release=1,50n --at vdiff=20u,50u,100u,200u,500u,1m,2m,5m,10m,20m,-20u,-50u,-100u,-200u,-500u,-1m,-2m,-5m,-10m,-20m -j 3` | a3ac186 | changed: README.md | extracted |
 | `runs/mismatch_corners` | `signoff sim signoff/descant.toml offset --corner ss_cold,ff_hot --samples 20` | 208e815 | clean | extracted |
-
-Note on `runs/signoff/descant`: a stand-in until the final sign-off run is recorded. The tables come from the clean-clone CI build of commit 27d5e29, which holds no model parameters, so the model bench ran once at tt in the work tree of commit 13fe5d0, with benches/model.py changed to write them. The model tree above is that work tree as it stood when the record was made, with other work in progress. The run printed every figure of the CI build's model run at tt, cpu_seconds aside.
 
 ## Blocks
 
@@ -35,6 +33,7 @@ Note on `runs/signoff/descant`: a stand-in until the final sign-off run is recor
 | `dac_drivers` | buffers from the engine's trial word to the bottom-plate switches | schematic |
 | `drivers` | buffers from the engine to the switch gates | schematic |
 | `epc` | edge-pursuit comparator: two NAND injectors, eight current-starved inverter cells, collapse detector, output sampler | drawn, extracted |
+| `ready_delay` | ready delay: ready reaches the engine only after the sampler has latched comp | schematic |
 | `start_gen` | ring reset pulse after each rising clock edge, gated by cmp | schematic |
 | `top_switch` | top plate to vcm | schematic |
 | `trim_array` | trim capacitors of 16, 8, 4, 2 and 1 units with their drivers | schematic |
@@ -76,7 +75,7 @@ The data and done outputs follow the last decision by one cycle. The engine samp
 
 At the release of rst_n the engine calibrates first, and cal_done rises at the 10th rising edge after the release, the reset synchroniser's included. Both CDAC halves hold the first trial word, the top plates are released as in a conversion, and the engine binary-searches the 5-bit trim code, one decision a cycle. A trial t drives trim_p = t and trim_n = 32 − t, half a step below the level that conversions apply (trim_p = code, trim_n = 31 − code), so the search rounds. A final code of 0 or 31 raises cal_fail.
 
-These edge counts come from a Verilator run of `rtl/sar_engine.sv` around a behavioural comparator (`scripts/engine_timing.sv`), made by `make datasheet` on the work tree of commit 13fe5d0, with the engine changed from that commit (md5 c44fe46d). The converter record measured 9 cycles to cal_done (`cal_cycles`), so the engine has changed since its run of commit 27d5e29.
+These edge counts come from a Verilator run of `rtl/sar_engine.sv` around a behavioural comparator (`scripts/engine_timing.sv`), made by `make datasheet` on the work tree of commit 9345d4d (md5 7fe40dc2).
 
 ## Operating conditions
 
@@ -90,34 +89,34 @@ The references and the common mode come from outside and do not follow the suppl
 
 ## Results
 
-Every row of the specification and the project's own rows, each figure at every corner as the sign-off run printed it. A cell holds the distinct values that the row measured at that corner (two for the two signs of a comparator input, for example), and a row with mismatch gives the range over its seeds and its worst seed. Transistor rows simulate the comparator core as the record names it and every other block from its schematic. Model rows come from the converter model, whose parameters come from block runs of the same circuits at the same corner and seed. The sign-off run's verdict was OPEN, and the rows not measured stand open (section "Open items").
+Every row of the specification and the project's own rows, each figure at every corner as the sign-off run printed it. A cell holds the distinct values that the row measured at that corner (two for the two signs of a comparator input, for example), and a row with mismatch gives the range over its seeds and its worst seed. Transistor rows simulate the comparator core as the record names it and every other block from its schematic. Model rows come from the converter model, whose parameters come from block runs of the same circuits at the same corner and seed. The sign-off run's verdict was PASS, and the rows not measured stand open (section "Open items").
 
 | row | figure | limit | tt | ss_cold | ff_hot | seeds | status | source | run |
 |---|---|---|---|---|---|---|---|---|---|
-| `function_tt` | converter error against the ideal code, six DC inputs, typical corner | ±2 LSB | 0 |  |  |  | met | transistors, comparator core extracted | 27d5e29 |
-| `dc_conversion` | six DC inputs across the range after calibration in the same run | ±2 LSB | 0 | 0, -1 | 0 |  | met | transistors, comparator core extracted | 27d5e29 |
-| `cal_cycles` | clock cycles from reset release to the end of calibration | at most 16 cycles | 9 | 9 | 9 |  | met | transistors, comparator core extracted | 27d5e29 |
-| `power` | mean power from supply and references over the calibration and conversion run, logic excluded | at most 30 uW | 5.98 |  |  |  | met | transistors, comparator core extracted | 27d5e29 |
-| `offset_after_cal` | trip point after calibration, comparator with trim array and engine on top-plate loads, 20 fixed-seed mismatch runs | ±2 mV |  |  |  | 20 at tt: -0.54 to +0.63, worst +0.63 (seed 11) | met | transistors, comparator core extracted | 27d5e29 |
-| `offset_after_cal_corners` | trip point after calibration at every corner, nominal devices | ±2 mV | -0.63 | +0.83 | -0.54 |  | met | transistors, comparator core extracted | 27d5e29 |
-| `trim_in_range` | final trim code away from both end codes (0 and 31), 20 fixed-seed mismatch runs | 1 to 30 |  |  |  | 20 at tt: 12 to 22, worst 22 (seed 3) | met | transistors, comparator core extracted | 27d5e29 |
-| `trim_in_range_corners` | final trim code away from both end codes at every corner, nominal devices | 1 to 30 | 15 | 16 | 15 |  | met | transistors, comparator core extracted | 27d5e29 |
-| `decision_time` | start to ready at +1 mV and -1 mV differential | at most 800 ns | 74.7, 71.6 | 97.3, 97.2 | 54.5, 51.6 |  | met | transistors, comparator core extracted | 27d5e29 |
-| `energy_ratio` | comparison energy at 0.5 mV over that at 20 mV | at least 4 | 10.43, 9.78 | 12.78, 12.79 | 7.90, 7.19 |  | met | transistors, comparator core extracted | 27d5e29 |
-| `energy_ratio_stretch` | comparison energy at 0.5 mV over that at 20 mV, stretch | at least 8, stretch | 10.43, 9.78 | 12.78, 12.79 | 7.90, 7.19 |  | missed, stretch | transistors, comparator core extracted | 27d5e29 |
-| `model_sndr` | model SNDR for a full-scale 19 kHz sine after calibration, mismatch from block simulations, 20 fixed-seed runs | at least 56 dB |  |  |  | 20 at tt: 61.85 to 61.95, worst 61.85 (seed 3) | met | model | 27d5e29 |
-| `model_sndr_corners` | model SNDR for a full-scale 19 kHz sine after calibration at every corner, nominal devices | at least 56 dB | 61.95 | 61.85 | 61.95 |  | met | model | 27d5e29 |
-| `model_sndr_stretch` | model SNDR, stretch | at least 59 dB, stretch |  |  |  | 20 at tt: 61.85 to 61.95, worst 61.85 (seed 3) | met, stretch | model | 27d5e29 |
-| `model_agreement` | model code minus transistor code on the six DC inputs, same corner | ±1 LSB | 0 | 0 | 0 |  | met | model against transistors | 27d5e29 |
-| `logic_bench` | failed checks of the self-checking engine bench | at most 0 |  |  |  |  | not measured, open |  |  |
-| `logic_reset` | outputs unknown after reset in Icarus | at most 0 |  |  |  |  | not measured, open |  |  |
-| `setup_slack_slow` | engine setup slack, slow library | at least 0 ns |  |  |  |  | not measured, open |  |  |
-| `hold_slack_slow` | engine hold slack, slow library | at least 0 ns |  |  |  |  | not measured, open |  |  |
-| `setup_slack_fast` | engine setup slack, fast library | at least 0 ns |  |  |  |  | not measured, open |  |  |
-| `hold_slack_fast` | engine hold slack, fast library | at least 0 ns |  |  |  |  | not measured, open |  |  |
-| `route_violations` | violations left by the detailed router | at most 0 |  |  |  |  | not measured, open |  |  |
-| `pretrim_offset` | comparator offset before the trim, nominal devices, at every corner | ±3 mV | +0.01 | +0.14 | +0.07 |  | met | transistors, comparator core extracted | 27d5e29 |
-| `sample_settling` | smp rising to the MSB bottom plate within a quarter LSB of a mid-rail input, from either reference | at most 1500 ns | 67.8, 31.8 | 381.8, 210.0 | 30.3, 21.5 |  | met | transistors, schematic | 27d5e29 |
+| `function_tt` | converter error against the ideal code, six DC inputs, typical corner | ±2 LSB | 0 |  |  |  | met | transistors, comparator core extracted | 9345d4d |
+| `dc_conversion` | six DC inputs across the range after calibration in the same run | ±2 LSB | 0 | 0, -1 | 0 |  | met | transistors, comparator core extracted | 9345d4d |
+| `cal_cycles` | clock cycles from reset release to the end of calibration | at most 16 cycles | 10 | 10 | 10 |  | met | transistors, comparator core extracted | 9345d4d |
+| `power` | mean power from supply and references over the calibration and conversion run, logic excluded | at most 30 uW | 6.05 |  |  |  | met | transistors, comparator core extracted | 9345d4d |
+| `offset_after_cal` | trip point after calibration, comparator with trim array and engine on top-plate loads, 20 fixed-seed mismatch runs | ±2 mV |  |  |  | 20 at tt: -0.54 to +0.63, worst +0.63 (seed 11) | met | transistors, comparator core extracted | 9345d4d |
+| `offset_after_cal_corners` | trip point after calibration at every corner, nominal devices | ±2 mV | -0.63 | +0.83 | -0.54 |  | met | transistors, comparator core extracted | 9345d4d |
+| `trim_in_range` | final trim code away from both end codes (0 and 31), 20 fixed-seed mismatch runs | 1 to 30 |  |  |  | 20 at tt: 12 to 22, worst 22 (seed 3) | met | transistors, comparator core extracted | 9345d4d |
+| `trim_in_range_corners` | final trim code away from both end codes at every corner, nominal devices | 1 to 30 | 15 | 16 | 15 |  | met | transistors, comparator core extracted | 9345d4d |
+| `decision_time` | start to ready at +1 mV and -1 mV differential | at most 800 ns | 74.7, 71.6 | 97.3, 97.2 | 54.5, 51.6 |  | met | transistors, comparator core extracted | 9345d4d |
+| `energy_ratio` | comparison energy at 0.5 mV over that at 20 mV | at least 4 | 10.43, 9.78 | 12.78, 12.79 | 7.90, 7.19 |  | met | transistors, comparator core extracted | 9345d4d |
+| `energy_ratio_stretch` | comparison energy at 0.5 mV over that at 20 mV, stretch | at least 8, stretch | 10.43, 9.78 | 12.78, 12.79 | 7.90, 7.19 |  | missed, stretch | transistors, comparator core extracted | 9345d4d |
+| `model_sndr` | model SNDR for a full-scale 19 kHz sine after calibration, mismatch from block simulations, 20 fixed-seed runs | at least 56 dB |  |  |  | 20 at tt: 61.85 to 61.95, worst 61.85 (seed 3) | met | model | 9345d4d |
+| `model_sndr_corners` | model SNDR for a full-scale 19 kHz sine after calibration at every corner, nominal devices | at least 56 dB | 61.95 | 61.85 | 61.95 |  | met | model | 9345d4d |
+| `model_sndr_stretch` | model SNDR, stretch | at least 59 dB, stretch |  |  |  | 20 at tt: 61.85 to 61.95, worst 61.85 (seed 3) | met, stretch | model | 9345d4d |
+| `model_agreement` | model code minus transistor code on the six DC inputs, same corner | ±1 LSB | 0 | 0 | 0 |  | met | model against transistors | 9345d4d |
+| `logic_bench` | failed checks of the self-checking engine bench | at most 0 | 0 |  |  |  | met | logic, no analog block | 9345d4d |
+| `logic_reset` | outputs unknown after reset in Icarus | at most 0 | 0 |  |  |  | met | logic, no analog block | 9345d4d |
+| `setup_slack_slow` | engine setup slack, slow library | at least 0 ns | 0.8 |  |  |  | met | logic, no analog block | 9345d4d |
+| `hold_slack_slow` | engine hold slack, slow library | at least 0 ns | 0.4 |  |  |  | met | logic, no analog block | 9345d4d |
+| `setup_slack_fast` | engine setup slack, fast library | at least 0 ns | 1.6 |  |  |  | met | logic, no analog block | 9345d4d |
+| `hold_slack_fast` | engine hold slack, fast library | at least 0 ns | 0.2 |  |  |  | met | logic, no analog block | 9345d4d |
+| `route_violations` | violations left by the detailed router | at most 0 | 0 |  |  |  | met | logic, no analog block | 9345d4d |
+| `pretrim_offset` | comparator offset before the trim, nominal devices, at every corner | ±3 mV | +0.01 | +0.14 | +0.07 |  | met | transistors, comparator core extracted | 9345d4d |
+| `sample_settling` | smp rising to the MSB bottom plate within a quarter LSB of a mid-rail input, from either reference | at most 1500 ns | 67.8, 31.8 | 381.8, 210.0 | 30.3, 21.5 |  | met | transistors, schematic | 9345d4d |
 
 ### The comparator core alone
 
@@ -125,19 +124,19 @@ Every row of the specification and the project's own rows, each figure at every 
 
 | row | figure | limit | tt | ss_cold | ff_hot | seeds | status | source | run |
 |---|---|---|---|---|---|---|---|---|---|
-| `decision_time` | start to ready at +1 mV and -1 mV differential, drawn core | at most 800 ns | 74.7, 71.6 | 97.3, 97.2 | 54.5, 51.6 |  | met | transistors, comparator core extracted | 27d5e29 |
-| `decision_sign` | decisions of the wrong sign at +1 mV and -1 mV | at most 0 | 0 | 0 | 0 |  | met | transistors, comparator core extracted | 27d5e29 |
-| `decision_balance` | difference of the decision times at +1 mV and -1 mV, over the shorter | at most 20 % | 4.4 | 0.1 | 5.5 |  | met | transistors, comparator core extracted | 27d5e29 |
+| `decision_time` | start to ready at +1 mV and -1 mV differential, drawn core | at most 800 ns | 74.7, 71.6 | 97.3, 97.2 | 54.5, 51.6 |  | met | transistors, comparator core extracted | 9345d4d |
+| `decision_sign` | decisions of the wrong sign at +1 mV and -1 mV | at most 0 | 0 | 0 | 0 |  | met | transistors, comparator core extracted | 9345d4d |
+| `decision_balance` | difference of the decision times at +1 mV and -1 mV, over the shorter | at most 20 % | 4.4 | 0.1 | 5.5 |  | met | transistors, comparator core extracted | 9345d4d |
 
 ## Power and area
 
-Power is the mean power from the supply and the references over the converter bench's run, a calibration, an idle cycle and 6 conversions at 40 kS/s, with the engine's logic excluded (transistors, comparator core extracted, sign-off run of commit 27d5e29).
+Power is the mean power from the supply and the references over the converter bench's run, a calibration, an idle cycle and 6 conversions at 40 kS/s, with the engine's logic excluded (transistors, comparator core extracted, sign-off run of commit 9345d4d).
 
 | corner | power | limit |
 |---|---|---|
-| tt | 5.98 uW | at most 30 uW |
-| ss_cold | 6.81 uW | not bound |
-| ff_hot | 6.94 uW | not bound |
+| tt | 6.05 uW | at most 30 uW |
+| ss_cold | 7.09 uW | not bound |
+| ff_hot | 7.10 uW | not bound |
 
 | block | size | area | from |
 |---|---|---|---|
@@ -162,7 +161,7 @@ The comparator alone (bench `epc_curve`, the decision-time fixture with start_ge
 
 | corner | seeds | pre-trim offset | offset after calibration | nominal devices, before / after | seeds from |
 |---|---|---|---|---|---|
-| tt | 20 | -8.33 to +3.98 mV | -0.54 to +0.63 mV | +0.01 / -0.63 mV | sign-off, commit 27d5e29 |
+| tt | 20 | -8.34 to +3.98 mV | -0.54 to +0.63 mV | +0.01 / -0.63 mV | sign-off, commit 9345d4d |
 | ss_cold | 20 | -7.12 to +2.31 mV | -0.54 to +0.63 mV | +0.14 / +0.83 mV | `runs/mismatch_corners`, commit 208e815 |
 | ff_hot | 20 | -8.60 to +4.46 mV | -0.44 to +0.54 mV | +0.07 / -0.54 mV | `runs/mismatch_corners`, commit 208e815 |
 
@@ -172,7 +171,7 @@ Each point is one part: its comparator offset before the trim and the trip point
 
 ![model spectrum of the full-scale sine](datasheet_spectrum.png)
 
-The converter model at tt on nominal devices converts a coherent sine of 1945 cycles in 4096 samples at 40 kS/s (18.994 kHz), 511 LSB in amplitude, after its own calibration (trim code 15). The FFT has no window. SNDR is 61.95 dB (10.00 bits) and SFDR 83.0 dB. The model's parameters come from its block runs on the extracted comparator core and the schematics of the other blocks, in the run of the model record above (commit 13fe5d0), and the sign-off run printed 61.95 dB for the same corner (commit 27d5e29).
+The converter model at tt on nominal devices converts a coherent sine of 1945 cycles in 4096 samples at 40 kS/s (18.994 kHz), 511 LSB in amplitude, after its own calibration (trim code 15). The FFT has no window. SNDR is 61.95 dB (10.00 bits) and SFDR 83.0 dB. The model's parameters come from its block runs on the extracted comparator core and the schematics of the other blocks, in the run of the model record above (commit 9345d4d), and the sign-off run printed 61.95 dB for the same corner (commit 9345d4d).
 
 ### Model DNL and INL
 
@@ -188,7 +187,7 @@ The comparator core as `layout/epc.py` draws it (`make plots`). The ring is fold
 
 ## Comparator resolution within a cycle
 
-In a decision cycle the ring has the time from START to the next rising edge. The table holds the longest decision of the comparator's curve at each corner against the time that the converter leaves, one clock period less its latest START (converter bench, sign-off run of commit 27d5e29). The resolution is the smallest input size from which every input of the curve, of either sign, decides within that time. The curve's smallest input is 20 uV.
+In a decision cycle the ring has the time from START to the next rising edge. The table holds the longest decision of the comparator's curve at each corner against the time that the converter leaves, one clock period less its latest START (converter bench, sign-off run of commit 9345d4d). The resolution is the smallest input size from which every input of the curve, of either sign, decides within that time. The curve's smallest input is 20 uV.
 
 | corner | time after START | longest decision, plates driven | resolved within the cycle, plates driven | longest decision, plates released | resolved within the cycle, plates released |
 |---|---|---|---|---|---|
@@ -207,7 +206,7 @@ So a decision time near balance may be off by up to 9.6% at this setting. A reso
 
 ## Offset left by calibration
 
-One trim code moves trim_p and trim_n in opposite directions, so a code step moves the trip point by two trim units. The trim unit at the input is 0.60 to 0.69 mV across the corners (0.645 mV at tt, 0.685 mV at ss_cold, 0.601 mV at ff_hot, offset bench, sign-off run of commit 27d5e29). The search rounds, so a calibrated part sits within about one trim unit of zero, and that residual is left by design.
+One trim code moves trim_p and trim_n in opposite directions, so a code step moves the trip point by two trim units. The trim unit at the input is 0.60 to 0.69 mV across the corners (0.645 mV at tt, 0.685 mV at ss_cold, 0.601 mV at ff_hot, offset bench, sign-off run of commit 9345d4d). The search rounds, so a calibrated part sits within about one trim unit of zero, and that residual is left by design.
 
 The nominal part at ss_cold shows it. Its pre-trim offset of +0.14 mV lies 0.21 of a trim unit from the midpoint between codes 15 and 16, where either code leaves about one trim unit. It ended on code 16 at +0.83 mV, where code 15 would have left about -0.54 mV. The other nominal parts ended on code 15 at -0.63 mV at tt and on code 15 at -0.54 mV at ff_hot. The 20 seeds at tt end within 0.63 mV of zero, against a trim unit of 0.645 mV there.
 
@@ -217,15 +216,5 @@ Every item of the pending list, `signoff/pending`, with its reason. No release i
 
 | item | reason |
 |---|---|
-| `descant:spec:logic_bench` | the engine's self-checking bench is not built yet |
-| `descant:spec:logic_reset` | the engine's Icarus reset test is not built yet |
-| `descant:spec:setup_slack_slow` | the engine's OpenROAD flow script is not built yet |
-| `descant:spec:hold_slack_slow` | the engine's OpenROAD flow script is not built yet |
-| `descant:spec:setup_slack_fast` | the engine's OpenROAD flow script is not built yet |
-| `descant:spec:hold_slack_fast` | the engine's OpenROAD flow script is not built yet |
-| `descant:spec:route_violations` | the engine's OpenROAD flow script is not built yet |
-| `logic` | the engine's self-checking bench, Icarus reset test and flow script are not built yet |
-| `datasheet` | the datasheet and its plots are not written yet |
-| `logic_fault` | the planted logic fault comes with the engine's bench |
 | `fine_cdac` | the common-mode fine CDAC of the later mode is not built |
-| `ci_time` | two clean-clone runs of the same code with nothing else running took 73 minutes and 567 CPU-minutes (commit 896453c) and 62 minutes and 476 CPU-minutes (commit 27d5e29) on 8 cores, against 30 minutes and 140 CPU-minutes; the converter runs ended after 24 to 56 minutes, and the offset and model runs set the wall time; about four hours on 2 cores; the charge floor of 1e-17 that resolves the comparator's races costs most of the CPU; eight attempts are recorded in the design-failure notes, the eighth a converter bench that simulates calibration once and forks one run a conversion, with the CDAC half as one kit instance a bit |
+| `ci_time` | three clean-clone runs with nothing else running took 73 minutes and 567 CPU-minutes (commit 896453c), 62 minutes and 476 CPU-minutes (commit 27d5e29) and, with the logic and flow benches in, 106 minutes and 815 CPU-minutes (commit 9345d4d, a day on which unchanged decks ran 1.2 to 1.3 times slower) on 8 cores, against 30 minutes and 180 CPU-minutes; the offset and converter runs take nearly all of it, and the charge floor of 1e-17 that resolves the comparator's races costs most of their CPU; 815 CPU-minutes would take about seven hours on 2 cores; eight attempts are recorded in the design-failure notes, the eighth a converter bench that simulates calibration once and forks one run a conversion, with the CDAC half as one kit instance a bit |

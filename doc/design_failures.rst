@@ -667,9 +667,10 @@ updates (trim_p, trim_n, dac, data, trim and cal_fail), all clocked at the same 
 from the comparator at any time of the cycle, so a race that ends inside the flops' aperture can reach some of
 those registers before the edge and others after it. The rtl bench shows this on the engine's gate netlist with
 0.3 ns a gate: that sampling, with its results moved one cycle later so that the rest of the bench applies
-(planted fault ``engine_samples_decision_in_every_register``), gave 17 failures in the order test. In 8 of
-them trim_p and trim_n came from two decisions (trim_p 20 with trim_n 4, a trial 8 trim units off), and in 9
-cal_fail disagreed with the trim code. A second hazard sat in the comparator: its output sampler latches comp on
+(planted fault ``engine_samples_decision_in_every_register``), gave 17 failures in the order test, and 34 in
+all, in the faults check of the clean-clone run of commit 9345d4d. In a run of the same patch outside CI (not
+kept), 8 of the 17 had trim_p and trim_n from two decisions (trim_p 20 with trim_n 4, a trial 8 trim units off),
+and 9 had cal_fail disagreeing with the trim code. A second hazard sat in the comparator: its output sampler latches comp on
 ready's own rising edge, so comp settles after ready, by 0.37 and 0.43 ns at ss_cold for the two signs in a
 scratch copy of the epc_delay deck on the extracted core (not kept).
 
@@ -681,3 +682,22 @@ inverters, two of them with 2 um channels, which delay ready by 4.3 ns at ss_col
 (scratch runs of the cell with 3 fF of load, not kept). The flow holds the input paths from ready and comp to
 the sampling register within 2 ns. The offset bench now checks the engine's bit against its delayed ready and
 comp where the clock crosses the bridges' threshold, which is what the engine itself read.
+
+Engine that Icarus would not compile
+------------------------------------
+
+The first cut of the single sampling register chose the next state with ``state <= start ? SAMPLE1 : IDLE``.
+Verilator and the cosimulation library took it, but Icarus stopped with "This assignment requires an explicit
+cast", because a conditional with an unknown select mixes the two enum values bit by bit, so the reset test
+could not run. An if and else now choose the state, and Icarus, Verilator and Yosys all read the file. No
+attempt was counted, since no row was missed.
+
+smp_top timed against the wrong edge
+------------------------------------
+
+smp_top falls at the falling clock edge, the sampling instant, from a flop on that edge. With output delays
+against the rising edge only, the first flow script timed its path from the falling edge to the next rising one
+and reported -492 ns of setup slack at the slow library on the routed engine. The constraints now give smp_top
+the same 10 ns window after the falling edge as well, and false paths that keep each launch edge from being
+checked against the other, so every path of smp_top is held to 10 ns after the edge that launched it. No
+attempt was counted, since the figure came from the constraints and not from the logic.

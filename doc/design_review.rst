@@ -170,7 +170,7 @@ stand in ``signoff/pending`` until they are.
        and one whole conversion, the first edge after release included, with a comparator whose ready and
        comp stay unknown until the ring's first reset.
      - ``reset_unknown_outputs`` of the rtl bench (Icarus, ``verif/reset_test.sv``): 30 rising edges from the
-       release, no unknown or floating output bit.
+       release, no unknown or floating output bit in the clean-clone run of commit 9345d4d.
    * - M1
      - The CI cost recorded for the drawn core (439 CPU-minutes, 114 minutes) came from a run with up to 28
        processes on 8 cores. On a quiet machine the same commit took 14 minutes and 96 CPU-minutes, and the
@@ -229,12 +229,13 @@ stand in ``signoff/pending`` until they are.
      - One register samples the decision at each rising edge, and the trial word, trim_p and trim_n are
        decoded from it and from the word of the comparison it holds, settling inside the ring's reset. data,
        done, the trim code and cal_done follow one edge later. The ready_delay cell (four inverters, 4.3 ns at
-       ss_cold and 2.9 ns at ff_hot) passes ready to the engine only after the sampler has latched comp, 0.43
-       ns after ready at ss_cold. The flow holds both input paths to the sampling register within 2 ns.
+       ss_cold and 2.9 ns at ff_hot in scratch runs of its schematic) passes ready to the engine only after the
+       sampler has latched comp, 0.43 ns after ready at ss_cold in a scratch run on the extracted core. The flow holds both input paths to the sampling register within 2 ns.
      - the order test of the rtl bench: ready and comp change in both orders from 40 ns before to 3 ns after
        the edge on the engine's gate netlist with 0.3 ns a gate, and trim_p, trim_n, dac, data, trim and
-       cal_fail must follow one decision. The earlier engine's sampling fails it (planted fault
-       ``engine_samples_decision_in_every_register``); every transistor bench runs the new engine and cell.
+       cal_fail must follow one decision. The earlier engine's sampling fails it with 17 order-test
+       failures (planted fault ``engine_samples_decision_in_every_register``, clean-clone run of commit
+       9345d4d); every transistor bench of that run simulates the new engine and cell.
    * - K1
      - The charge floor of 1e-17 C that resolves the comparator's races near balance shortens every step, and
        CI took an hour or more on 8 cores, past its aim and past two hours on 2 cores.

@@ -473,10 +473,11 @@ of calibration:
 
 If start is still high at the tenth decision's edge, the next conversion starts there, so back-to-back
 conversions take 12 cycles each. The comparator's output sampler latches comp on ready's own edge, so comp
-settles after ready (0.43 ns at ss_cold). The `ready_delay` cell, four inverters between the comparator and the
-engine's bridge that are not part of the drawn core, passes ready on 4.3 ns later at ss_cold and 2.9 ns later
-at ff_hot, so the engine never sees ready before comp is valid (design-failure note "Decision sampled by every
-register").
+settles after ready, 0.43 ns later at ss_cold (a scratch copy of the epc_delay deck on the extracted core). The
+`ready_delay` cell, four inverters between the comparator and the engine's bridge that are not part of the drawn
+core, passes ready on 4.3 ns later at ss_cold and 2.9 ns later at ff_hot (scratch runs of its schematic with 3
+fF of load), so the engine never sees ready before comp is valid. Neither scratch run was kept
+(design-failure note "Decision sampled by every register").
 
 The rtl bench (`verif/run.py`, no process corner) runs the engine's testbench (`verif/engine_bench.sv`) in
 Verilator, first on the RTL at zero delay and then on the engine's Yosys netlist of generic gates with 0.3 ns a
@@ -498,7 +499,8 @@ within 10 ns of the clock edge that launches it, before start_gen begins the rin
 falls at the falling edge, is timed against both edges. The paths from ready and comp to the sampling register
 are held within 2 ns, below the ready delay, and rst_n reaches only the reset synchroniser.
 
-The clean-clone run of commit 9345d4d gave:
+The clean-clone run of commit 9345d4d gave, from the RTL and its gate netlist, and from the engine routed by the
+flow with its extracted parasitics:
 
 | figure (specification row) | limit | value |
 |---|---|---|
